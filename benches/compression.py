@@ -1,0 +1,92 @@
+import numpy as np
+
+import trim
+from gemq import rf, spicedata
+
+F0 = 40e9
+PERIODS = 20
+# Available input power, dBm. The lowest two set the small-signal gain and the calibration drive limit.
+DRIVES = [-30, -20, -12, -8, -6, -4, -2, 0, 2]
+# The output stage's DC current may rise this much under drive while the controller searches.
+CAL_DRIVE_RISE = 0.01
+
+VECTORS = ["v(rf_source)", "v(rf_in)", "v(xpa.mid)", "v(rf_out)", "v(xpa.xback.col_out)",
+           "i(vcd)", "i(vco)", "i(vdd)", "i(l.xpa.xback.xlc2.l1)"]
+
+
+def drive(held, pin_dbm):
+    emf = 2 * np.sqrt(2 * 50 * rf.watt(pin_dbm))
+    name = f"drive_{pin_dbm:+.0f}dbm".replace("+", "p").replace("-", "m")
+    circuit = held + (
+        "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp gemq_pa\n"
+        f"vrf rf_source 0 sin(0 {emf:.6g} {F0:g})\n"
+        "rsource rf_source rf_in 50\n"
+        "rload rf_out 0 50\n"
+        ".control\ntran 0.2p 1.5n 0 0.5p\nset wr_singlescale\nset wr_vecnames\n"
+        f"wrdata {name}.txt {' '.join(VECTORS)}\n.endc\n")
+    trim.simulate(name, circuit)
+    data = spicedata.read_wrdata(trim.FOLDER / f"{name}.txt", VECTORS)
+    t = data["time"]
+    phasor = {node: rf.fundamental(t, data[node], F0, PERIODS) for node in VECTORS[:4]}
+    # ngspice gives a source's current into its positive node, so a supply delivers -i.
+    supplies = [-rf.mean_over_periods(t, data[name], F0, PERIODS) for name in VECTORS[5:8]]
+    window = t >= t[-1] - PERIODS / F0
+    return {
+        "pin": rf.available_dbm(phasor["v(rf_source)"]),
+        "pout": rf.power_dbm(phasor["v(rf_out)"]),
+        "driver_gain": 20 * np.log10(abs(phasor["v(xpa.mid)"] / phasor["v(rf_in)"])),
+        "output_gain": 20 * np.log10(abs(phasor["v(rf_out)"] / phasor["v(xpa.mid)"])),
+        "supplies": supplies,
+        "pdc": rf.dc_power_w(supplies, trim.VDD),
+        "iq": -rf.mean_over_periods(t, data["i(l.xpa.xback.xlc2.l1)"], F0, PERIODS),
+        "vce_peak": float(np.max(data["v(xpa.xback.col_out)"][window])),
+    }
+
+
+def at(pin, values, pin_target):
+    return float(np.interp(pin_target, pin, values))
+
+
+def main():
+    code, _ = trim.calibrate()
+    held = trim.held(code)
+    runs = [drive(held, level) for level in DRIVES]
+    pin = np.array([run["pin"] for run in runs])
+    pout = np.array([run["pout"] for run in runs])
+
+    compression, pin_6dbm = rf.compression_at_pout(pin, pout, 6.0)
+    pdc = at(pin, [run["pdc"] for run in runs], pin_6dbm)
+    stage = {}
+    for key in ("driver_gain", "output_gain"):
+        gains = [run[key] for run in runs]
+        stage[key] = float(np.mean(gains[:2]) - at(pin, gains, pin_6dbm))
+
+    # Drive allowed during the search: where the output stage's DC current has risen by CAL_DRIVE_RISE.
+    rise = np.array([run["iq"] for run in runs]) / runs[0]["iq"] - 1
+    above = np.flatnonzero(rise >= CAL_DRIVE_RISE)
+    if above.size == 0 or above[0] == 0:
+        raise SystemExit(f"the DC current rise never crosses {CAL_DRIVE_RISE:.0%} inside the sweep")
+    k = above[0]
+    limit = pin[k - 1] + (pin[k] - pin[k - 1]) * (CAL_DRIVE_RISE - rise[k - 1]) / (rise[k] - rise[k - 1])
+
+    figures = {
+        "code_found": code,
+        "gain_ss_db": float(np.mean(pout[:2] - pin[:2])),
+        "gain_comp_db": compression,
+        "pin_6dbm_dbm": pin_6dbm,
+        "pae_pct": rf.pae_pct(6.0, pin_6dbm, pdc),
+        "pdc_6dbm_mw": pdc * 1e3,
+        "idrv_6dbm_ma": at(pin, [run["supplies"][0] for run in runs], pin_6dbm) * 1e3,
+        "iout_6dbm_ma": at(pin, [run["supplies"][1] for run in runs], pin_6dbm) * 1e3,
+        "ibias_6dbm_ma": at(pin, [run["supplies"][2] for run in runs], pin_6dbm) * 1e3,
+        "driver_comp_db": stage["driver_gain"],
+        "output_comp_db": stage["output_gain"],
+        "vce_peak_v": runs[-1]["vce_peak"],
+        "pout_max_dbm": float(pout[-1]),
+        "cal_drive_limit_dbm": limit,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+main()

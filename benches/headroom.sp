@@ -1,0 +1,97 @@
+Bias headroom of the feeds and the DAC at full code
+
+.include $ROOT/design/nerf_driver.sp
+.include $ROOT/design/nerf_output.sp
+.include $ROOT/design/bias_ref.sp
+.include $ROOT/design/cal_dac.sp
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vcc_drv vcc_drv 0 {vdd}
+vcc_out vcc_out 0 {vdd}
+
+* REFERENCE CURRENT
+iref_source 0 iref_src 50u
+rref_source iref_src 0 100meg
+vref_pin iref_src iref 0
+
+* CODE 11111, held through 50 ohm
+rcode4 vdd code4 50
+rcode3 vdd code3 50
+rcode2 vdd code2 50
+rcode1 vdd code1 50
+rcode0 vdd code0 50
+
+* BIAS AND DAC
+xbias iref bias_drv bias_out ref_leg tail vbp vdd 0 bias_ref
+xdac code4 code3 code2 code1 code0 vbp bias_out vdd 0 cal_dac
+
+* The reference leg sinks through an Rr stand-in and the tail feeds the comparator's input diode.
+rref_leg vcc_out ref_leg 911
+xtail_load tail tail 0 0 sg13_lv_nmos w=10u l=4u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+
+* STAGES
+xdrv drv_in drv_out drv_col bias_drv 0 nerf_driver
+rdrv_choke vcc_drv drv_col 10
+rdrv_in drv_in 0 50
+rdrv_out drv_out 0 50
+xout out_in out_out out_col bias_out 0 nerf_output
+vout_sense vcc_out out_choke 0
+rout_choke out_choke out_col 10
+rout_in out_in 0 50
+rout_out out_out 0 50
+
+.option method=gear reltol=1e-4
+.control
+save v(bias_drv) v(bias_out) i(vout_sense)
+op
+
+* The margins are vsat = vds - vdss from the PSP operating point, for the PMOS sources
+* in source-drain terms.
+let feed_drv_margin_mv = @n.xbias.xp_feed_drv.nsg13_lv_pmos[vsat]*1000
+let feed_out_margin_mv = @n.xbias.xp_feed_out.nsg13_lv_pmos[vsat]*1000
+let unit_margins = vector(31)
+let unit_margins[0] = @n.xdac.xp_unit4_0.nsg13_lv_pmos[vsat]
+let unit_margins[1] = @n.xdac.xp_unit4_1.nsg13_lv_pmos[vsat]
+let unit_margins[2] = @n.xdac.xp_unit4_2.nsg13_lv_pmos[vsat]
+let unit_margins[3] = @n.xdac.xp_unit4_3.nsg13_lv_pmos[vsat]
+let unit_margins[4] = @n.xdac.xp_unit4_4.nsg13_lv_pmos[vsat]
+let unit_margins[5] = @n.xdac.xp_unit4_5.nsg13_lv_pmos[vsat]
+let unit_margins[6] = @n.xdac.xp_unit4_6.nsg13_lv_pmos[vsat]
+let unit_margins[7] = @n.xdac.xp_unit4_7.nsg13_lv_pmos[vsat]
+let unit_margins[8] = @n.xdac.xp_unit4_8.nsg13_lv_pmos[vsat]
+let unit_margins[9] = @n.xdac.xp_unit4_9.nsg13_lv_pmos[vsat]
+let unit_margins[10] = @n.xdac.xp_unit4_10.nsg13_lv_pmos[vsat]
+let unit_margins[11] = @n.xdac.xp_unit4_11.nsg13_lv_pmos[vsat]
+let unit_margins[12] = @n.xdac.xp_unit4_12.nsg13_lv_pmos[vsat]
+let unit_margins[13] = @n.xdac.xp_unit4_13.nsg13_lv_pmos[vsat]
+let unit_margins[14] = @n.xdac.xp_unit4_14.nsg13_lv_pmos[vsat]
+let unit_margins[15] = @n.xdac.xp_unit4_15.nsg13_lv_pmos[vsat]
+let unit_margins[16] = @n.xdac.xp_unit3_0.nsg13_lv_pmos[vsat]
+let unit_margins[17] = @n.xdac.xp_unit3_1.nsg13_lv_pmos[vsat]
+let unit_margins[18] = @n.xdac.xp_unit3_2.nsg13_lv_pmos[vsat]
+let unit_margins[19] = @n.xdac.xp_unit3_3.nsg13_lv_pmos[vsat]
+let unit_margins[20] = @n.xdac.xp_unit3_4.nsg13_lv_pmos[vsat]
+let unit_margins[21] = @n.xdac.xp_unit3_5.nsg13_lv_pmos[vsat]
+let unit_margins[22] = @n.xdac.xp_unit3_6.nsg13_lv_pmos[vsat]
+let unit_margins[23] = @n.xdac.xp_unit3_7.nsg13_lv_pmos[vsat]
+let unit_margins[24] = @n.xdac.xp_unit2_0.nsg13_lv_pmos[vsat]
+let unit_margins[25] = @n.xdac.xp_unit2_1.nsg13_lv_pmos[vsat]
+let unit_margins[26] = @n.xdac.xp_unit2_2.nsg13_lv_pmos[vsat]
+let unit_margins[27] = @n.xdac.xp_unit2_3.nsg13_lv_pmos[vsat]
+let unit_margins[28] = @n.xdac.xp_unit1_0.nsg13_lv_pmos[vsat]
+let unit_margins[29] = @n.xdac.xp_unit1_1.nsg13_lv_pmos[vsat]
+let unit_margins[30] = @n.xdac.xp_unit0_0.nsg13_lv_pmos[vsat]
+let dac_margin_mv = vecmin(unit_margins)*1000
+let bias_drv_v = v(bias_drv)
+let bias_out_v = v(bias_out)
+let iq_max_ma = i(vout_sense)*1000
+echo "feed_drv_margin_mv = $&feed_drv_margin_mv"
+echo "feed_out_margin_mv = $&feed_out_margin_mv"
+echo "dac_margin_mv = $&dac_margin_mv"
+echo "bias_drv_v = $&bias_drv_v"
+echo "bias_out_v = $&bias_out_v"
+echo "iq_max_ma = $&iq_max_ma"
+.endc
+
+.end

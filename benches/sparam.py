@@ -1,0 +1,78 @@
+import numpy as np
+
+import trim
+from gemq import sparam, spicedata
+
+PORTS = """
+vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
+rp1 p1 rf_in 1m
+rp2 p2 rf_out 1m
+"""
+
+# Each side of mid between its own ports, biased as in the amplifier, for the stage checks.
+SIDES = """
+xfront rf_in mid_front vcc_drv bias_drv 0 gemq_front
+xback mid_back rf_out vcc_s bias_out 0 gemq_back
+xref iref feed_drv feed_out ref_leg tail vbp vdd 0 bias_ref
+rwfd feed_drv bias_drv 2
+rwfo feed_out bias_out 2
+xdac code4 code3 code2 code1 code0 vbp bias_out vdd 0 cal_dac
+xcmp vcc_out vcc_s ref_leg tail cmp vdd 0 iq_comparator
+vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
+vp3 p3 0 dc 0 ac 1 portnum 3 z0 50
+vp4 p4 0 dc 0 ac 1 portnum 4 z0 50
+rp1 p1 rf_in 1m
+rp2 p2 mid_front 1m
+rp3 p3 mid_back 1m
+rp4 p4 rf_out 1m
+"""
+
+SWEEP = "sp lin 199 1g 100g"
+
+
+def analyse(name, circuit, ports):
+    names = [f"s_{row}_{column}" for row in range(1, ports + 1) for column in range(1, ports + 1)]
+    control = f".control\n{SWEEP}\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {' '.join(names)}\n.endc\n"
+    trim.simulate(name, circuit + control)
+    data = spicedata.read_wrdata(trim.FOLDER / f"{name}.txt", names)
+    s = np.array([[data[f"s_{row}_{column}"] for column in range(1, ports + 1)] for row in range(1, ports + 1)])
+    return data["frequency"], np.moveaxis(s, -1, 0)
+
+
+def main():
+    code, calibration = trim.calibrate()
+    held = trim.held(code)
+
+    freq, s = analyse("cascade", held + "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp gemq_pa\n" + PORTS, 2)
+    mu = sparam.mu_factor(s)
+    mu_min, mu_min_frequency = sparam.worst(freq, mu)
+    s40 = sparam.at_frequency(freq, s, 40e9)
+
+    freq_sides, sides = analyse("sides", held + SIDES, 4)
+    front, back = sides[:, :2, :2], sides[:, 2:, 2:]
+    mu_front, _ = sparam.worst(freq_sides, sparam.mu_factor(front))
+    mu_back, _ = sparam.worst(freq_sides, sparam.mu_factor(back))
+    loop = sparam.loop_check(freq_sides, front[:, 1, 1], back[:, 0, 0])
+
+    figures = {
+        "code_found": code,
+        "s21_40g_db": 20 * np.log10(abs(s40[1, 0])),
+        "s11_40g_db": 20 * np.log10(abs(s40[0, 0])),
+        "s22_40g_db": 20 * np.log10(abs(s40[1, 1])),
+        "s12_40g_db": 20 * np.log10(abs(s40[0, 1])),
+        "mu_min": mu_min,
+        "mu_min_ghz": mu_min_frequency / 1e9,
+        "mu_1g": sparam.at_frequency(freq, mu, 1e9),
+        "mu_front_min": mu_front,
+        "mu_back_min": mu_back,
+        "mid_loop_gain": loop["zero_phase_gain"],
+        "mid_loop_encirclements": loop["encirclements"],
+        "mid_loop_distance": loop["min_distance"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+main()

@@ -1,0 +1,35 @@
+whole: power-up, self-calibration, then 40 GHz at -15 dBm available
+.include $ROOT/design/ind_q15.sp
+.include $ROOT/design/nerf_driver.sp
+.include $ROOT/design/nerf_output.sp
+.include $ROOT/design/bias_ref.sp
+.include $ROOT/design/cal_dac.sp
+.include $ROOT/design/iq_comparator.sp
+.include $ROOT/design/gemq_pa.sp
+.include $ROOT/benches/harness.sp
+
+.param trst=300n
+.param trf=1.45u
+
+* RF SOURCE AND LOAD
+* 0.1125 V peak behind 50 ohm is -15 dBm available.
+vrf rf_source 0 sin(0 0.1125 40g {trf})
+rsource rf_source rf_in 50
+rload rf_out 0 50
+
+* ngspice's step limit is global, so a pulse train with a corner every 1 ps forces fine steps in the RF window alone.
+vtick tick 0 pulse(0 1 {trf} 1p 1p 1p 4p)
+rtick tick 0 1k
+
+.tran 0.2n 1.4512u
+.meas tran t_done when v(cal_done)='vdd/2' rise=1
+.meas tran cal_done_ns param='t_done*1e9'
+* Without quit, batch mode runs the analysis a second time, and the controller can't restart.
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata whole.txt v(rf_source) v(rf_out)
+quit
+.endc
+.end

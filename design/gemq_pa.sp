@@ -1,0 +1,51 @@
+.subckt gemq_pa rf_in rf_out vcc_drv vcc_out vdd vss iref code4 code3 code2 code1 code0 cmp
+
+* RF PATH
+xfront rf_in mid vcc_drv bias_drv vss gemq_front
+xback mid rf_out vcc_s bias_out vss gemq_back
+
+* BIAS AND CALIBRATION
+xref iref feed_drv feed_out ref_leg tail vbp vdd vss bias_ref
+rwfd feed_drv bias_drv 2                     ; estimated feed wire
+rwfo feed_out bias_out 2
+xdac code4 code3 code2 code1 code0 vbp bias_out vdd vss cal_dac
+xcmp vcc_out vcc_s ref_leg tail cmp vdd vss iq_comparator
+
+* SUPPLY BYPASS
+* vcc_s gets no bypass of its own: Rs then damps Lc2 below 20 GHz
+xbpd vcc_drv vss cap_cmim w=58u l=58u        ; 5 pF at each supply pin
+xbpo vcc_out vss cap_cmim w=58u l=58u
+xbpv vdd vss cap_cmim w=58u l=58u
+.ends gemq_pa
+
+.subckt gemq_front rf_in mid vcc_drv bias_drv vss
+xcbi rf_in n_in cap_cmim w=36.5u l=36.5u     ; 2 pF DC block, so no DC reaches the source
+xdrv n_in mid col_drv bias_drv vss nerf_driver
+xlf1 n_in mid ind_q15 l=0.5n                 ; tunes Ci || Co || Cmu of the driver to 40 GHz
+xlc1 col_drv vcc_drv ind_q15 l=0.6n          ; choke, 10 ohm of loss
+
+* STABILISER
+* Shunt loss below 15 GHz. Each stage's collector choke and Cmu give it a negative input
+* conductance near 9 GHz, where the Lf path is nearly lossless.
+xrsi n_in sti vss rppd w=2u l=0.3u           ; 74 ohm
+xlsi sti vss ind_q15 l=0.5n
+
+* WIRE LOADS
+xwin rf_in vss cparasitic c=10f
+xwmid mid vss cparasitic c=4f
+.ends gemq_front
+
+.subckt gemq_back mid rf_out vcc_s bias_out vss
+xout mid n_out col_out bias_out vss nerf_output
+xlf2 mid n_out ind_q15 l=0.52n
+xlc2 col_out vcc_s ind_q15 l=0.3n            ; small choke, 5 ohm, keeps the collector's DC drop near 70 mV
+xcbo n_out rf_out cap_cmim w=36.5u l=36.5u   ; 2 pF DC block towards the load
+
+* STABILISER
+xrsm mid stm vss rppd w=2u l=0.3u
+xlsm stm vss ind_q15 l=0.5n
+
+* WIRE LOADS
+xwmid mid vss cparasitic c=4f
+xwout rf_out vss cparasitic c=10f
+.ends gemq_back
