@@ -32,13 +32,18 @@ def mu_prime(s):
     return _mu(s[:, 1, 1], s[:, 0, 0], s[:, 0, 1], s[:, 1, 0])
 
 
+def _real_vector(x, what):
+    x = np.asarray(x)
+    if np.iscomplexobj(x):
+        raise ValueError(f"{what} must be real")
+    x = x.astype(float)
+    if x.ndim != 1 or x.size == 0:
+        raise ValueError(f"{what} must be a non-empty 1-D array")
+    return x
+
+
 def _frequencies(freq, length=None):
-    freq = np.asarray(freq)
-    if np.iscomplexobj(freq):
-        raise ValueError("frequencies must be real")
-    freq = freq.astype(float)
-    if freq.ndim != 1 or freq.size == 0:
-        raise ValueError("frequencies must be a non-empty 1-D array")
+    freq = _real_vector(freq, "frequencies")
     if length is not None and freq.size != length:
         raise ValueError(f"{freq.size} frequencies for {length} values")
     if not np.all(np.isfinite(freq)):
@@ -50,12 +55,7 @@ def _frequencies(freq, length=None):
 
 def worst(freq, values):
     """(smallest value, frequency where it first occurs)."""
-    values = np.asarray(values)
-    if np.iscomplexobj(values):
-        raise ValueError("values must be real")
-    values = values.astype(float)
-    if values.ndim != 1 or values.size == 0:
-        raise ValueError("values must be a non-empty 1-D array")
+    values = _real_vector(values, "values")
     freq = _frequencies(freq, values.size)
     if np.any(np.isnan(values)):
         raise ValueError("values hold NaN")
