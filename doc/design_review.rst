@@ -84,7 +84,7 @@ run that covers it. Rows of the project's own configuration are named as in
      - calibration accuracy
      - The drive must stay off from reset release until cal_done, which is the transmit enable.
      - compression bench prints cal_drive_limit_dbm, the drive that raises the output stage's DC
-       current by 1% (row cal_drive_limit, reported).
+       current by 1% (row cal_drive_limit, reported): -25.0 dBm at fast_cold, the lowest.
    * - C3
      - The DAC step grows with the array-to-mirror ratio, so at a 30% low Qm2 an LSB is 4.3% of
        target and the error can reach 8.4%.

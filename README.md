@@ -33,6 +33,26 @@ rf_in -||-+--[ nerf_driver ]----+-mid--+--[ nerf_output ]----+-||- rf_out
 | gemq_pa | design/gemq_pa.sp | top: blocks, inductors, DC blocks, stabilisers, supply bypass |
 | cal_sar | rtl/cal_sar.sv | SAR search after reset, then hold; d_cosim under Icarus in the benches |
 
+## Results
+
+Figures from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a clean clone, on the schematic
+(no layout is drawn yet), at the five corners of the specification. The calibration rows hold for 10 mismatch samples at each
+corner. The model, the controller's bench and flow, and the layout are not built yet, so no figure
+here comes from the model or an extracted layout.
+
+| Figure | Limit | tt | Worst, corner | Status |
+|---|---|---|---|---|
+| S21 at 40 GHz | at least 8 dB | 12.3 dB | 10.2 dB, slow_hot | met |
+| S11 at 40 GHz | at most -6 dB | -11.7 dB | -11.0 dB, slow_hot | met |
+| least mu, 1 to 100 GHz | above 1 | 1.20 | 1.17, fast_cold | met |
+| gain compression at 6 dBm output | at most 1 dB | 0.61 dB | 1.35 dB, slow_hot | met at tt, missed at slow_hot and slow_cold (1.002 dB), listed in signoff/pending |
+| PAE at 6 dBm output | at least 10% | 13.9% | 13.0%, fast_hot | met |
+| output collector peak at the largest drive | reported | 1.88 V | 2.12 V, fast_cold | reported |
+| quiescent current after calibration | within 8% | 2.4% | 3.2%, fast_hot sample 7 | met on 50 samples |
+| quiescent current before calibration | reported | 15.4% | 26.5% | reported |
+| quiescent DC power | at most 48 mW | 21.2 mW | | met |
+| whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.2 dB | 10.1 dB, slow_hot | met |
+
 ## Ports
 
 | Port | Dir | Description |
@@ -49,28 +69,9 @@ rf_in -||-+--[ nerf_driver ]----+-mid--+--[ nerf_output ]----+-||- rf_out
 
 RF drive must stay off from the release of rst_n until cal_done rises, and cal_done serves as the
 transmit enable. The controller trims the DC current that it sees, so drive during the search sets the
-quiescent current low by the DC rise that the drive causes (the compression bench prints the drive
-that raises it by 1%, cal_drive_limit_dbm).
-
-## Results
-
-Figures from `signoff run signoff/gemqbandamp.toml` on the schematic (no layout is drawn yet), at
-the five corners of the specification. The calibration rows hold for 10 mismatch samples at each
-corner. The model, the controller's bench and flow, and the layout are not built yet, so no figure
-here comes from the model or an extracted layout.
-
-| Figure | Limit | tt | Worst, corner | Status |
-|---|---|---|---|---|
-| S21 at 40 GHz | at least 8 dB | 12.3 dB | 10.2 dB, slow_hot | met |
-| S11 at 40 GHz | at most -6 dB | -11.7 dB | -11.0 dB, slow_hot | met |
-| least mu, 1 to 100 GHz | above 1 | 1.20 | 1.17, fast_cold | met |
-| gain compression at 6 dBm output | at most 1 dB | 0.61 dB | 1.35 dB, slow_hot | met at tt, missed at slow_hot and slow_cold (1.002 dB), listed in signoff/pending |
-| PAE at 6 dBm output | at least 10% | 13.9% | 13.0%, fast_hot | met |
-| output collector peak at the largest drive | reported | 1.88 V | 2.12 V, fast_cold | reported |
-| quiescent current after calibration | within 8% | 2.4% | 3.2%, fast_hot sample 7 | met on 50 samples |
-| quiescent current before calibration | reported | 15.4% | 26.5% | reported |
-| quiescent DC power | at most 48 mW | 21.2 mW | | met |
-| whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.2 dB | 10.1 dB, slow_hot | met |
+quiescent current low by the DC rise that the drive causes. The compression bench prints the drive
+that raises it by 1% (cal_drive_limit_dbm): -25.0 dBm available at fast_cold and -23.9 dBm at tt, on
+the schematic in the same run as the results above.
 
 ## Tools
 
