@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl synth test signoff main check clean
+.PHONY: all setup rtl synth test signoff main check clean
 
 all: rtl synth
 
@@ -20,6 +20,9 @@ $(BUILD)/rtl/cal_sar_synth.log: rtl/cal_sar.sv
 	mkdir -p $(@D)
 	yosys -q -p "read_slang rtl/cal_sar.sv; synth -top cal_sar; check -assert; stat" -l $@
 
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # TESTS
 test: rtl
 	$(PYTHON) -m pytest -q tests
@@ -28,7 +31,7 @@ test: rtl
 signoff: all
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-main: all
+main: setup all
 	signoff sim signoff/gemqbandamp.toml whole --corner tt
 
 check: signoff test
