@@ -1,11 +1,5 @@
 calibration: power-up, reset, SAR search and hold of the output-stage bias
-.include $ROOT/design/ind_q15.sp
-.include $ROOT/design/nerf_driver.sp
-.include $ROOT/design/nerf_output.sp
-.include $ROOT/design/bias_ref.sp
-.include $ROOT/design/cal_dac.sp
-.include $ROOT/design/iq_comparator.sp
-.include $ROOT/design/gemq_pa.sp
+.include $ROOT/benches/amplifier.sp
 .include $ROOT/benches/harness.sp
 
 * Reset is released once the supplies have settled, and the search ends near 1.35 us.

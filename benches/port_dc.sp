@@ -1,11 +1,5 @@
 port_dc: DC current into either RF port from DC-coupled neighbours at the supply level
-.include $ROOT/design/ind_q15.sp
-.include $ROOT/design/nerf_driver.sp
-.include $ROOT/design/nerf_output.sp
-.include $ROOT/design/bias_ref.sp
-.include $ROOT/design/cal_dac.sp
-.include $ROOT/design/iq_comparator.sp
-.include $ROOT/design/gemq_pa.sp
+.include $ROOT/benches/amplifier.sp
 .include $ROOT/benches/held.sp
 
 .param code4=1 code3=0 code2=0 code1=0 code0=0

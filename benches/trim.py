@@ -17,16 +17,17 @@ FAULTS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
                     r"mismatched|too (few|many) parameters|could not find|no such vector", re.I | re.M)
 
 
-def body(path):
+def body(path, deck=True):
     """A bench deck's lines for a run of our own: no title, no .end, and the listed cells left to $SIGNOFF_NETLIST."""
     lines = []
-    for line in (ROOT / path).read_text().split("\n")[1:]:
+    text = (ROOT / path).read_text().split("\n")
+    for line in text[1:] if deck else text:
         line = line.replace("$ROOT", str(ROOT))
         include = re.match(r"\.include\s+(\S+)", line, re.I)
         if include and Path(include[1]).parent == ROOT / "design" and Path(include[1]).stem != "gemq_pa":
             continue
         if include and Path(include[1]).parent == ROOT / "benches":
-            lines += body(Path(include[1]).relative_to(ROOT)).split("\n")
+            lines += body(Path(include[1]).relative_to(ROOT), deck=False).split("\n")
             continue
         if line.strip().lower() != ".end":
             lines.append(line)
@@ -63,4 +64,4 @@ def calibrate():
 def held(code):
     """The amplifier at DC levels with the code held on the controller's output cells."""
     bits = "".join(f".param code{bit}={(code >> bit) & 1}\n" for bit in range(5))
-    return f".include {ROOT}/design/gemq_pa.sp\n" + bits + body("benches/held.sp")
+    return f".include {ROOT}/design/gemq_pa.sp\n" + bits + body("benches/held.sp", deck=False)

@@ -1,11 +1,5 @@
 whole: power-up, self-calibration, then 40 GHz at -15 dBm available
-.include $ROOT/design/ind_q15.sp
-.include $ROOT/design/nerf_driver.sp
-.include $ROOT/design/nerf_output.sp
-.include $ROOT/design/bias_ref.sp
-.include $ROOT/design/cal_dac.sp
-.include $ROOT/design/iq_comparator.sp
-.include $ROOT/design/gemq_pa.sp
+.include $ROOT/benches/amplifier.sp
 .include $ROOT/benches/harness.sp
 
 .param trst=300n
