@@ -96,4 +96,4 @@ run that covers it. Rows of the project's own configuration are named as in
        the outer mu passes.
      - stability
      - Each side of mid is analysed between its own ports.
-     - sparam bench, rows front_stability, back_stability, mid_loop_gain, mid_loop_encirclements.
+     - sparam bench, rows stability_driver_side, stability_output_side, mid_loop_gain, mid_loop_encirclements.
