@@ -23,7 +23,7 @@ xlc1 col_drv vcc_drv ind_q15 l=0.6n          ; choke, 10 ohm of loss
 * STABILISER
 * Shunt loss below 15 GHz. Each stage's collector choke and Cmu give it a negative input
 * conductance near 9 GHz, where the Lf path is nearly lossless.
-xrsi n_in sti vss rppd w=2u l=0.3u           ; 74 ohm
+xrsi n_in sti vss rppd w=2.7u l=0.5u         ; 74 ohm
 xlsi sti vss ind_q15 l=0.5n
 
 * WIRE LOADS
@@ -38,7 +38,7 @@ xlc2 col_out vcc_s ind_q15 l=0.3n            ; small choke, 5 ohm, keeps the col
 xcbo n_out rf_out cap_cmim w=36.5u l=36.5u   ; 2 pF DC block towards the load
 
 * STABILISER
-xrsm mid stm vss rppd w=2u l=0.3u
+xrsm mid stm vss rppd w=2.7u l=0.5u
 xlsm stm vss ind_q15 l=0.5n
 
 * WIRE LOADS
