@@ -80,3 +80,19 @@ At slow_hot the compression at 6 dBm output is 1.35 dB and at slow_cold 1.002 dB
 output collector runs into its 0.4 V knee: at 1.14 V the DC drops of Rs (4.5 ohm) and Lc2 (5 ohm) leave
 about 1.0 V on the collector at 14 mA, and the base stoppers cost the driver some of its own headroom
 (0.57 dB at slow_hot). The row is listed as open; no change has been tried yet.
+
+## The start-up run stopped at slow_hot
+With a 10 ns supply ramp at slow_hot, ngspice stopped 78 ns into the run with a too small timestep in
+a driver HBT, while the feeds were coming up. The startup deck uses gear integration and reltol=1e-4.
+Without a clock that costs little, and both ramps run in about 30 s a corner.
+
+## The feed currents stepped across their wires
+The 2 ohm feed wires drop only about 1 mV. Read across them, the driver's feed stepped by 0.3% some
+microseconds after the ramp, where the timestep grew, while the feed device's own ids stayed within
+0.01%. The startup deck reads every current from its device's ids.
+
+## The controller gave no reset code without a clock
+With rst_n held low and no clock, d_cosim never gets an input event, and the controller's outputs stay
+at 00000 rather than the reset code 10000. The startup deck holds the code cells at 10000 from the
+supply through 50 ohm, as the held-code benches do. The slow-ramp calibration starts its clock 3 us
+ahead of the release, which brings up 10000 in time.
