@@ -53,6 +53,18 @@ here comes from the model or an extracted layout.
 | quiescent DC power | at most 48 mW | 21.2 mW | | met |
 | whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.2 dB | 10.1 dB, slow_hot | met |
 
+The start-up and slow-ramp rows came after that run. Their figures are from `signoff sim` of the
+startup and calibration_ramp benches, on the schematic.
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|---|
+| bias settling after a 10 ns supply ramp | at most 1 us | 0.31 us | 0.38 us | 0.32 us | 0.31 us | 0.38 us | met |
+| bias settling after a 100 us supply ramp | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
+| quiescent current after calibration, 100 us ramp, rst_n released 1 us after it | within 8% | 1.2% | | | | | met, tt only |
+
+The slow-ramp calibration found code 01111, the same code and error as the calibration bench's own
+nominal run at tt.
+
 ## Ports
 
 | Port | Dir | Description |
@@ -66,6 +78,12 @@ here comes from the model or an extracted layout.
 | code4 to code0 | in | DAC code from cal_sar |
 | cmp | out | high when the output stage runs above its threshold |
 | clk, rst_n, cal_done | logic | 50 MHz clock, reset (the search starts on release), search finished |
+
+rst_n must be held low for at least 1 us after vcc_drv, vcc_out and vdd have reached their final
+levels within 1.14 to 1.26 V and iref its 50 uA. Nothing in the IP ties the reset to the supplies,
+and a search that starts before the bias currents have settled holds a wrong code until the next reset. The startup bench finds every bias current within 1% of its final value at most
+0.38 us after a 10 ns ramp (slow_cold) and already at the end of a 100 us ramp, so the rule keeps a
+margin of 2.6 over that figure. A release while the supplies are still rising was not simulated.
 
 RF drive must stay off from the release of rst_n until cal_done rises, and cal_done serves as the
 transmit enable. The controller trims the DC current that it sees, so drive during the search sets the
