@@ -3,7 +3,10 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl synth test signoff main check clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+STAGES := nerf_driver nerf_output
+
+.PHONY: all setup rtl synth layout layout-png test signoff main check clean
 
 all: rtl synth
 
@@ -20,15 +23,24 @@ $(BUILD)/rtl/cal_sar_synth.log: rtl/cal_sar.sv
 	mkdir -p $(@D)
 	yosys -q -p "read_slang rtl/cal_sar.sv; synth -top cal_sar; check -assert; stat" -l $@
 
+# LAYOUT
+layout: $(STAGES:%=$(BUILD)/layout/%.gds)
+
+$(STAGES:%=$(BUILD)/layout/%.gds) &: layout/pa_core.py
+	$(KLAYOUT) -r layout/pa_core.py
+
+layout-png: layout/pa_core.py
+	$(KLAYOUT) -rd png=doc -r layout/pa_core.py
+
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # TESTS
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: all
+signoff: all layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 main: setup all

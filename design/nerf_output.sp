@@ -5,76 +5,61 @@ xci0 rf_in b0 cap_cmim w=3.45u l=3.45u   ; Ci/8 = 17.8 fF, Ci = 143 fF sets Ci/C
 xcf0 b0 col cap_cmim w=1.29u l=1.29u     ; Cf/8 = 2.5 fF, plus 3.6 fF of Cbc a unit
 xrb0 bias b0 vss rppd w=0.5u l=1.6u      ; 960 ohm ballast, as in the driver
 xrs0 b0 bs0 vss rppd w=4.6u l=0.5u       ; 43 ohm base stopper, holds each stage's own mu above 1 up to 100 GHz
-rwb0 bs0 bq0 1                           ; estimated base wire
-xq0 cq bq0 vss vss npn13G2 Nx=2          ; 1.25 mA a unit at target, 1.75 mA at 6 dBm output
+xq0 col bs0 vss vss npn13G2 Nx=2         ; 1.25 mA a unit at target, 1.75 mA at 6 dBm output
 
 * UNIT 1
 xci1 rf_in b1 cap_cmim w=3.45u l=3.45u
 xcf1 b1 col cap_cmim w=1.29u l=1.29u
 xrb1 bias b1 vss rppd w=0.5u l=1.6u
 xrs1 b1 bs1 vss rppd w=4.6u l=0.5u
-rwb1 bs1 bq1 1
-xq1 cq bq1 vss vss npn13G2 Nx=2
+xq1 col bs1 vss vss npn13G2 Nx=2
 
 * UNIT 2
 xci2 rf_in b2 cap_cmim w=3.45u l=3.45u
 xcf2 b2 col cap_cmim w=1.29u l=1.29u
 xrb2 bias b2 vss rppd w=0.5u l=1.6u
 xrs2 b2 bs2 vss rppd w=4.6u l=0.5u
-rwb2 bs2 bq2 1
-xq2 cq bq2 vss vss npn13G2 Nx=2
+xq2 col bs2 vss vss npn13G2 Nx=2
 
 * UNIT 3
 xci3 rf_in b3 cap_cmim w=3.45u l=3.45u
 xcf3 b3 col cap_cmim w=1.29u l=1.29u
 xrb3 bias b3 vss rppd w=0.5u l=1.6u
 xrs3 b3 bs3 vss rppd w=4.6u l=0.5u
-rwb3 bs3 bq3 1
-xq3 cq bq3 vss vss npn13G2 Nx=2
+xq3 col bs3 vss vss npn13G2 Nx=2
 
 * UNIT 4
 xci4 rf_in b4 cap_cmim w=3.45u l=3.45u
 xcf4 b4 col cap_cmim w=1.29u l=1.29u
 xrb4 bias b4 vss rppd w=0.5u l=1.6u
 xrs4 b4 bs4 vss rppd w=4.6u l=0.5u
-rwb4 bs4 bq4 1
-xq4 cq bq4 vss vss npn13G2 Nx=2
+xq4 col bs4 vss vss npn13G2 Nx=2
 
 * UNIT 5
 xci5 rf_in b5 cap_cmim w=3.45u l=3.45u
 xcf5 b5 col cap_cmim w=1.29u l=1.29u
 xrb5 bias b5 vss rppd w=0.5u l=1.6u
 xrs5 b5 bs5 vss rppd w=4.6u l=0.5u
-rwb5 bs5 bq5 1
-xq5 cq bq5 vss vss npn13G2 Nx=2
+xq5 col bs5 vss vss npn13G2 Nx=2
 
 * UNIT 6
 xci6 rf_in b6 cap_cmim w=3.45u l=3.45u
 xcf6 b6 col cap_cmim w=1.29u l=1.29u
 xrb6 bias b6 vss rppd w=0.5u l=1.6u
 xrs6 b6 bs6 vss rppd w=4.6u l=0.5u
-rwb6 bs6 bq6 1
-xq6 cq bq6 vss vss npn13G2 Nx=2
+xq6 col bs6 vss vss npn13G2 Nx=2
 
 * UNIT 7
 xci7 rf_in b7 cap_cmim w=3.45u l=3.45u
 xcf7 b7 col cap_cmim w=1.29u l=1.29u
 xrb7 bias b7 vss rppd w=0.5u l=1.6u
 xrs7 b7 bs7 vss rppd w=4.6u l=0.5u
-rwb7 bs7 bq7 1
-xq7 cq bq7 vss vss npn13G2 Nx=2
+xq7 col bs7 vss vss npn13G2 Nx=2
 
 * OUTPUT
-rwc cq col 0.1                           ; estimated collector bus
 xco col rf_out cap_cmim w=11.55u l=11.55u ; Co = 200 fF, larger than Ci to bring the load line near 40 ohm
 
 * MIRROR
 xqm bias bias vss vss npn13G2 Nx=1       ; 1/16 of the array's emitters, 0.62 mA of feed gives 10 mA
 xcb bias vss cap_cmim w=36.5u l=36.5u    ; 2 pF, holds the mirror node at RF
-
-* WIRE LOADS
-xwin rf_in vss cparasitic c=6f
-xwout rf_out vss cparasitic c=6f
-xwcol col vss cparasitic c=10f
-xwbias bias vss cparasitic c=4f
 .ends nerf_output

@@ -1,0 +1,318 @@
+import json
+import os
+import struct
+import zlib
+
+import klayout.db as db
+
+# SIZES (um)
+DRIVER_UNITS = 4
+DRIVER_CI = 4.47
+DRIVER_CF = 1.68
+DRIVER_CO = 8.94
+OUTPUT_UNITS = 8
+OUTPUT_CI = 3.45
+OUTPUT_CF = 1.29
+OUTPUT_CO = 11.55
+BYPASS = 36.5
+BALLAST_W, BALLAST_L = 0.5, 1.6
+STOPPER_W, STOPPER_L = 4.6, 0.5
+UNIT_NX = 2
+MIRROR_NX = 1
+
+# FLOORPLAN (um)
+PITCH = 10.5                            # unit to unit
+MIRROR_GAP = 19.2                       # between the two middle units
+BUS = 3.0                               # top-metal buses and via landings
+GRID = 0.005
+OUTPUT_DIR = "build/layout"
+
+STAGES = [
+    ("nerf_driver", DRIVER_UNITS, DRIVER_CI, DRIVER_CF, DRIVER_CO),
+    ("nerf_output", OUTPUT_UNITS, OUTPUT_CI, OUTPUT_CF, OUTPUT_CO),
+]
+
+LAYERS = {
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+    "tv2": (133, 0), "tm2": (134, 0), "mim": (36, 0), "polyres": (128, 0), "emitter": (33, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+CUTS = {                                # cut above each metal: layer, size, space, enclosure
+    "m1": ("v1", 0.19, 0.29, 0.05),
+    "m2": ("v2", 0.19, 0.29, 0.05),
+    "m3": ("v3", 0.19, 0.29, 0.05),
+    "m4": ("v4", 0.19, 0.29, 0.05),
+    "m5": ("tv1", 0.42, 0.42, 0.42),
+    "tm1": ("tv2", 0.9, 1.06, 0.5),
+}
+TM1_MIN = 1.64
+
+
+class LayoutError(Exception):
+    """Raised instead of SystemExit, which klayout -zz swallows with exit code 0."""
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def microns(text):
+    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
+    text = str(text).strip()
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.trans = db.DTrans()
+        self.devices = []
+
+    def shapes(self, layer):
+        return self.cell.shapes(self.layout.layer(*LAYERS[layer]))
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.shapes(layer).insert(db.DBox(x1, y1, x2, y2).transformed(self.trans))
+
+    def cuts(self, metal, x1, y1, x2, y2):
+        layer, size, space, enclosure = CUTS[metal]
+
+        def starts(low, high):
+            count = int((high - low - 2 * enclosure - GRID + space) / (size + space) + 1e-9)
+            if count < 1:
+                raise LayoutError(f"no room for {layer} in {high - low:.3f} um")
+            first = snap((low + high - count * size - (count - 1) * space) / 2)
+            return [first + i * (size + space) for i in range(count)]
+
+        for x in starts(min(x1, x2), max(x1, x2)):
+            for y in starts(min(y1, y2), max(y1, y2)):
+                self.box(layer, x, y, x + size, y + size)
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for metal in levels:
+            self.box(metal, x1, y1, x2, y2)
+        for metal in levels[:-1]:
+            self.cuts(metal, x1, y1, x2, y2)
+
+    def label(self, name, layer, x, y):
+        number, _ = LAYERS[layer]
+        pin = self.layout.layer(number, 2)
+        self.cell.shapes(pin).insert(db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
+        self.cell.shapes(pin).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+    def place(self, name, pcell, params, x, y):
+        """Place a kit PCell at local (x, y) and stop if it was not drawn as asked."""
+        given = {key: value if isinstance(value, int) else f"{value}u" for key, value in params.items()}
+        cell = self.layout.create_cell(pcell, "SG13_dev", given)
+        if cell is None:
+            raise LayoutError(f"{name}: no PCell {pcell}")
+        read = cell.pcell_parameters_by_name()
+        for key, value in given.items():
+            if microns(read[key]) != microns(value):
+                raise LayoutError(f"{name}: {pcell} took {key}={read[key]} for {value}")
+        trans = self.trans * db.DTrans(db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.record(name, pcell, params, cell, trans)
+        return cell
+
+    def record(self, name, pcell, params, cell, trans):
+        # The rppd PCell raises a short length with only a printed note, so the drawn body is measured too.
+        body = {"cmim": "mim", "rppd": "polyres", "npn13G2": "emitter"}[pcell]
+        boxes = [shape.dbbox() for shape in cell.each_shape(self.layout.layer(*LAYERS[body]))]
+        if pcell == "npn13G2":
+            if len(boxes) != params["Nx"]:
+                raise LayoutError(f"{name}: {len(boxes)} emitters drawn for Nx={params['Nx']}")
+            self.devices.append({"name": name, "device": pcell, "nx": len(boxes)})
+            return
+        if len(boxes) != 1:
+            raise LayoutError(f"{name}: {pcell} drew {len(boxes)} bodies for w={params['w']} l={params['l']}")
+        drawn = boxes[0]
+        if abs(drawn.width() - params["w"]) > 1e-3 or abs(drawn.height() - params["l"]) > 1e-3:
+            raise LayoutError(f"{name}: {pcell} drawn {drawn.width():.3f} x {drawn.height():.3f} um for "
+                              f"w={params['w']} l={params['l']}")
+        placed = drawn.transformed(trans)
+        self.devices.append({"name": name, "device": "cap_cmim" if pcell == "cmim" else pcell,
+                             "w": params["w"], "l": params["l"],
+                             "box": [placed.left, placed.bottom, placed.right, placed.top]})
+
+
+def pins(cell, layout, layer):
+    boxes = [shape.dbbox() for shape in cell.each_shape(layout.layer(layer, 2))]
+    return sorted(boxes, key=lambda box: box.center().y)
+
+
+def plate(cell, layout, x, y):
+    return cell.dbbox_per_layer(layout.layer(*LAYERS["tm1"])).moved(x, y)
+
+
+def shifted(box, dx):
+    return db.DBox(box.left + dx, box.bottom, box.right + dx, box.top)
+
+
+def draw_stage(layout, name, units, ci, cf, co):
+    d = Drawing(layout, name)
+
+    # DEVICE GEOMETRY
+    probe = layout.create_cell("npn13G2", "SG13_dev", {"Nx": UNIT_NX})
+    dx = -pins(probe, layout, 10)[0].center().x
+    emitter = shifted(pins(probe, layout, 10)[0], dx)
+    base, collector = [shifted(box, dx) for box in pins(probe, layout, 8)]
+    hbt = shifted(probe.dbbox(), dx)
+    stopper_cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{STOPPER_W}u", "l": f"{STOPPER_L}u"})
+    stopper_bottom, stopper_top = pins(stopper_cell, layout, 8)
+    ballast_cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{BALLAST_W}u", "l": f"{BALLAST_L}u"})
+    ballast_bottom, ballast_top = pins(ballast_cell, layout, 8)
+
+    # UNIT FLOORPLAN
+    strap = max(TM1_MIN, cf + 0.2)      # covers the small MIM, whose own TopMetal1 is under the minimum width
+    cf_x = snap(BUS / 2 + TM1_MIN + strap / 2)
+    cf_y = snap(collector.center().y)
+    col_y = snap(max(collector.top + 0.5, cf_y + cf / 2 + 0.3))
+    stopper_y = snap(hbt.bottom - stopper_cell.dbbox().top - 0.35)
+    bk_top = stopper_y + stopper_bottom.top
+    bk_bottom = snap(bk_top - 1.5)
+    ballast_x = snap(-STOPPER_W / 2 - 1.3)
+    ballast_y = snap(stopper_y + stopper_bottom.bottom - ballast_top.bottom)
+    bias_low = ballast_y + ballast_bottom.bottom - 0.1
+    bias_high = ballast_y + ballast_bottom.top + 0.2
+    ci_top = snap(bk_bottom - 1.7)
+    ci_mid = ci_top - ci / 2
+    half = units // 2
+    centers = [-MIRROR_GAP / 2 - (half - 1 - k) * PITCH if k < half else MIRROR_GAP / 2 + (k - half) * PITCH
+               for k in range(units)]
+
+    # UNITS
+    for k, x in enumerate(centers):
+        d.trans = db.DTrans(db.DVector(x, 0))
+        if k >= half:
+            d.trans = d.trans * db.DTrans(db.DTrans.M90)     # Cf and its strap face the mirror on both halves
+        d.place(f"xq{k}", "npn13G2", {"Nx": UNIT_NX}, dx, 0)
+        d.stack("m2", "m3", emitter.left, emitter.bottom, emitter.right, emitter.top)
+
+        # collector to the col bus, and Cf on the collector
+        d.stack("m1", "m5", collector.left, collector.bottom, collector.right, collector.top)
+        d.box("m5", collector.left, collector.bottom, cf_x - strap / 2 - 0.3, col_y + BUS)  # off the strap
+        d.stack("m5", "tm2", -BUS / 2, col_y, BUS / 2, col_y + BUS)
+        d.place(f"xcf{k}", "cmim", {"w": cf, "l": cf}, cf_x - cf / 2, cf_y - cf / 2)
+
+        # base stopper under the base, ballast beside it, both meeting on b_k
+        d.place(f"xrs{k}", "rppd", {"w": STOPPER_W, "l": STOPPER_L}, -STOPPER_W / 2, stopper_y)
+        d.box("m1", base.left, stopper_y + stopper_top.bottom, base.right, base.top)
+        d.place(f"xrb{k}", "rppd", {"w": BALLAST_W, "l": BALLAST_L}, ballast_x - BALLAST_W / 2, ballast_y)
+        d.box("m1", ballast_x - BALLAST_W / 2 + ballast_top.left, stopper_y + stopper_bottom.bottom,
+              -STOPPER_W / 2 + stopper_bottom.left, bk_top)
+        d.cuts("m1", ballast_x - BALLAST_W / 2 + ballast_bottom.left, ballast_y + ballast_bottom.bottom,
+               ballast_x - BALLAST_W / 2 + ballast_bottom.right, ballast_y + ballast_bottom.top)
+        pad = 1.0
+        d.stack("m1", "m5", -pad, bk_bottom, pad, bk_top)
+
+        # b_k to the top plate of Cf
+        d.box("m5", -pad, bk_bottom, cf_x + strap / 2, bk_top)
+        d.box("tm1", cf_x - strap / 2, bk_bottom, cf_x + strap / 2, cf_y + cf / 2 + 0.1)
+        d.cuts("m5", cf_x - strap / 2, bk_bottom, cf_x + strap / 2, bk_top)
+
+        # Ci from b_k down to the rf_in bus
+        cell = d.place(f"xci{k}", "cmim", {"w": ci, "l": ci}, -ci / 2, ci_top - ci)
+        d.box("m5", -pad, ci_top, pad, bk_bottom)
+        top = plate(cell, layout, -ci / 2, ci_top - ci)
+        d.cuts("tm1", top.left, top.bottom, top.right, top.top)
+    d.trans = db.DTrans()
+
+    # MIRROR
+    mirror = d.place("xqm", "npn13G2", {"Nx": MIRROR_NX}, 0, 0)
+    mirror_base, mirror_collector = pins(mirror, layout, 8)
+    mirror_emitter = pins(mirror, layout, 10)[0]
+    d.stack("m2", "m3", mirror_emitter.left, mirror_emitter.bottom, mirror_emitter.right, mirror_emitter.top)
+    d.box("m1", mirror_base.left - 0.6, mirror_base.bottom, mirror_collector.left + 0.2, mirror_collector.top)
+    d.box("m1", -0.5, bias_low, 0.5, mirror_base.top)
+    d.cuts("m1", -0.5, bias_low, 0.5, bias_high)
+
+    # SUBSTRATE TAPS between the transistors and at the row ends
+    edges = sorted([(x - hbt.width() / 2, x + hbt.width() / 2) for x in centers]
+                   + [(mirror.dbbox().left, mirror.dbbox().right)])
+    taps = [edges[0][0] - 1.2] + [(a[1] + b[0]) / 2 for a, b in zip(edges, edges[1:])] + [edges[-1][1] + 1.2]
+    tap = layout.create_cell("ptap1", "SG13_dev", {})
+    metal = tap.dbbox_per_layer(layout.layer(*LAYERS["m1"]))
+    for x in taps:
+        corner = db.DPoint(snap(x), 0) - tap.dbbox().center()
+        d.cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(corner)))
+        landing = metal.moved(corner)
+        d.stack("m1", "m3", landing.left, landing.bottom, landing.right, landing.top)
+
+    # BUSES
+    left, right = taps[0] - 1.0, taps[-1] + 1.0
+    d.box("m3", left - BUS - 0.5, emitter.bottom, right, emitter.top)
+    d.box("m2", left - BUS - 0.5, bias_low, right, bias_high)
+    d.box("tm2", centers[0] - BUS / 2, ci_mid - BUS / 2, centers[-1] + BUS / 2, ci_mid + BUS / 2)
+    d.box("tm2", centers[0] - BUS / 2, col_y, centers[-1] + BUS / 2, col_y + BUS)
+
+    # OUTPUT CAPACITOR over the col bus, rf_out above it
+    co_y = snap(col_y + BUS + 1.0)
+    top = plate(d.place("xco", "cmim", {"w": co, "l": co}, -co / 2, co_y), layout, -co / 2, co_y)
+    d.box("tm2", top.left, col_y, top.right, top.top)
+    d.cuts("tm1", top.left, top.bottom, top.right, top.top)
+    out_y = snap(max(co_y + co + 1.4, top.top + 2.1))
+    d.box("m5", -BUS / 2, co_y + co, BUS / 2, out_y + BUS)
+    d.stack("m5", "tm2", -BUS / 2, out_y, BUS / 2, out_y + BUS)
+
+    # BYPASS left of the row, bias on TopMetal2 to its top plate, vss on Metal5 to its bottom plate
+    island = left - BUS - 0.5
+    bias_mid = snap((bias_low + bias_high) / 2)
+    d.stack("m2", "tm2", island, bias_mid - BUS / 2, island + BUS, bias_mid + BUS / 2)
+    d.stack("m3", "m5", island, emitter.bottom, island + BUS, emitter.top)
+    cb_right = snap(island - 1.9)
+    cb_y = snap(bias_mid + BUS - BYPASS / 2)
+    top = plate(d.place("xcb", "cmim", {"w": BYPASS, "l": BYPASS}, cb_right - BYPASS, cb_y), layout,
+                cb_right - BYPASS, cb_y)
+    d.box("m5", cb_right + 0.5, emitter.bottom, island + BUS, emitter.top)
+    d.box("tm2", top.left, bias_mid - BUS / 2, island + BUS, bias_mid + BUS / 2)
+    d.cuts("tm1", top.left, bias_mid - BUS / 2, top.right, bias_mid + BUS / 2)
+
+    # PORTS
+    d.label("rf_in", "tm2", 0, ci_mid)
+    d.label("col", "tm2", 0, col_y + BUS / 2)
+    d.label("rf_out", "tm2", 0, out_y + BUS / 2)
+    d.label("bias", "m2", 0, bias_mid)
+    d.label("vss", "m3", 0, snap(emitter.center().y))
+    return d
+
+
+def note_png(path, text):
+    """Add a tEXt comment after the PNG header chunk."""
+    data = open(path, "rb").read()
+    body = b"Comment\0" + text.encode()
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    open(path, "wb").write(data[:33] + chunk + data[33:])
+
+
+def snapshot(gds, cell, folder):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox().enlarged(4, 4)
+    view.zoom_box(box)
+    width = 480
+    path = os.path.join(folder, f"{cell}.png")
+    view.save_image(path, width, round(width * box.height() / box.width()))
+    note_png(path, f"{cell} as drawn by layout/pa_core.py (make layout-png), not extracted")
+
+
+os.makedirs(OUTPUT_DIR, exist_ok=True)
+for name, units, ci, cf, co in STAGES:
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    drawing = draw_stage(layout, name, units, ci, cf, co)
+    for cell in [c for c in layout.each_cell() if c.cell_index() != drawing.cell.cell_index()]:
+        if cell.is_top():
+            layout.delete_cell(cell.cell_index())
+    gds = os.path.join(OUTPUT_DIR, f"{name}.gds")
+    layout.write(gds)
+    with open(os.path.join(OUTPUT_DIR, f"{name}.json"), "w") as record:
+        json.dump({"cell": name, "devices": drawing.devices}, record, indent=1)
+    if globals().get("png"):
+        snapshot(gds, name, png)

@@ -1,0 +1,59 @@
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "layout"
+BODIES = {"cap_cmim": (36, 0), "rppd": (128, 0)}    # MIM and PolyRes
+
+
+def microns(text):
+    assert text.endswith("u"), f"size {text} not in um"
+    return float(text[:-1])
+
+
+def schematic_sizes(stage):
+    sizes = {}
+    for line in (ROOT / "design" / f"{stage}.sp").read_text().splitlines():
+        words = line.split(";")[0].split()
+        devices = [word for word in words if word in BODIES]
+        if words and words[0].lower().startswith("x") and devices:
+            params = dict(word.split("=") for word in words if "=" in word)
+            sizes[words[0]] = (devices[0], microns(params["w"]), microns(params["l"]))
+    return sizes
+
+
+def drawn_bodies(stage):
+    gds = BUILD / f"{stage}.gds"
+    assert gds.is_file(), f"{gds} is missing (make layout)"
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(stage)
+    assert top is not None, f"no cell {stage} in {gds}"
+    bodies = {}
+    for device, (layer, datatype) in BODIES.items():
+        region = db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+        bodies[device] = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each_merged()]
+    return bodies
+
+
+@pytest.mark.parametrize("stage", ["nerf_driver", "nerf_output"])
+def test_drawn_sizes_match_schematic(stage):
+    sizes = schematic_sizes(stage)
+    bodies = drawn_bodies(stage)
+    record = json.loads((BUILD / f"{stage}.json").read_text())
+    placed = {device["name"]: device for device in record["devices"] if "box" in device}
+    assert sorted(placed) == sorted(sizes)
+
+    for name, (device, width, length) in sizes.items():
+        box = db.DBox(*placed[name]["box"])
+        matches = [body for body in bodies[device] if body == box]
+        assert matches, f"{name}: no {device} body drawn at {box}"
+        assert matches[0].width() == pytest.approx(width, abs=1e-3), f"{name}: w"
+        assert matches[0].height() == pytest.approx(length, abs=1e-3), f"{name}: l"
+
+    for device in BODIES:
+        expected = sum(1 for kind, _, _ in sizes.values() if kind == device)
+        assert len(bodies[device]) == expected, f"{device} bodies drawn"
