@@ -13,7 +13,7 @@ rload rf_out 0 50
 .meas tran ilc_uncal avg i(l.xpa.xback.xlc2.l1) from=250n to=300n
 .meas tran iq_uncal param='-ilc_uncal'
 .meas tran ipin_uncal avg i(vipin) from=250n to=300n
-.meas tran iq_uncal_offset_pct param='(iq_uncal/(200*ipin_uncal)-1)*100'
+.meas tran iq_uncal_offset_pct param='(iq_uncal/(250*ipin_uncal)-1)*100'
 .meas tran iq_uncal_error_pct param='abs(iq_uncal_offset_pct)'
 
 * CALIBRATED, after the search
@@ -22,7 +22,7 @@ rload rf_out 0 50
 .meas tran ilc avg i(l.xpa.xback.xlc2.l1) from=1.4u to=1.5u
 .meas tran iq_cal param='-ilc'
 .meas tran ipin avg i(vipin) from=1.4u to=1.5u
-.meas tran iq_error_pct param='abs(iq_cal/(200*ipin)-1)*100'
+.meas tran iq_error_pct param='abs(iq_cal/(250*ipin)-1)*100'
 .meas tran iq_ma param='iq_cal*1e3'
 .meas tran ipin_ua param='ipin*1e6'
 

@@ -39,7 +39,7 @@ rtick tick 0 1k
 .meas tran ilc avg i(l.xpa.xback.xlc2.l1) from='trst+1.1u' to='tend'
 .meas tran iq_cal param='-ilc'
 .meas tran ipin avg i(vipin) from='trst+1.1u' to='tend'
-.meas tran iq_error_pct param='abs(iq_cal/(200*ipin)-1)*100'
+.meas tran iq_error_pct param='abs(iq_cal/(250*ipin)-1)*100'
 .meas tran iq_ma param='iq_cal*1e3'
 
 * HELD CODE

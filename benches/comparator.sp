@@ -25,12 +25,12 @@ xcmp vcc_out vcc_s ref_leg tail cmp vdd_cmp 0 iq_comparator
 xload cmp_load cmp vdd 0 sg13g2_buf_1
 
 * OUTPUT STAGE
-iload vcc_s 0 10m
+iload vcc_s 0 12.5m
 
 .option method=gear reltol=1e-5
 .control
 save v(cmp) v(vcc_out) v(vcc_s) v(ref_leg) i(vref_pin) i(vdd_cmp) i(vdd_bias) i(vfeed_drv) i(vfeed_out)
-dc iload 9.5m 10.8m 1u
+dc iload 11.9m 13.5m 1u
 
 * Preset the results so a failed measurement shows up as -1.
 let itrip = -1
@@ -49,8 +49,8 @@ let rs_drop = v(vcc_out) - v(vcc_s)
 let rr_drop = v(vcc_out) - v(ref_leg)
 meas dc drop_rs find rs_drop when v(cmp)=half rise=1
 meas dc drop_rr find rr_drop when v(cmp)=half rise=1
-let ihigh = itrip + 125u
-let ilow = itrip - 125u
+let ihigh = itrip + 156u
+let ilow = itrip - 156u
 meas dc cmp_high_v find v(cmp) at=$&ihigh
 meas dc cmp_low_v find v(cmp) at=$&ilow
 * The comparator's supply is taken at its peak over the sweep, where the inverters cross.
@@ -61,7 +61,7 @@ meas dc supply max icmp
 let ibias = i(vdd_bias) - i(vfeed_drv) - i(vfeed_out)
 meas dc bias_supply find ibias at=$&itrip
 
-let trip_error_pct = (itrip/(200*ipin) - 1)*100
+let trip_error_pct = (itrip/(250*ipin) - 1)*100
 let trip_offset_mv = (drop_rs - drop_rr)*1000
 let comparator_ua = supply*1e6
 let bias_ref_ua = bias_supply*1e6
@@ -71,7 +71,7 @@ echo "cmp_high_v = $&cmp_high_v"
 echo "cmp_low_v = $&cmp_low_v"
 echo "comparator_ua = $&comparator_ua"
 echo "bias_ref_ua = $&bias_ref_ua"
-* Gain from the Rs-Rr difference to cmp, read off the same 1 uA sweep. Its 4.5 uV steps cap the
+* Gain from the Rs-Rr difference to cmp, read off the same 1 uA sweep. Its 3.6 uV steps cap the
 * reading near 2.6e5. A second, finer sweep failed to find its operating point on some slow_hot samples.
 let input_v = (v(vcc_out) - v(vcc_s)) - (v(vcc_out) - v(ref_leg))
 let slope = abs(deriv(v(cmp))/deriv(input_v))

@@ -6,11 +6,11 @@ stage_gm: each NeRF array's |y21| at 40 GHz against the critical transconductanc
 
 * STAGE SIZES
 * The lone copies of Cf and the base stopper take these sizes, which must be those of a unit.
-.param units_drv = 4
+.param units_drv = 8
 .param cf_drv = 1.68u                    ; side of a unit's Cf
 .param stopper_w_drv = 4.6u
 .param stopper_l_drv = 0.5u
-.param units_out = 8
+.param units_out = 10
 .param cf_out = 1.29u
 .param stopper_w_out = 4.6u
 .param stopper_l_out = 0.5u

@@ -51,7 +51,7 @@ xp_start vcasc_low start_n vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.5
 * FEEDS
 * The unit runs in moderate inversion (w/l = 100) to stay saturated with 0.19 V across it
 * at slow_cold. Its short length keeps the gate area, and so the DAC's settling, small.
-xp_feed_drv feed_drv vbp vdd vdd sg13_lv_pmos w=1440u l=0.3u ng=240 ad=417.6p as=417.6p pd=2907.84u ps=2907.84u ; 48 units
+xp_feed_drv feed_drv vbp vdd vdd sg13_lv_pmos w=960u l=0.3u ng=160 ad=278.4p as=278.4p pd=1938.56u ps=1938.56u ; 32 units
 xp_feed_out feed_out vbp vdd vdd sg13_lv_pmos w=810u l=0.3u ng=135 ad=234.9p as=234.9p pd=1635.66u ps=1635.66u ; 27 units
 
 * COMPARATOR TAIL

@@ -17,7 +17,7 @@ xbpv vdd vss cap_cmim w=58u l=58u
 .subckt gemq_front rf_in mid vcc_drv bias_drv vss
 xcbi rf_in n_in cap_cmim w=36.5u l=36.5u     ; 2 pF DC block, so no DC reaches the source
 xdrv n_in mid col_drv bias_drv vss nerf_driver
-xlf1 n_in mid ind_q15 l=0.5n                 ; tunes Ci || Co || Cmu of the driver to 40 GHz
+xlf1 n_in mid ind_q15 l=0.27n                ; tunes Ci || Co || Cmu of the driver to 40 GHz
 xlc1 col_drv vcc_drv ind_q15 l=0.6n          ; choke, 10 ohm of loss
 
 * STABILISER
@@ -33,8 +33,8 @@ xwmid mid vss cparasitic c=4f
 
 .subckt gemq_back mid rf_out vcc_s bias_out vss
 xout mid n_out col_out bias_out vss nerf_output
-xlf2 mid n_out ind_q15 l=0.52n
-xlc2 col_out vcc_s ind_q15 l=0.3n            ; small choke, 5 ohm, keeps the collector's DC drop near 70 mV
+xlf2 mid n_out ind_q15 l=0.26n                ; tuned below 40 GHz with Co, see the output stage
+xlc2 col_out vcc_s ind_q15 l=0.28n           ; small choke, 4.7 ohm, resonates the collector and its wiring
 xcbo n_out rf_out cap_cmim w=36.5u l=36.5u   ; 2 pF DC block towards the load
 
 * STABILISER

@@ -1,8 +1,8 @@
 .subckt iq_comparator vcc_out vcc_s ref tail cmp vdd vss
 
 * SENSE RESISTOR
-* 90 units of about 405 ohm in parallel give Rs = 4.5 ohm. The units are 2 um wide to keep the
-* 15 mA worst case at 0.08 mA per um of poly.
+* 112 units of about 405 ohm in parallel give Rs = 3.6 ohm. The units are 2 um wide to keep the
+* 19 mA worst case at 0.09 mA per um of poly.
 xr_sense0 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
 xr_sense1 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
 xr_sense2 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
@@ -93,10 +93,32 @@ xr_sense86 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
 xr_sense87 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
 xr_sense88 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
 xr_sense89 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense90 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense91 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense92 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense93 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense94 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense95 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense96 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense97 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense98 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense99 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense100 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense101 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense102 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense103 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense104 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense105 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense106 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense107 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense108 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense109 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense110 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
+xr_sense111 vcc_out vcc_s vss rppd w=2u l=2.86u b=0
 
 * REFERENCE RESISTOR
-* Nine sections of four units in parallel give Rr = 2.25 units = 202.5 x Rs, which puts the
-* trip half an LSB above 200 x iref.
+* Nine sections of four units in parallel give Rr = 2.25 units = 252 x Rs, which puts the
+* trip 0.8% above the target of 250 x iref.
 xr_ref0_0 vcc_out ref_tap1 vss rppd w=2u l=2.86u b=0
 xr_ref0_1 vcc_out ref_tap1 vss rppd w=2u l=2.86u b=0
 xr_ref0_2 vcc_out ref_tap1 vss rppd w=2u l=2.86u b=0

@@ -1,11 +1,11 @@
 .subckt nerf_output rf_in rf_out col bias vss
 
 * UNIT 0
-xci0 rf_in b0 cap_cmim w=3.45u l=3.45u   ; Ci/8 = 17.8 fF, Ci = 143 fF sets Ci/Cmu = 2.9 with Cmu = 49 fF
-xcf0 b0 col cap_cmim w=1.29u l=1.29u     ; Cf/8 = 2.5 fF, plus 3.6 fF of Cbc a unit
+xci0 rf_in b0 cap_cmim w=3.45u l=3.45u   ; Ci/10 = 18.4 fF, Ci/Cmu = 2.9 with Cmu = 10 x (2.7 fF + 3.6 fF of Cbc)
+xcf0 b0 col cap_cmim w=1.29u l=1.29u     ; Cf/10 = 2.7 fF
 xrb0 bias b0 vss rppd w=0.5u l=1.6u      ; 960 ohm ballast, as in the driver
-xrs0 b0 bs0 vss rppd w=4.6u l=0.5u       ; 43 ohm base stopper, holds each stage's own mu above 1 up to 100 GHz
-xq0 col bs0 vss vss npn13G2 Nx=2         ; 1.25 mA a unit at target, 1.75 mA at 6 dBm output
+xrs0 b0 bs0 vss rppd w=4.6u l=0.5u       ; 43 ohm base stopper, as in the driver
+xq0 col bs0 vss vss npn13G2 Nx=2         ; 1.26 mA a unit at target, 1.6 mA at 6 dBm output
 
 * UNIT 1
 xci1 rf_in b1 cap_cmim w=3.45u l=3.45u
@@ -56,10 +56,28 @@ xrb7 bias b7 vss rppd w=0.5u l=1.6u
 xrs7 b7 bs7 vss rppd w=4.6u l=0.5u
 xq7 col bs7 vss vss npn13G2 Nx=2
 
+* UNIT 8
+xci8 rf_in b8 cap_cmim w=3.45u l=3.45u
+xcf8 b8 col cap_cmim w=1.29u l=1.29u
+xrb8 bias b8 vss rppd w=0.5u l=1.6u
+xrs8 b8 bs8 vss rppd w=4.6u l=0.5u
+xq8 col bs8 vss vss npn13G2 Nx=2
+
+* UNIT 9
+xci9 rf_in b9 cap_cmim w=3.45u l=3.45u
+xcf9 b9 col cap_cmim w=1.29u l=1.29u
+xrb9 bias b9 vss rppd w=0.5u l=1.6u
+xrs9 b9 bs9 vss rppd w=4.6u l=0.5u
+xq9 col bs9 vss vss npn13G2 Nx=2
+
 * OUTPUT
-xco col rf_out cap_cmim w=11.55u l=11.55u ; Co = 200 fF, larger than Ci to bring the load line near 40 ohm
+xco col rf_out cap_cmim w=16.73u l=16.73u ; Co = 420 fF, detunes the small-signal peak so Cpi's rise under drive tunes it in
 
 * MIRROR
-xqm bias bias vss vss npn13G2 Nx=1       ; 1/16 of the array's emitters, 0.62 mA of feed gives 10 mA
+* Two ballast units in the mirror's base give it the drop that each unit's ballast gives
+* its base at half the current, so the ratio of 20 holds whatever the base current is.
+xrm0 bias bm1 vss rppd w=0.5u l=1.6u
+xrm1 bm1 bm2 vss rppd w=0.5u l=1.6u
+xqm bias bm2 vss vss npn13G2 Nx=1
 xcb bias vss cap_cmim w=36.5u l=36.5u    ; 2 pF, holds the mirror node at RF
 .ends nerf_output

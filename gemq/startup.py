@@ -14,7 +14,7 @@ MIN_FINAL_SAMPLES = 10
 # A loop that never started also sits still, near zero current, so every final current
 # must reach at least half of its design value (amperes).
 FLOORS = {
-    "feed_drv": 370e-6,   # 48 units
+    "feed_drv": 250e-6,   # 32 units
     "feed_out": 200e-6,   # 27 units
     "ref_leg": 25e-6,     # a copy of iref
     "tail_in": 8e-6,      # comparator tail pin
