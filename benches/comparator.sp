@@ -30,7 +30,7 @@ iload vcc_s 0 12.5m
 .option method=gear reltol=1e-5
 .control
 save v(cmp) v(vcc_out) v(vcc_s) v(ref_leg) i(vref_pin) i(vdd_cmp) i(vdd_bias) i(vfeed_drv) i(vfeed_out)
-dc iload 11.9m 13.5m 1u
+dc iload 11.5m 14.5m 1u
 
 * Preset the results so a failed measurement shows up as -1.
 let itrip = -1
