@@ -4,7 +4,7 @@ driver_bias: the driver array's quiescent collector current over its mirror feed
 vdd vdd 0 {vdd}
 
 * fixed feed with a real source resistance, sensed into the mirror
-ifeed vdd feed 0.75m
+ifeed vdd feed 0.5m
 rfeed vdd feed 100k
 vsense feed bias 0
 

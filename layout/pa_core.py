@@ -6,14 +6,16 @@ import zlib
 import klayout.db as db
 
 # SIZES (um)
-DRIVER_UNITS = 4
-DRIVER_CI = 4.47
+DRIVER_UNITS = 8
+DRIVER_CI = 4.08
 DRIVER_CF = 1.68
-DRIVER_CO = 8.94
-OUTPUT_UNITS = 8
+DRIVER_CO = 14.14
+DRIVER_CHAIN = 8                        # ballast units in the mirror's base
+OUTPUT_UNITS = 10
 OUTPUT_CI = 3.45
 OUTPUT_CF = 1.29
-OUTPUT_CO = 11.55
+OUTPUT_CO = 16.73
+OUTPUT_CHAIN = 2
 BYPASS = 36.5
 BALLAST_W, BALLAST_L = 0.5, 1.6
 STOPPER_W, STOPPER_L = 4.6, 0.5
@@ -22,14 +24,16 @@ MIRROR_NX = 1
 
 # FLOORPLAN (um)
 PITCH = 10.5                            # unit to unit
-MIRROR_GAP = 19.2                       # between the two middle units
+MIRROR_GAP = 19.2                       # between the two middle units, at least
+CHAIN_PITCH = 1.35                      # mirror base chain, unit to unit
+CHAIN_CLEARANCE = 1.0                   # from the chain to the nearest b_k metal
 BUS = 3.0                               # top-metal buses and via landings
 GRID = 0.005
 OUTPUT_DIR = "build/layout"
 
 STAGES = [
-    ("nerf_driver", DRIVER_UNITS, DRIVER_CI, DRIVER_CF, DRIVER_CO),
-    ("nerf_output", OUTPUT_UNITS, OUTPUT_CI, OUTPUT_CF, OUTPUT_CO),
+    ("nerf_driver", DRIVER_UNITS, DRIVER_CI, DRIVER_CF, DRIVER_CO, DRIVER_CHAIN),
+    ("nerf_output", OUTPUT_UNITS, OUTPUT_CI, OUTPUT_CF, OUTPUT_CO, OUTPUT_CHAIN),
 ]
 
 LAYERS = {
@@ -47,6 +51,7 @@ CUTS = {                                # cut above each metal: layer, size, spa
     "tm1": ("tv2", 0.9, 1.06, 0.5),
 }
 TM1_MIN = 1.64
+TM1_SPACE = 1.64
 
 
 class LayoutError(Exception):
@@ -152,7 +157,7 @@ def shifted(box, dx):
     return db.DBox(box.left + dx, box.bottom, box.right + dx, box.top)
 
 
-def draw_stage(layout, name, units, ci, cf, co):
+def draw_stage(layout, name, units, ci, cf, co, chain):
     d = Drawing(layout, name)
 
     # DEVICE GEOMETRY
@@ -180,8 +185,11 @@ def draw_stage(layout, name, units, ci, cf, co):
     bias_high = ballast_y + ballast_bottom.top + 0.2
     ci_top = snap(bk_bottom - 1.7)
     ci_mid = ci_top - ci / 2
+    chain_x = [(j - (chain - 1) / 2) * CHAIN_PITCH for j in range(chain)]
+    chain_reach = chain_x[-1] + BALLAST_W / 2 + 0.2
+    gap = max(MIRROR_GAP, 2 * snap(chain_reach + CHAIN_CLEARANCE + cf_x + strap / 2))
     half = units // 2
-    centers = [-MIRROR_GAP / 2 - (half - 1 - k) * PITCH if k < half else MIRROR_GAP / 2 + (k - half) * PITCH
+    centers = [-gap / 2 - (half - 1 - k) * PITCH if k < half else gap / 2 + (k - half) * PITCH
                for k in range(units)]
 
     # UNITS
@@ -226,9 +234,36 @@ def draw_stage(layout, name, units, ci, cf, co):
     mirror_base, mirror_collector = pins(mirror, layout, 8)
     mirror_emitter = pins(mirror, layout, 10)[0]
     d.stack("m2", "m3", mirror_emitter.left, mirror_emitter.bottom, mirror_emitter.right, mirror_emitter.top)
-    d.box("m1", mirror_base.left - 0.6, mirror_base.bottom, mirror_collector.left + 0.2, mirror_collector.top)
-    d.box("m1", -0.5, bias_low, 0.5, mirror_base.top)
-    d.cuts("m1", -0.5, bias_low, 0.5, bias_high)
+
+    # collector down to the bias bus on Metal2, left of the emitter
+    riser = snap(mirror_base.left - 0.6)
+    d.box("m1", riser, mirror_collector.bottom, mirror_collector.left + 0.2, mirror_collector.top)
+    d.box("m1", riser, 0.3, riser + 0.4, mirror_collector.top)
+    d.cuts("m1", riser, 0.3, riser + 0.4, mirror_collector.top)
+    d.box("m2", riser, bias_low, riser + 0.4, mirror_collector.top)
+
+    # MIRROR BASE CHAIN
+    # An even chain takes bias at the top of its first unit, so that its last unit also ends at the top,
+    # next to the mirror's base.
+    if chain % 2:
+        raise LayoutError(f"{name}: a mirror base chain of {chain} units ends on the bias bus")
+    bottoms, tops = [], []
+    for j, x in enumerate(chain_x):
+        d.place(f"xrm{j}", "rppd", {"w": BALLAST_W, "l": BALLAST_L}, x - BALLAST_W / 2, ballast_y)
+        bottoms.append(shifted(ballast_bottom, x - BALLAST_W / 2).moved(0, ballast_y))
+        tops.append(shifted(ballast_top, x - BALLAST_W / 2).moved(0, ballast_y))
+    for j in range(chain - 1):
+        ends = bottoms if j % 2 == 0 else tops
+        d.box("m1", ends[j].left, ends[j].bottom, ends[j + 1].right, ends[j + 1].top)
+
+    # bias into the first unit, the last unit up to the mirror's base
+    first, last = tops[0], tops[-1]
+    d.cuts("m1", first.left, first.bottom, first.right, first.top)
+    d.box("m2", first.left, bias_low, first.right, first.top)
+    route_y = snap(last.top + 0.6)
+    d.box("m1", last.left, last.bottom, last.right, route_y + 0.4)
+    d.box("m1", min(-0.25, last.left), route_y, max(0.25, last.right), route_y + 0.4)
+    d.box("m1", -0.25, route_y, 0.25, mirror_base.top)
 
     # SUBSTRATE TAPS between the transistors and at the row ends
     edges = sorted([(x - hbt.width() / 2, x + hbt.width() / 2) for x in centers]
@@ -250,7 +285,7 @@ def draw_stage(layout, name, units, ci, cf, co):
     d.box("tm2", centers[0] - BUS / 2, col_y, centers[-1] + BUS / 2, col_y + BUS)
 
     # OUTPUT CAPACITOR over the col bus, rf_out above it
-    co_y = snap(col_y + BUS + 1.0)
+    co_y = snap(col_y + BUS + TM1_SPACE)    # its top plate clears the collector stacks under a wide Co
     top = plate(d.place("xco", "cmim", {"w": co, "l": co}, -co / 2, co_y), layout, -co / 2, co_y)
     d.box("tm2", top.left, col_y, top.right, top.top)
     d.cuts("tm1", top.left, top.bottom, top.right, top.top)
@@ -270,6 +305,10 @@ def draw_stage(layout, name, units, ci, cf, co):
     d.box("m5", cb_right + 0.5, emitter.bottom, island + BUS, emitter.top)
     d.box("tm2", top.left, bias_mid - BUS / 2, island + BUS, bias_mid + BUS / 2)
     d.cuts("tm1", top.left, bias_mid - BUS / 2, top.right, bias_mid + BUS / 2)
+
+    # PROBES on unit 0
+    d.label("b0", "m5", centers[0], (bk_bottom + bk_top) / 2)
+    d.label("bs0", "m1", centers[0] + (base.left + base.right) / 2, (stopper_y + stopper_top.bottom + base.top) / 2)
 
     # PORTS
     d.label("rf_in", "tm2", 0, ci_mid)
@@ -303,10 +342,10 @@ def snapshot(gds, cell, folder):
 
 
 os.makedirs(OUTPUT_DIR, exist_ok=True)
-for name, units, ci, cf, co in STAGES:
+for name, units, ci, cf, co, chain in STAGES:
     layout = db.Layout()
     layout.technology_name = "sg13g2"
-    drawing = draw_stage(layout, name, units, ci, cf, co)
+    drawing = draw_stage(layout, name, units, ci, cf, co, chain)
     for cell in [c for c in layout.each_cell() if c.cell_index() != drawing.cell.cell_index()]:
         if cell.is_top():
             layout.delete_cell(cell.cell_index())
