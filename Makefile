@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 STAGES := nerf_driver nerf_output
 
-.PHONY: all setup rtl synth layout layout-png test signoff main check clean
+.PHONY: all setup rtl synth layout layout-png test signoff main check crossings clean
 
 all: rtl synth
 
@@ -38,6 +38,40 @@ setup:
 # TESTS
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
+
+# CROSSINGS
+# Outside CI. Each block's shortest bench at the supply crossings of two existing corners and at
+# the passive-against-transistor corners of crossings/gemqbandamp.toml, two runs at a time.
+CROSSINGS := $(BUILD)/crossings
+CROSSING_BENCHES := calibration sparam comparator headroom port_dc stage_gm
+CROSSING_CASES := slow_cold_1v26 fast_hot_1v14 slow_transistors_fast_passives \
+	fast_transistors_slow_passives_cold fast_transistors_slow_passives_hot
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach case,$(CROSSING_CASES),$(CROSSINGS)/$(bench).$(case).log))
+
+slow_cold_1v26 := signoff/gemqbandamp.toml --corner slow_cold --at vdd=1.26
+fast_hot_1v14 := signoff/gemqbandamp.toml --corner fast_hot --at vdd=1.14
+slow_transistors_fast_passives := crossings/gemqbandamp.toml --corner slow_transistors_fast_passives
+fast_transistors_slow_passives_cold := crossings/gemqbandamp.toml --corner fast_transistors_slow_passives_cold
+fast_transistors_slow_passives_hot := crossings/gemqbandamp.toml --corner fast_transistors_slow_passives_hot
+
+# Ten samples took 5.5 min a corner at tt, so the crossings draw four.
+calibration_options := --samples 4
+
+crossings: all layout
+	rm -rf $(CROSSINGS)
+	$(MAKE) -j 2 $(CROSSING_RUNS)
+	$(PYTHON) crossings/collect.py $(CROSSINGS) doc/crossings.md $(CROSSING_RUNS)
+
+crossing_command = signoff sim $(firstword $($2)) $1 $(wordlist 2,9,$($2)) $($1_options) -j 1 --out $(CROSSINGS)/$1.$2
+
+# A failing run is recorded and the others go on, so the recipe never stops make.
+$(CROSSINGS)/%.log:
+	@mkdir -p $(@D)
+	@command="$(strip $(call crossing_command,$(basename $*),$(subst .,,$(suffix $*))))"; \
+	start=$$(date +%s); echo "$$command"; \
+	{ echo "command: $$command"; $$command 2>&1; status=$$?; \
+	  echo "exit: $$status"; echo "seconds: $$(( $$(date +%s) - start ))"; } > $@.part; \
+	mv $@.part $@
 
 # SIGN-OFF
 signoff: all layout
