@@ -173,11 +173,11 @@ xn_tail source tail_copy vss vss sg13_lv_nmos w=20u l=4u ng=4 ad=5.8p as=5.8p pd
 xp_kick_sense kick_n vbtop vdd vdd sg13_lv_pmos w=10u l=2u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 xn_kick_pull kick_n tail vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; weak pull-down
 xp_kick vss kick_n vbtop vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* The folding nodes sit 0.185 V (7.8 uA x 23.7 kohm) below vdd. Any higher and the top
-* sources leave saturation at fast_hot, any lower and the input pair does.
+* The folding nodes sit 0.165 V (7.8 uA x 21.2 kohm) below vdd. Any higher and the top
+* sources leave saturation at fast_hot, any lower and the input pair does with wcs rppd and ff MOS.
 xn_fold_bias vbcp tail vss vss sg13_lv_nmos w=5u l=4u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u ; 7.8 uA
 xp_fold_bias vbcp vbcp fold_rep vdd sg13_lv_pmos w=20u l=2u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u ; cascode density
-xr_fold_bias vdd fold_rep vss rppd w=0.5u l=45.9u b=0
+xr_fold_bias vdd fold_rep vss rppd w=0.5u l=41u b=0
 
 * INPUT PAIR
 * Strong inversion (w/l = 4) keeps the sources low enough, 0.6 V to 0.77 V, for the folding
