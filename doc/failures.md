@@ -76,10 +76,65 @@ A second, finer DC sweep for the comparator's gain failed on 5 of 10 slow_hot mi
 gain is now read off the first sweep.
 
 ## Gain compression at the slow corners
-At slow_hot the compression at 6 dBm output is 1.35 dB and at slow_cold 1.002 dB (tt 0.61 dB). The
-output collector runs into its 0.4 V knee: at 1.14 V the DC drops of Rs (4.5 ohm) and Lc2 (5 ohm) leave
-about 1.0 V on the collector at 14 mA, and the base stoppers cost the driver some of its own headroom
-(0.57 dB at slow_hot). The row is listed as open; no change has been tried yet.
+The first landing gave 1.35 dB at slow_hot and 1.002 dB at slow_cold against 1 dB (tt 0.61 dB), with
+the driver at 0.57 dB and the output stage at 0.86 dB of their own at slow_hot. The attempts below ran
+the compression sweep at slow_hot with the calibrated code held, on the schematic unless said.
+
+- **Attempt 1, the feed's DC drops.** An inductor model with the DC resistance of its metal (TopMetal2
+  at 11 mohm a square, 1.1 ohm a nH) and the rest of its 40 GHz loss in a parallel resistor, Q of
+  exactly 15 at 40 GHz, gave 0.94 dB with a six-unit driver. Each side of mid then had mu of 0.55 near
+  7.5 GHz, because the chokes and Lf lost the low-frequency loss that the fixed series model gives
+  them, so the model was dropped. Raising vcc_out alone by 120 mV, as a probe, left the output stage
+  at 0.67 dB of its own. The knee is one cause, not the main one.
+- **Attempt 2, more current.** 16% more output current gave 1.23 dB, and 22% more driver current
+  1.23 dB. The first gain compression sets in near 0 dBm output, long before the collector reaches
+  its knee, and follows the rise of Cpi with drive in both stages.
+- **Attempt 3, larger stages and a network tuned for drive.** The driver has eight units at about
+  9 mA and the output stage ten units at 250 times iref (12.5 mA), so the current density and the
+  Cpi share of each unit fall. Co of the output stage (420 fF) and Lf2 (0.26 nH) put the small-signal
+  peak just off 40 GHz, so that the rise of Cpi under drive tunes the stage in. With the choke dampers
+  below, the extracted stages give 0.88 dB at slow_hot, 0.61 dB at slow_cold and at most 0.40 dB at the
+  other corners. PAE at fast_hot fell from 13.0% to 10.4%, which is the price.
+
+## The driver's current followed the HBT corner the wrong way
+The driver is mirror-fed and not calibrated. Its current was 5.3 mA at slow_cold and 6.5 mA at
+fast_hot, lowest where compression needs it most. Two causes: the PMOS feed at 0.2 V of Vsd carries
+10% less at slow_cold, and each unit's base current drops across its 960 ohm ballast while the mirror's
+does not, which takes 13% off the array at wcs. The mirror's base now has its own ballast chain. Two
+units would track the array exactly; the driver has eight, so its current rises a little where the
+base current is high.
+
+## Stages without wire loads had mu below 1 near 7 GHz
+Once the estimated wire loads moved into the layout, the schematic alone showed mu of 0.94 near 7 GHz
+on the output side at fast_cold and 0.997 on the driver side, while the extracted stages stayed above
+1.03. Each choke with Cmu gives a negative input conductance below the collector's resonance, and Rs,
+now 3.6 ohm, damped Lc2 less than before. A 5 ohm rppd at the cold end of Lc1 and a 2 ohm one at the
+cold end of Lc2 lift both sides to at least 1.03 without the layout's capacitance. Cutting the
+stabilisers' 40 GHz loss instead (0.8 nH with 50 ohm) moved the dip into the band, near 35 GHz.
+
+## Extraction cost 1.5 dB of gain
+The first drawn stages lost 1.2 dB of S21 at tt and 1.5 dB at slow_hot against their schematics.
+Each base node carries about 3 fF to ground (Ci's bottom plate and its via stack), each transistor
+base 1.4 fF, and the collector bus about 4 fF a unit. The new sizes were tuned with these loads
+estimated in the stage netlists, and Lc2 resonates the collector with its wiring.
+
+## The comparator's input pair left saturation at a crossing
+With ff MOS and wcs resistors at 85 C and 1.26 V the comparator's offset reached 0.209 mV against
+0.2 mV. The wcs rppd in the folding bias pulled the folding nodes 38 mV lower, which took the input
+pair out of saturation. The folding bias resistor is 10% shorter, and the worst offset over the five
+corners and the crossings is 0.151 mV.
+
+## The planted circuit fault stopped moving a row
+The planted fault gave unit 0 of the driver the size of Co for its Ci. Once the driver is simulated
+from its layout, a patch to its schematic changes nothing that a row sees. The planted circuit fault
+now adds a tenth section to the comparator's reference resistor, which stays schematic, and
+comparator_trip catches it (12% against at most 4.3%).
+
+## stage_gm lost its current probes
+stage_gm read base and collector currents across the stages' estimated wire resistors, which went
+with the drawing. It now reads the base current across unit 0's stopper, with the stopper's
+admittance taken from a lone copy in the same run, and the collector current from the col port less
+the currents of Co and Cf. The extracted unit-0 nets keep their names through two labels in the layout.
 
 ## The start-up run stopped at slow_hot
 With a 10 ns supply ramp at slow_hot, ngspice stopped 78 ns into the run with a too small timestep in

@@ -3,34 +3,39 @@
 Both stages follow the cell of "A Nested Reactive Feedback Power Amplifier for Q-band Operation",
 section III: Ci from the input to each unit's base, Cf from each base to the collector, Co from the
 collector to the output, and Lf from the input to the output. Cmu is Cf plus the array's
-base-collector capacitance. The numbers below were worked by hand from the paper's equations with
-the capacitances and |y21| that the stage_gm bench prints at tt on the schematic.
+base-collector capacitance. The capacitances and |y21| below are those that the stage_gm bench prints
+at tt on the extracted stages (`signoff sim signoff/gemqbandamp.toml stage_gm --corner tt`, with the
+layout keys in place); the rest was worked by hand from the paper's equations.
 
 | | nerf_driver | nerf_output |
 |---|---|---|
-| Units, current | 4 x npn13G2 Nx=2, 6 mA | 8 x npn13G2 Nx=2, 10 mA |
-| Ci, Co | 120 fF, 120 fF | 143 fF, 200 fF |
-| Cmu (Cf + Cbc) | 32 fF | 50 fF |
-| Cpi of the array | about 50 fF | about 90 fF |
-| Ci/Cmu, the open-output voltage gain | 3.8 | 2.9 |
-| Ceff = Ci ∥ Co ∥ Cmu | 21.0 fF | 31.3 fF |
-| Lf for 40 GHz, from Ceff (with Cpi, eq. 10) | 0.75 nH (0.72 nH) | 0.51 nH (0.46 nH) |
-| Lf used | 0.50 nH | 0.52 nH |
-| critical gm, (Ci/Cmu)/50 ohm (eq. 6) | 0.074 S | 0.057 S |
-| array y21 magnitude at 40 GHz | 0.108 S | 0.203 S |
-| S21 magnitude at resonance, eq. 8a, before the Cpi divider | 13.6 dB | 10.9 dB |
-| Cpi divider Ci/(Ci+Cpi) | -3.0 dB | -4.2 dB |
-| 1 dB compression voltage raised by 1 + Cpi/Ci (eq. 11) | 1.42 | 1.63 |
+| Units, current at tt | 8 x npn13G2 Nx=2, 8.8 mA | 10 x npn13G2 Nx=2, 12.5 mA |
+| Ci, Co (drawn) | 205 fF, 302 fF | 184 fF, 422 fF |
+| Ci, extracted | 210 fF | 188 fF |
+| Cmu (Cf + Cbc), extracted | 66 fF | 64 fF |
+| Ci/Cmu, the open-output voltage gain | 3.2 | 2.95 |
+| Ceff = Ci ∥ Co ∥ Cmu | 43 fF | 43 fF |
+| Lf for 40 GHz from Ceff | 0.37 nH | 0.37 nH |
+| Lf used | 0.27 nH | 0.26 nH |
+| critical gm, (Ci/Cmu)/50 ohm (eq. 6) | 0.064 S | 0.059 S |
+| array y21 magnitude at 40 GHz | 0.185 S (0.155 S at slow_hot) | 0.259 S (0.206 S at slow_hot) |
+| gm margin | 2.9 (2.4 at slow_hot) | 4.4 (3.5 at slow_hot) |
 
-The output stage's Lf lands where the equations put it. The driver's Lf1 is shorter than the
-equations' value, because the 0.6 nH choke on its collector and the 0.5 nH stabiliser on its input
-node, which the paper's cell does not have, carry part of the tuning. Its value, and Co of the output
-stage, were set by S-parameter and 40 GHz transient runs of the whole amplifier at tt, slow_hot and
-fast_cold.
+Both Lf values sit below the equations' value. The driver's collector choke and its input stabiliser,
+which the paper's cell does not have, carry part of its tuning. The output stage is tuned on purpose
+a little off 40 GHz at small signal: Cpi grows with drive, and the divider Ci/(Ci+Cpi) of section III.F
+then pulls the stage onto its peak, which holds the gain up near 6 dBm output. Co of the output stage
+is more than twice its Ci for the same reason and to keep the collector's load line low. Lf, Co and the
+collector chokes were set by S-parameter and 40 GHz transient runs of the whole amplifier at slow_hot,
+fast_cold and fast_hot, with the layout's capacitances first estimated in the stage netlists and then
+extracted.
 
-The output stage's Co is larger than its Ci to bring the collector load line to about 40 ohm, so that
-the collector swing at 6 dBm output stays above the 0.4 V knee at 1.2 V.
+The driver has twice the units of the first cut at about 1.5 times its current. Its gm margin at
+slow_hot went from 1.04 to 2.4 on the extracted stage, and its own compression at 6 dBm output from
+0.57 dB to 0.34 dB.
 
 Each array is checked against its critical transconductance at every corner by the rows
-driver_gm_margin and output_gm_margin. The exact form of eq. 6, Ci/(Ceff Zo), gives 0.114 S for the
-driver, above its |y21|; the specification's criterion is (Ci/Cmu)/Zo, which the row uses.
+driver_gm_margin and output_gm_margin. The bench reads the base current across unit 0's stopper and
+the collector current at the col port, so the wiring capacitance from each base node to col (about
+0.45 fF a unit) is counted as array current rather than as Cmu, which puts the margin about 6% low on
+the extracted stages.
