@@ -1,7 +1,7 @@
 import numpy as np
 
 import trim
-from gemq import rf, spicedata
+from gemq import ballast, netlist, rf, spicedata
 
 F0 = 40e9
 PERIODS = 20
@@ -12,21 +12,51 @@ CAL_DRIVE_RISE = 0.01
 
 VECTORS = ["v(rf_source)", "v(rf_in)", "v(xpa.mid)", "v(rf_out)", "v(xpa.xback.col_out)",
            "i(vcd)", "i(vco)", "i(vdd)", "i(l.xpa.xback.xlc2.l1)"]
+TOP = "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp gemq_pa"
+LOAD_50 = "rload rf_out 0 50\n"
+
+# OUTPUT ARRAY BALLASTS
+OUTPUT_STAGE = "xpa.xback.xout"
+LIBRARY = netlist.subckts_of_files([trim.ROOT / "design" / name for name in ("gemq_pa.sp", "nerf_output.sp")])
+BALLASTS = ballast.units(LIBRARY)
+SIZES = sorted({unit.params for unit in BALLASTS})
+# Each ballast size gets a lone rppd with this current in every deck, which gives its resistance at the run's corner.
+REFERENCE_AMPS = 10e-6
+DROPS = [f"drop_{unit.base}" for unit in BALLASTS]
+REFERENCES = [f"v(ballast_ref{index})" for index in range(len(SIZES))]
 
 
-def drive(held, pin_dbm):
+def ballast_lines():
+    """The reference devices, and the drop across each ballast as a vector of its own."""
+    def node(net):
+        return netlist.flat_net(LIBRARY, TOP, OUTPUT_STAGE, net)
+
+    # A port of the stage, such as its bias feed, carries the name of the net outside it.
+    lines = [f"let drop_{unit.base} = v({node('bias')}) - v({node(unit.base)})" for unit in BALLASTS]
+    devices = [f"iballast_ref{index} 0 ballast_ref{index} {REFERENCE_AMPS:g}\n"
+               f"xballast_ref{index} ballast_ref{index} 0 0 rppd {size}\n" for index, size in enumerate(SIZES)]
+    return "".join(devices), "\n".join(lines) + "\n"
+
+
+def drive(held, pin_dbm, load=LOAD_50, name=None):
+    """One 40 GHz transient at the available drive, into load (SPICE lines at rf_out)."""
     emf = 2 * np.sqrt(2 * 50 * rf.watt(pin_dbm))
-    name = f"drive_{pin_dbm:+.0f}dbm".replace("+", "p").replace("-", "m")
+    name = name or f"drive_{pin_dbm:+.0f}dbm".replace("+", "p").replace("-", "m")
+    references, drops = ballast_lines()
     circuit = held + (
-        "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp gemq_pa\n"
+        f"{TOP}\n"
         f"vrf rf_source 0 sin(0 {emf:.6g} {F0:g})\n"
         "rsource rf_source rf_in 50\n"
-        "rload rf_out 0 50\n"
-        ".control\ntran 0.2p 1.5n 0 0.5p\nset wr_singlescale\nset wr_vecnames\n"
-        f"wrdata {name}.txt {' '.join(VECTORS)}\n.endc\n")
+        f"{load}{references}"
+        f".control\ntran 0.2p 1.5n 0 0.5p\n{drops}set wr_singlescale\nset wr_vecnames\n"
+        f"wrdata {name}.txt {' '.join(VECTORS + DROPS + REFERENCES)}\n.endc\n")
     trim.simulate(name, circuit)
-    data = spicedata.read_wrdata(trim.FOLDER / f"{name}.txt", VECTORS)
+    data = spicedata.read_wrdata(trim.FOLDER / f"{name}.txt", VECTORS + DROPS + REFERENCES)
     t = data["time"]
+    resistance = {size: ballast.resistance_ohm(data[reference], REFERENCE_AMPS)
+                  for size, reference in zip(SIZES, REFERENCES)}
+    base_currents = {unit.base: ballast.mean_current(t, data[f"drop_{unit.base}"], resistance[unit.params], F0, PERIODS)
+                     for unit in BALLASTS}
     phasor = {node: rf.fundamental(t, data[node], F0, PERIODS) for node in VECTORS[:4]}
     # ngspice gives a source's current into its positive node, so a supply delivers -i.
     supplies = [-rf.mean_over_periods(t, data[name], F0, PERIODS) for name in VECTORS[5:8]]
@@ -40,6 +70,8 @@ def drive(held, pin_dbm):
         "pdc": rf.dc_power_w(supplies, trim.VDD),
         "iq": -rf.mean_over_periods(t, data["i(l.xpa.xback.xlc2.l1)"], F0, PERIODS),
         "vce_peak": float(np.max(data["v(xpa.xback.col_out)"][window])),
+        "v_out": phasor["v(rf_out)"],
+        "base_currents": base_currents,
     }
 
 
@@ -51,6 +83,7 @@ def main():
     code, _ = trim.calibrate()
     held = trim.held(code)
     runs = [drive(held, level) for level in DRIVES]
+    _, base_current_min = ballast.least(runs[int(np.argmax(DRIVES))]["base_currents"])
     pin = np.array([run["pin"] for run in runs])
     pout = np.array([run["pout"] for run in runs])
 
@@ -82,6 +115,7 @@ def main():
         "driver_comp_db": stage["driver_gain"],
         "output_comp_db": stage["output_gain"],
         "vce_peak_v": runs[-1]["vce_peak"],
+        "base_current_min_ua": base_current_min * 1e6,
         "pout_max_dbm": float(pout[-1]),
         "cal_drive_limit_dbm": limit,
     }
@@ -89,4 +123,5 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-main()
+if __name__ == "__main__":
+    main()
