@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 STAGES := nerf_driver nerf_output
 
-.PHONY: all setup rtl synth layout layout-png test signoff main check clean
+.PHONY: all setup rtl synth layout layout-png test signoff main check ruggedness clean
 
 all: rtl synth
 
@@ -47,6 +47,17 @@ main: setup all
 	signoff sim signoff/gemqbandamp.toml whole --corner tt
 
 check: signoff test
+
+# RUGGEDNESS, outside CI
+# The bench runs two ngspice decks at a time, so signoff gets one core.
+RUGGED_CORNERS := tt fast_cold fast_hot
+
+ruggedness: rtl
+	status=0; \
+	for corner in $(RUGGED_CORNERS); do \
+		signoff sim signoff/gemqbandamp.toml ruggedness --corner $$corner -j 1 --out $(BUILD)/ruggedness/$$corner || status=1; \
+	done; \
+	PYTHONPATH=. $(PYTHON) benches/ruggedness.py --report $(BUILD)/ruggedness $(RUGGED_CORNERS) && exit $$status
 
 clean:
 	rm -rf $(BUILD)
