@@ -86,7 +86,7 @@ check: signoff test
 # The bench runs two ngspice decks at a time, so signoff gets one core.
 RUGGED_CORNERS := tt fast_cold fast_hot
 
-ruggedness: rtl
+ruggedness: rtl layout
 	status=0; \
 	for corner in $(RUGGED_CORNERS); do \
 		signoff sim signoff/gemqbandamp.toml ruggedness --corner $$corner -j 1 --out $(BUILD)/ruggedness/$$corner || status=1; \

@@ -306,8 +306,9 @@ def draw_stage(layout, name, units, ci, cf, co, chain):
     d.box("tm2", top.left, bias_mid - BUS / 2, island + BUS, bias_mid + BUS / 2)
     d.cuts("tm1", top.left, bias_mid - BUS / 2, top.right, bias_mid + BUS / 2)
 
-    # PROBES on unit 0
-    d.label("b0", "m5", centers[0], (bk_bottom + bk_top) / 2)
+    # PROBES: every base node, and unit 0's transistor base
+    for k, x in enumerate(centers):
+        d.label(f"b{k}", "m5", x, (bk_bottom + bk_top) / 2)
     d.label("bs0", "m1", centers[0] + (base.left + base.right) / 2, (stopper_y + stopper_top.bottom + base.top) / 2)
 
     # PORTS
