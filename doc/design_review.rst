@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. A second review of the
-plan added C1 to C4. Each finding keeps its failing case, its severity, the fix taken and the test or
+plan added C1 to C4. The first landing, a whole amplifier on transistors, was reviewed in turn, which
+added R11 to R20. Each finding keeps its failing case, its severity, the fix taken and the test or
 run that covers it. Rows of the project's own configuration are named as in
 ``signoff/gemqbandamp.toml``; "pending" means the covering part is listed in ``signoff/pending``.
 
@@ -33,13 +34,15 @@ run that covers it. Rows of the project's own configuration are named as in
      - The uncascoded reference copy into Rr carried 5 to 9% too much, and the bench's 1 Mohm across
        iref leaked 1%.
      - blocks iq_calibrated
-     - Cascoded copy in strong inversion; target is 200 times the pin current; 100 Mohm in benches.
+     - Cascoded copy in strong inversion; target is a fixed multiple of the pin current (250 times
+       since the output stage grew to ten units); 100 Mohm in benches.
      - calibration bench prints ipin_ua beside iq_error_pct; comparator bench holds the trip point.
    * - R4
      - A 3-unit driver at 5 mA sat below its critical transconductance at slow_hot.
      - blocks s21_40ghz, s11_40ghz
-     - Four units at 6 mA, Ci/Cmu of 3.8.
-     - stage_gm bench, rows driver_gm_margin and output_gm_margin at five corners.
+     - Four units at 6 mA, Ci/Cmu of 3.8; since R12 eight units at about 9 mA, Ci/Cmu of 3.2.
+     - stage_gm bench, rows driver_gm_margin and output_gm_margin at five corners, on the extracted
+       stages.
    * - R5
      - A driver biased at 5 mA compresses before the output stage needs 2 dBm.
      - blocks compression_6dbm
@@ -48,7 +51,7 @@ run that covers it. Rows of the project's own configuration are named as in
    * - R6
      - Diode mirrors at their arrays' density drew more bias than budgeted, and PAE fell below 10%.
      - PAE margin
-     - Nx=1 mirrors at one eighth and one sixteenth of the arrays' emitters, 1.4 mA in all.
+     - Nx=1 mirrors, now at one sixteenth and one twentieth of the arrays' emitters.
      - compression bench prints each supply's current at 6 dBm output; row pae_6dbm.
    * - R7
      - The Lf1-Lf2 path is a lossless series path at low frequency, so mu sits at exactly 1 near
@@ -60,18 +63,21 @@ run that covers it. Rows of the project's own configuration are named as in
      - A models configuration runs no extraction, so rows that need extracted transistors would run
        on schematics.
      - blocks five rows on their extracted basis
-     - Each stage gets a layout key and a kind analog configuration once drawn.
-     - pending (layout).
+     - Both stages are drawn by layout/pa_core.py; each has a layout key in
+       ``signoff/gemqbandamp.toml`` and a kind analog configuration of its own.
+     - The layout keys: every row of ``signoff/gemqbandamp.toml`` simulates the extracted stages, and
+       ``signoff/nerf_driver.toml`` and ``signoff/nerf_output.toml`` run DRC, LVS and a bias-ratio row.
    * - R9
      - At slow_cold the feeds into Qm2 at code 31 had 2 mV of headroom.
      - trim range margin
      - PMOS feeds and a gate-switched DAC in moderate inversion.
      - headroom bench at code 11111, rows feed_drv_headroom, feed_out_headroom, dac_headroom.
    * - R10
-     - The avalanche corner was named as fast_cold; it is fast_hot.
+     - The plan named fast_hot as the avalanche corner.
      - documentation
-     - Corrected.
-     - compression bench reports vce_peak_v at every corner (row vce_peak).
+     - Settled by the ruggedness sweep (R13): fast_cold, with the least unit base current (1.28 uA, 3:1 at 135 deg) and the highest collector peak (2.48 V, 3:1 at 0 deg).
+     - compression bench reports vce_peak_v at every corner (row vce_peak); ``make ruggedness``
+       (doc/ruggedness.md).
    * - C1
      - Lf1 and Lf2 joined rf_in, mid and rf_out at DC, so a DC-coupled neighbour drove current through
        both ports and the stabiliser.
@@ -97,3 +103,73 @@ run that covers it. Rows of the project's own configuration are named as in
      - stability
      - Each side of mid is analysed between its own ports.
      - sparam bench, rows stability_driver_side, stability_output_side, mid_loop_gain, mid_loop_encirclements.
+   * - R11
+     - Gain compression at 6 dBm output was 1.35 dB at slow_hot and 1.002 dB at slow_cold.
+     - blocks compression_6dbm
+     - Eight driver units at about 9 mA, ten output units at 250 times iref (12.5 mA), Rs of 3.6 ohm,
+       mirror base ballast, and an output network tuned so that Cpi's rise under drive tunes it in.
+       Three attempts are in doc/failures.md. PAE at fast_hot fell from 13.0% to 10.4%.
+     - row compression_6dbm at five corners on the extracted stages: 0.88 dB at slow_hot, the worst.
+   * - R12
+     - The driver's |y21| was 1.04 times its critical transconductance at slow_hot, with nothing left
+       for the layout's capacitance.
+     - may block s21_40ghz extracted
+     - Twice the units at 1.5 times the current; Ci/Cmu of 3.2.
+     - row driver_gm_margin on the extracted driver: 2.4 at slow_hot.
+   * - R13
+     - About 1 kohm of base feed lets avalanche current reverse a unit's base current; a reviewers'
+       run found -1.5 uA at fast_cold with +2 dBm available.
+     - ruggedness, documentation
+     - No change to the base feed. With the larger output stage the least unit base current at
+       +2 dBm into 50 ohm is positive at every corner (5.5 uA at fast_cold, the least). Into mismatched loads it
+       stays positive as well, at least 1.28 uA at fast_cold on the 3:1 circle, while the collector
+       peaks at up to 2.48 V, beyond the npn13G2 model's valid range of 2.0 V.
+     - compression bench prints base_current_min_ua (row output_base_current, at least 0);
+       ``make ruggedness`` at tt, fast_cold and fast_hot (doc/ruggedness.md).
+   * - R14
+     - bias_ref's start-up and the comparator's kick had no row showing that they start.
+     - blocks startup
+     - The startup bench ramps the supplies in 10 ns and 100 us with reset held and no clock.
+     - row startup at five corners and both ramps: at most 0.38 us.
+   * - R15
+     - Only the five corners had been run.
+     - closes the corners
+     - ``make crossings`` runs each block's shortest bench at slow_cold with 1.26 V, fast_hot with
+       1.14 V, and slow transistors against fast passives and the reverse. The comparator's folding
+       bias was shortened after an offset of 0.209 mV at ff MOS with wcs resistors, 85 C.
+     - doc/crossings.md.
+   * - R16
+     - Drawing removes the wire resistors that stage_gm and the base-current figure probed, and the
+       planted circuit fault patched the driver, which then moves no row.
+     - blocks two rows and the fault check
+     - stage_gm reads port currents and the drop across unit 0's stopper with the stopper's
+       admittance from a lone copy; the base current reads the drop across each ballast. Every
+       base node is labelled in the layout. The planted circuit fault adds a section to the
+       comparator's reference resistor.
+     - rows driver_gm_margin, output_gm_margin and output_base_current on the extracted stages;
+       the fault, caught by comparator_trip.
+   * - R17
+     - A settle time counted from the end of a 100 us ramp is negative for a circuit that works, and
+       a running controller disturbs vbp after the ramp.
+     - blocks startup
+     - The figure is the larger of 0 and the last exit from the 1% band after the ramp; the startup
+       bench holds reset with no clock.
+     - row startup; tests/test_startup.py.
+   * - R18
+     - Nothing tied rst_n to the supplies, so a slow ramp would calibrate near 0.6 V.
+     - iq_calibrated in use
+     - The README's port notes: rst_n low for at least 1 us after the supplies and iref are within
+       range.
+     - row iq_after_slow_ramp: one calibration after a 100 us ramp at tt.
+   * - R19
+     - A lower base impedance has little gain to spend, about 0.9 dB a mS.
+     - margin on s21_40ghz and mu
+     - The ballast stays at 960 ohm; R13's rows show the base current positive without a change.
+     - rows output_base_current and s21_40ghz.
+   * - R20
+     - The base stoppers and stabiliser resistors were shorter than rppd's 0.5 um minimum and would be
+       drawn 15% high, unseen by LVS.
+     - margin, LVS blind spot
+     - Stoppers w=4.6u l=0.5u and stabilisers w=2.7u l=0.5u, at the same resistance; the layout
+       script stops when a PCell changes a parameter or draws a body of another size.
+     - tests/test_layout.py compares every drawn resistor and capacitor body with the schematic.

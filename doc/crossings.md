@@ -22,109 +22,93 @@ least and the greatest. The count is the row's own unless the command sets `--sa
 
 ## Misses and failures
 
-- sparam at fast_transistors_slow_passives_cold: row stability_driver_side missed, 0.99392 against at least 1.
-- comparator at fast_transistors_slow_passives_hot: row comparator_offset missed, 0.20935 mV against at least -0.2, at most 0.2.
-- stage_gm at slow_cold_1v26: row driver_gm_margin not measured.
-- stage_gm at slow_cold_1v26: row output_gm_margin not measured.
-- stage_gm at slow_cold_1v26: the run failed with `Error: no such function as ac1.v, or ac1.v(xd.bq0) is not available.`.
-- stage_gm at fast_hot_1v14: row driver_gm_margin not measured.
-- stage_gm at fast_hot_1v14: row output_gm_margin not measured.
-- stage_gm at fast_hot_1v14: the run failed with `Error: no such function as ac1.v, or ac1.v(xd.bq0) is not available.`.
-- stage_gm at slow_transistors_fast_passives: row driver_gm_margin not measured.
-- stage_gm at slow_transistors_fast_passives: row output_gm_margin not measured.
-- stage_gm at slow_transistors_fast_passives: the run failed with `Error: no such function as ac1.v, or ac1.v(xd.bq0) is not available.`.
-- stage_gm at fast_transistors_slow_passives_cold: row driver_gm_margin not measured.
-- stage_gm at fast_transistors_slow_passives_cold: row output_gm_margin not measured.
-- stage_gm at fast_transistors_slow_passives_cold: the run failed with `Error: no such function as ac1.v, or ac1.v(xd.bq0) is not available.`.
-- stage_gm at fast_transistors_slow_passives_hot: row driver_gm_margin not measured.
-- stage_gm at fast_transistors_slow_passives_hot: row output_gm_margin not measured.
-- stage_gm at fast_transistors_slow_passives_hot: the run failed with `Error: no such function as ac1.v, or ac1.v(xd.bq0) is not available.`.
+Every row was met at every crossing.
 
 ## calibration
 
-Basis: Schematic of sg13g2_buf_1, nerf_driver, ind_q15, nerf_output, bias_ref and 2 more (netlists judged: schematic).
+Basis: Schematic of sg13g2_buf_1, ind_q15, bias_ref, cal_dac, iq_comparator (netlists judged: schematic).
 
 | Row | Limit | slow_cold_1v26 | fast_hot_1v14 | slow_transistors_fast_passives | fast_transistors_slow_passives_cold | fast_transistors_slow_passives_hot |
 |---|---|---|---|---|---|---|
-| iq_calibrated | at most 8 | 1.2829 % (0.1793 to 1.2829), met | 1.3435 % (0.089248 to 1.3435), met | 1.0636 % (0.057368 to 1.0636), met | 0.46418 % (0.23584 to 0.46418), met | 1.4501 % (0.0031762 to 1.4501), met |
-| iq_uncalibrated | no limit | 4.6344 % (1.1707 to 7.5979), reported | 13.457 % (0.3705 to 13.457), reported | 0.67846 % (0.67846 to 11.883), reported | 16.138 % (1.8838 to 16.138), reported | 18.078 % (3.5574 to 18.078), reported |
-| pdc_quiescent | at most 48 | 21.801 mW, met | 20.47 mW, met | 19.522 mW, met | 22.646 mW, met | 23.119 mW, met |
+| iq_calibrated | at most 8 | 4.9804 % (1.7169 to 4.9804), met | 3.5141 % (0.12171 to 3.5141), met | 5.6759 % (0.092847 to 5.6759), met | 2.501 % (0.48918 to 2.501), met | 2.6602 % (1.1194 to 2.6602), met |
+| iq_uncalibrated | no limit | 16.961 % (7.3762 to 16.961), reported | 11.719 % (11.719 to 24.053), reported | 18.492 % (3.6784 to 18.492), reported | 10.775 % (10.775 to 26.047), reported | 7.5928 % (7.5928 to 29.674), reported |
+| pdc_quiescent | at most 48 | 28.174 mW, met | 25.92 mW, met | 25.843 mW, met | 28.585 mW, met | 29.064 mW, met |
 
 Figures printed by the nominal run of each crossing:
 
 | Figure | slow_cold_1v26 | fast_hot_1v14 | slow_transistors_fast_passives | fast_transistors_slow_passives_cold | fast_transistors_slow_passives_hot |
 |---|---|---|---|---|---|
-| ilc_uncal | -0.0099689 | -0.010788 | -0.0094891 | -0.011035 | -0.011227 |
-| iq_uncal | 0.0099689 | 0.010788 | 0.0094891 | 0.011035 | 0.011227 |
+| ilc_uncal | -0.012795 | -0.013708 | -0.012408 | -0.013889 | -0.014339 |
+| iq_uncal | 0.012795 | 0.013708 | 0.012408 | 0.013889 | 0.014339 |
 | ipin_uncal | 4.9995e-05 | 4.9996e-05 | 4.9995e-05 | 4.9996e-05 | 4.9996e-05 |
-| iq_uncal_offset_pct | -0.30064 | 7.8899 | -5.0991 | 10.359 | 12.28 |
-| iq_uncal_error_pct | 0.30064 | 7.8899 | 5.0991 | 10.359 | 12.28 |
+| iq_uncal_offset_pct | 2.3727 | 9.671 | -0.72407 | 11.121 | 14.724 |
+| iq_uncal_error_pct | 2.3727 | 9.671 | 0.72407 | 11.121 | 14.724 |
 | t_done | 1.3201e-06 | 1.3201e-06 | 1.3201e-06 | 1.3201e-06 | 1.3201e-06 |
 | cal_done_ns | 1320.1 | 1320.1 | 1320.1 | 1320.1 | 1320.1 |
-| ilc | -0.01 | -0.010121 | -0.0099636 | -0.010046 | -0.010238 |
-| iq_cal | 0.01 | 0.010121 | 0.0099635 | 0.010046 | 0.010238 |
+| ilc | -0.012535 | -0.01253 | -0.012488 | -0.012633 | -0.012384 |
+| iq_cal | 0.012535 | 0.01253 | 0.012488 | 0.012633 | 0.012384 |
 | ipin | 4.9995e-05 | 4.9996e-05 | 4.9995e-05 | 4.9996e-05 | 4.9996e-05 |
-| iq_error_pct | 0.010607 | 1.2164 | 0.35406 | 0.4698 | 2.3844 |
-| iq_ma | 10 | 10.121 | 9.9635 | 10.046 | 10.238 |
+| iq_error_pct | 0.29233 | 0.24685 | 0.082327 | 1.0731 | 0.91533 |
+| iq_ma | 12.535 | 12.53 | 12.488 | 12.633 | 12.384 |
 | ipin_ua | 49.995 | 49.996 | 49.995 | 49.996 | 49.996 |
-| idrv | -0.0056449 | -0.0061271 | -0.0054426 | -0.0062459 | -0.0063706 |
-| iout | -0.01005 | -0.010171 | -0.010014 | -0.010096 | -0.010288 |
-| ibias | -0.0016073 | -0.0016586 | -0.0016684 | -0.0016313 | -0.0016901 |
-| pdc_mw | 21.801 | 20.47 | 19.522 | 22.646 | 23.119 |
-| bit4 | 1.26 | 4.7694e-06 | 1.14 | 1.1792e-07 | 4.7437e-06 |
-| bit3 | 9.6966e-09 | 1.14 | 1.0194e-07 | 1.26 | 1.26 |
-| bit2 | 9.6964e-09 | 1.14 | 1.0194e-07 | 1.26 | 1.26 |
-| bit1 | 9.6965e-09 | 4.7694e-06 | 1.14 | 1.1792e-07 | 4.7437e-06 |
-| bit0 | 9.6965e-09 | 1.14 | 1.0194e-07 | 1.1792e-07 | 4.7437e-06 |
-| code_found | 16 | 13 | 18 | 12 | 12 |
+| idrv | -0.0084176 | -0.0087648 | -0.0087346 | -0.0086167 | -0.0092349 |
+| iout | -0.012585 | -0.01258 | -0.012538 | -0.012683 | -0.012435 |
+| ibias | -0.0013577 | -0.0013925 | -0.0013963 | -0.0013871 | -0.0013975 |
+| pdc_mw | 28.174 | 25.92 | 25.843 | 28.585 | 29.064 |
+| bit4 | 9.6962e-09 | 4.7694e-06 | 1.14 | 1.1792e-07 | 4.7437e-06 |
+| bit3 | 1.26 | 1.14 | 1.0194e-07 | 1.26 | 1.26 |
+| bit2 | 1.26 | 1.14 | 1.0194e-07 | 1.26 | 4.7437e-06 |
+| bit1 | 1.26 | 4.7694e-06 | 1.0194e-07 | 1.1792e-07 | 1.26 |
+| bit0 | 1.26 | 4.7694e-06 | 1.0194e-07 | 1.1792e-07 | 4.7437e-06 |
+| code_found | 15 | 12 | 16 | 12 | 10 |
 
 | Crossing | Command | Time | Exit |
 |---|---|---|---|
-| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml calibration --corner slow_cold --at vdd=1.26 --samples 4 -j 1 --out build/crossings/calibration.slow_cold_1v26` | 157 s | 0 |
-| fast_hot_1v14 | `signoff sim signoff/gemqbandamp.toml calibration --corner fast_hot --at vdd=1.14 --samples 4 -j 1 --out build/crossings/calibration.fast_hot_1v14` | 154 s | 0 |
-| slow_transistors_fast_passives | `signoff sim crossings/gemqbandamp.toml calibration --corner slow_transistors_fast_passives --samples 4 -j 1 --out build/crossings/calibration.slow_transistors_fast_passives` | 148 s | 0 |
-| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml calibration --corner fast_transistors_slow_passives_cold --samples 4 -j 1 --out build/crossings/calibration.fast_transistors_slow_passives_cold` | 152 s | 0 |
-| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml calibration --corner fast_transistors_slow_passives_hot --samples 4 -j 1 --out build/crossings/calibration.fast_transistors_slow_passives_hot` | 173 s | 0 |
+| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml calibration --corner slow_cold --at vdd=1.26 --samples 4 -j 1 --out build/crossings/calibration.slow_cold_1v26` | 207 s | 0 |
+| fast_hot_1v14 | `signoff sim signoff/gemqbandamp.toml calibration --corner fast_hot --at vdd=1.14 --samples 4 -j 1 --out build/crossings/calibration.fast_hot_1v14` | 200 s | 0 |
+| slow_transistors_fast_passives | `signoff sim crossings/gemqbandamp.toml calibration --corner slow_transistors_fast_passives --samples 4 -j 1 --out build/crossings/calibration.slow_transistors_fast_passives` | 257 s | 0 |
+| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml calibration --corner fast_transistors_slow_passives_cold --samples 4 -j 1 --out build/crossings/calibration.fast_transistors_slow_passives_cold` | 182 s | 0 |
+| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml calibration --corner fast_transistors_slow_passives_hot --samples 4 -j 1 --out build/crossings/calibration.fast_transistors_slow_passives_hot` | 232 s | 0 |
 
 ## sparam
 
-Basis: Schematic of nerf_driver, nerf_output, bias_ref, cal_dac, iq_comparator and 2 more (netlists judged: schematic).
+Basis: Schematic of bias_ref, cal_dac, iq_comparator, ind_q15, sg13g2_buf_1 (netlists judged: schematic).
 
 | Row | Limit | slow_cold_1v26 | fast_hot_1v14 | slow_transistors_fast_passives | fast_transistors_slow_passives_cold | fast_transistors_slow_passives_hot |
 |---|---|---|---|---|---|---|
-| s21_40ghz | at least 8 | 12.402 dB, met | 12.199 dB, met | 9.4776 dB, met | 15.304 dB, met | 13.776 dB, met |
-| s11_40ghz | at most -6 | -12.533 dB, met | -12.56 dB, met | -11.812 dB, met | -13.455 dB, met | -12.654 dB, met |
-| mu_1_100ghz | at least 1 | 1.2338, met | 1.1744, met | 1.1744, met | 1.1538, met | 1.1972, met |
-| stability_driver_side | at least 1 | 1.0805, met | 1.1163, met | 1.2161, met | 0.99392, **missed** | 1.0255, met |
-| stability_output_side | at least 1 | 1.116, met | 1.088, met | 1.0881, met | 1.0467, met | 1.0884, met |
-| mid_loop_gain | at most 0.99 | 0.1751, met | 0.12692, met | 0.11121, met | 0.1962, met | 0.18601, met |
+| s21_40ghz | at least 8 | 12.941 dB, met | 11.041 dB, met | 9.2098 dB, met | 15.061 dB, met | 13.623 dB, met |
+| s11_40ghz | at most -6 | -13.692 dB, met | -12.711 dB, met | -13.566 dB, met | -13.382 dB, met | -13.977 dB, met |
+| mu_1_100ghz | at least 1 | 1.1168, met | 1.0884, met | 1.0884, met | 1.1165, met | 1.117, met |
+| stability_driver_side | at least 1 | 1.086, met | 1.0736, met | 1.1136, met | 1.0505, met | 1.0572, met |
+| stability_output_side | at least 1 | 1.057, met | 1.0433, met | 1.0434, met | 1.0569, met | 1.0571, met |
+| mid_loop_gain | at most 0.99 | 0.45027, met | 0.40154, met | 0.37245, met | 0.4877, met | 0.45646, met |
 | mid_loop_encirclements | at most 0 | 0, met | 0, met | 0, met | 0, met | 0, met |
 
 Figures printed by the nominal run of each crossing:
 
 | Figure | slow_cold_1v26 | fast_hot_1v14 | slow_transistors_fast_passives | fast_transistors_slow_passives_cold | fast_transistors_slow_passives_hot |
 |---|---|---|---|---|---|
-| code_found | 16 | 13 | 18 | 12 | 12 |
-| s21_40g_db | 12.402 | 12.199 | 9.4776 | 15.304 | 13.776 |
-| s11_40g_db | -12.533 | -12.56 | -11.812 | -13.455 | -12.654 |
-| s22_40g_db | -18.235 | -30.931 | -28.146 | -20.274 | -25.878 |
-| s12_40g_db | -34.926 | -30.734 | -30.608 | -34.355 | -34.632 |
-| mu_min | 1.2338 | 1.1744 | 1.1744 | 1.1538 | 1.1972 |
-| mu_min_ghz | 1 | 1 | 1 | 8 | 8.5 |
-| mu_1g | 1.2338 | 1.1744 | 1.1744 | 1.2337 | 1.2344 |
-| mu_front_min | 1.0805 | 1.1163 | 1.2161 | 0.99392 | 1.0255 |
-| mu_back_min | 1.116 | 1.088 | 1.0881 | 1.0467 | 1.0884 |
-| mid_loop_gain | 0.1751 | 0.12692 | 0.11121 | 0.1962 | 0.18601 |
+| code_found | 15 | 12 | 16 | 12 | 10 |
+| s21_40g_db | 12.941 | 11.041 | 9.2098 | 15.061 | 13.623 |
+| s11_40g_db | -13.692 | -12.711 | -13.566 | -13.382 | -13.977 |
+| s22_40g_db | -12.838 | -8.6243 | -10.742 | -9.1065 | -10.028 |
+| s12_40g_db | -26.569 | -23.862 | -22.287 | -27.94 | -26.063 |
+| mu_min | 1.1168 | 1.0884 | 1.0884 | 1.1165 | 1.117 |
+| mu_min_ghz | 1 | 1 | 1 | 1 | 1 |
+| mu_1g | 1.1168 | 1.0884 | 1.0884 | 1.1165 | 1.117 |
+| mu_front_min | 1.086 | 1.0736 | 1.1136 | 1.0505 | 1.0572 |
+| mu_back_min | 1.057 | 1.0433 | 1.0434 | 1.0569 | 1.0571 |
+| mid_loop_gain | 0.45027 | 0.40154 | 0.37245 | 0.4877 | 0.45646 |
 | mid_loop_encirclements | 0 | 0 | 0 | 0 | 0 |
-| mid_loop_distance | 0.82413 | 0.87284 | 0.88873 | 0.80215 | 0.81302 |
+| mid_loop_distance | 0.54642 | 0.59548 | 0.62473 | 0.50924 | 0.53971 |
 
 | Crossing | Command | Time | Exit |
 |---|---|---|---|
-| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml sparam --corner slow_cold --at vdd=1.26 -j 1 --out build/crossings/sparam.slow_cold_1v26` | 38 s | 0 |
-| fast_hot_1v14 | `signoff sim signoff/gemqbandamp.toml sparam --corner fast_hot --at vdd=1.14 -j 1 --out build/crossings/sparam.fast_hot_1v14` | 35 s | 0 |
-| slow_transistors_fast_passives | `signoff sim crossings/gemqbandamp.toml sparam --corner slow_transistors_fast_passives -j 1 --out build/crossings/sparam.slow_transistors_fast_passives` | 31 s | 0 |
-| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml sparam --corner fast_transistors_slow_passives_cold -j 1 --out build/crossings/sparam.fast_transistors_slow_passives_cold` | 36 s | 1 |
-| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml sparam --corner fast_transistors_slow_passives_hot -j 1 --out build/crossings/sparam.fast_transistors_slow_passives_hot` | 39 s | 0 |
+| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml sparam --corner slow_cold --at vdd=1.26 -j 1 --out build/crossings/sparam.slow_cold_1v26` | 47 s | 0 |
+| fast_hot_1v14 | `signoff sim signoff/gemqbandamp.toml sparam --corner fast_hot --at vdd=1.14 -j 1 --out build/crossings/sparam.fast_hot_1v14` | 48 s | 0 |
+| slow_transistors_fast_passives | `signoff sim crossings/gemqbandamp.toml sparam --corner slow_transistors_fast_passives -j 1 --out build/crossings/sparam.slow_transistors_fast_passives` | 50 s | 0 |
+| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml sparam --corner fast_transistors_slow_passives_cold -j 1 --out build/crossings/sparam.fast_transistors_slow_passives_cold` | 42 s | 0 |
+| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml sparam --corner fast_transistors_slow_passives_hot -j 1 --out build/crossings/sparam.fast_transistors_slow_passives_hot` | 40 s | 0 |
 
 ## comparator
 
@@ -132,69 +116,69 @@ Basis: Schematic of bias_ref, iq_comparator, sg13g2_buf_1 (netlists judged: sche
 
 | Row | Limit | slow_cold_1v26 | fast_hot_1v14 | slow_transistors_fast_passives | fast_transistors_slow_passives_cold | fast_transistors_slow_passives_hot |
 |---|---|---|---|---|---|---|
-| comparator_trip | at least -2.25, at most 4.75 | -0.63574 % (-0.63574 to 2.8367), met | 3.2837 % (-0.6029 to 3.2837), met | -1.0087 % (-1.0087 to 2.7715), met | 3.023 % (-0.37083 to 3.023), met | 3.3402 % (-0.21944 to 3.3402), met |
-| comparator_offset | at least -0.2, at most 0.2 | -0.04463 mV, met | 0.09698 mV, met | -0.04782 mV, met | 0.03489 mV, met | 0.20935 mV, **missed** |
-| comparator_high | at least 1 | 1.26 V, met | 1.1331 V, met | 1.1395 V, met | 1.2598 V (1.2598 to 1.2599), met | 1.2518 V, met |
-| comparator_low | at most 0.14 | 3.9538e-07 V, met | 0.00093504 V, met | 2.9135e-05 V, met | 4.6497e-06 V, met | 0.0011308 V, met |
+| comparator_trip | at least -2.7, at most 4.3 | -1.3484 % (-1.3484 to 2.9259), met | -2.2392 % (-2.2392 to 3.2476), met | -2.6571 % (-2.6571 to 2.8594), met | 3.1243 % (-1.127 to 3.1243), met | -1.546 % (-1.546 to 3.1152), met |
+| comparator_offset | at least -0.2, at most 0.2 | -0.04117 mV, met | 0.08848 mV, met | -0.04595 mV, met | 0.03385 mV, met | 0.15086 mV, met |
+| comparator_high | at least 1 | 1.26 V, met | 1.1333 V, met | 1.1394 V, met | 1.2598 V (1.2598 to 1.2599), met | 1.2527 V, met |
+| comparator_low | at most 0.14 | 3.9534e-07 V, met | 0.0008923 V, met | 2.9914e-05 V, met | 4.6458e-06 V, met | 0.00092714 V, met |
 
 Figures printed by the nominal run of each crossing:
 
 | Figure | slow_cold_1v26 | fast_hot_1v14 | slow_transistors_fast_passives | fast_transistors_slow_passives_cold | fast_transistors_slow_passives_hot |
 |---|---|---|---|---|---|
-| itrip | 0.010114 | 0.010149 | 0.010105 | 0.010133 | 0.010173 |
+| itrip | 0.012587 | 0.012627 | 0.012576 | 0.01261 | 0.012645 |
 | ipin | 4.9995e-05 | 4.9996e-05 | 4.9995e-05 | 4.9996e-05 | 4.9996e-05 |
-| drop_rs | 0.049431 | 0.041657 | 0.04148 | 0.049524 | 0.050207 |
+| drop_rs | 0.049435 | 0.041648 | 0.041482 | 0.049523 | 0.050148 |
 | drop_rr | 0.049476 | 0.04156 | 0.041528 | 0.049489 | 0.049997 |
-| cmp_high_v | 1.26 | 1.1331..1.1331 | 1.1395..1.1395 | 1.2598..1.2599 | 1.2518..1.2518 |
-| cmp_low_v | 3.9538e-07 | 0.00093504..0.00093504 | 2.9135e-05..2.9135e-05 | 4.6497e-06..4.6497e-06 | 0.0011308..0.0011308 |
-| supply | 0.00015791 | 0.00016554 | 0.00014461 | 0.0001901 | 0.00017861 |
+| cmp_high_v | 1.26 | 1.1333 | 1.1394..1.1394 | 1.2598..1.2599 | 1.2527..1.2527 |
+| cmp_low_v | 3.9534e-07..3.9534e-07 | 0.0008923 | 2.9914e-05..2.9914e-05 | 4.6458e-06..4.6458e-06 | 0.00092714..0.00092714 |
+| supply | 0.00015764 | 0.00016536 | 0.00014439 | 0.00018994 | 0.00017846 |
 | bias_supply | 0.00010445 | 0.00010644 | 0.00010437 | 0.0001069 | 0.00010703 |
-| trip_error_pct | 1.1497 | 1.4942 | 1.0647 | 1.3374 | 1.7402 |
-| trip_offset_mv | -0.04463 | 0.09698 | -0.04782 | 0.03489 | 0.20935 |
-| comparator_ua | 157.91 | 165.53 | 144.61 | 190.1 | 178.61 |
+| trip_error_pct | 0.70719 | 1.0225 | 0.62003 | 0.88489 | 1.1698 |
+| trip_offset_mv | -0.04117 | 0.08848 | -0.04595 | 0.03385 | 0.15086 |
+| comparator_ua | 157.64 | 165.36 | 144.39 | 189.94 | 178.46 |
 | bias_ref_ua | 104.45 | 106.44 | 104.37 | 106.9 | 107.03 |
-| comparator_gain | 99767 | 58823 | 74353 | 83792 | 54369 |
+| comparator_gain | 1.1995e+05 | 66289 | 88758 | 96607 | 63563 |
 
 | Crossing | Command | Time | Exit |
 |---|---|---|---|
-| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml comparator --corner slow_cold --at vdd=1.26 -j 1 --out build/crossings/comparator.slow_cold_1v26` | 25 s | 0 |
-| fast_hot_1v14 | `signoff sim signoff/gemqbandamp.toml comparator --corner fast_hot --at vdd=1.14 -j 1 --out build/crossings/comparator.fast_hot_1v14` | 20 s | 0 |
-| slow_transistors_fast_passives | `signoff sim crossings/gemqbandamp.toml comparator --corner slow_transistors_fast_passives -j 1 --out build/crossings/comparator.slow_transistors_fast_passives` | 19 s | 0 |
-| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml comparator --corner fast_transistors_slow_passives_cold -j 1 --out build/crossings/comparator.fast_transistors_slow_passives_cold` | 21 s | 0 |
-| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml comparator --corner fast_transistors_slow_passives_hot -j 1 --out build/crossings/comparator.fast_transistors_slow_passives_hot` | 23 s | 1 |
+| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml comparator --corner slow_cold --at vdd=1.26 -j 1 --out build/crossings/comparator.slow_cold_1v26` | 43 s | 0 |
+| fast_hot_1v14 | `signoff sim signoff/gemqbandamp.toml comparator --corner fast_hot --at vdd=1.14 -j 1 --out build/crossings/comparator.fast_hot_1v14` | 34 s | 0 |
+| slow_transistors_fast_passives | `signoff sim crossings/gemqbandamp.toml comparator --corner slow_transistors_fast_passives -j 1 --out build/crossings/comparator.slow_transistors_fast_passives` | 30 s | 0 |
+| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml comparator --corner fast_transistors_slow_passives_cold -j 1 --out build/crossings/comparator.fast_transistors_slow_passives_cold` | 33 s | 0 |
+| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml comparator --corner fast_transistors_slow_passives_hot -j 1 --out build/crossings/comparator.fast_transistors_slow_passives_hot` | 36 s | 0 |
 
 ## headroom
 
-Basis: Schematic of bias_ref, cal_dac, nerf_driver, nerf_output (netlists judged: schematic).
+Basis: Schematic of bias_ref, cal_dac (netlists judged: schematic).
 
 | Row | Limit | slow_cold_1v26 | fast_hot_1v14 | slow_transistors_fast_passives | fast_transistors_slow_passives_cold | fast_transistors_slow_passives_hot |
 |---|---|---|---|---|---|---|
-| feed_drv_headroom | at least 0 | 235.78 mV, met | 190.69 mV, met | 168.64 mV, met | 253.62 mV, met | 309.34 mV, met |
-| feed_out_headroom | at least 0 | 227.14 mV, met | 181.92 mV, met | 159.19 mV, met | 246.77 mV, met | 300.49 mV, met |
-| dac_headroom | at least 0 | 227.14 mV, met | 181.92 mV, met | 159.19 mV, met | 246.77 mV, met | 300.49 mV, met |
+| feed_drv_headroom | at least 0 | 248.46 mV, met | 205.72 mV, met | 180.97 mV, met | 265.53 mV, met | 323.76 mV, met |
+| feed_out_headroom | at least 0 | 225.11 mV, met | 180.4 mV, met | 155.07 mV, met | 246.05 mV, met | 298.57 mV, met |
+| dac_headroom | at least 0 | 225.11 mV, met | 180.4 mV, met | 155.07 mV, met | 246.05 mV, met | 298.57 mV, met |
 
 Figures printed by the nominal run of each crossing:
 
 | Figure | slow_cold_1v26 | fast_hot_1v14 | slow_transistors_fast_passives | fast_transistors_slow_passives_cold | fast_transistors_slow_passives_hot |
 |---|---|---|---|---|---|
-| feed_drv_margin_mv | 235.78 | 190.69 | 168.64 | 253.62 | 309.34 |
-| feed_out_margin_mv | 227.14 | 181.92 | 159.19 | 246.77 | 300.49 |
-| dac_margin_mv | 227.14 | 181.92 | 159.19 | 246.77 | 300.49 |
-| bias_drv_v | 0.92373 | 0.8026 | 0.82744 | 0.90252 | 0.80387 |
-| bias_out_v | 0.93237 | 0.81138 | 0.8369 | 0.90938 | 0.81273 |
-| iq_max_ma | 13.244 | 14.401 | 12.544 | 14.737 | 14.967 |
+| feed_drv_margin_mv | 248.46 | 205.72 | 180.97 | 265.53 | 323.76 |
+| feed_out_margin_mv | 225.11 | 180.4 | 155.07 | 246.05 | 298.57 |
+| dac_margin_mv | 225.11 | 180.4 | 155.07 | 246.05 | 298.57 |
+| bias_drv_v | 0.91103 | 0.78756 | 0.8151 | 0.8906 | 0.78944 |
+| bias_out_v | 0.93441 | 0.8129 | 0.84102 | 0.9101 | 0.81465 |
+| iq_max_ma | 17.09 | 18.404 | 16.597 | 18.595 | 19.251 |
 
 | Crossing | Command | Time | Exit |
 |---|---|---|---|
-| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml headroom --corner slow_cold --at vdd=1.26 -j 1 --out build/crossings/headroom.slow_cold_1v26` | 1 s | 0 |
+| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml headroom --corner slow_cold --at vdd=1.26 -j 1 --out build/crossings/headroom.slow_cold_1v26` | 3 s | 0 |
 | fast_hot_1v14 | `signoff sim signoff/gemqbandamp.toml headroom --corner fast_hot --at vdd=1.14 -j 1 --out build/crossings/headroom.fast_hot_1v14` | 2 s | 0 |
-| slow_transistors_fast_passives | `signoff sim crossings/gemqbandamp.toml headroom --corner slow_transistors_fast_passives -j 1 --out build/crossings/headroom.slow_transistors_fast_passives` | 2 s | 0 |
-| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml headroom --corner fast_transistors_slow_passives_cold -j 1 --out build/crossings/headroom.fast_transistors_slow_passives_cold` | 1 s | 0 |
-| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml headroom --corner fast_transistors_slow_passives_hot -j 1 --out build/crossings/headroom.fast_transistors_slow_passives_hot` | 2 s | 0 |
+| slow_transistors_fast_passives | `signoff sim crossings/gemqbandamp.toml headroom --corner slow_transistors_fast_passives -j 1 --out build/crossings/headroom.slow_transistors_fast_passives` | 3 s | 0 |
+| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml headroom --corner fast_transistors_slow_passives_cold -j 1 --out build/crossings/headroom.fast_transistors_slow_passives_cold` | 2 s | 0 |
+| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml headroom --corner fast_transistors_slow_passives_hot -j 1 --out build/crossings/headroom.fast_transistors_slow_passives_hot` | 3 s | 0 |
 
 ## port_dc
 
-Basis: Schematic of sg13g2_buf_1, nerf_driver, ind_q15, nerf_output, bias_ref and 2 more (netlists judged: schematic).
+Basis: Schematic of sg13g2_buf_1, ind_q15, bias_ref, cal_dac, iq_comparator (netlists judged: schematic).
 
 | Row | Limit | slow_cold_1v26 | fast_hot_1v14 | slow_transistors_fast_passives | fast_transistors_slow_passives_cold | fast_transistors_slow_passives_hot |
 |---|---|---|---|---|---|---|
@@ -210,29 +194,44 @@ Figures printed by the nominal run of each crossing:
 
 | Crossing | Command | Time | Exit |
 |---|---|---|---|
-| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml port_dc --corner slow_cold --at vdd=1.26 -j 1 --out build/crossings/port_dc.slow_cold_1v26` | 2 s | 0 |
-| fast_hot_1v14 | `signoff sim signoff/gemqbandamp.toml port_dc --corner fast_hot --at vdd=1.14 -j 1 --out build/crossings/port_dc.fast_hot_1v14` | 2 s | 0 |
+| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml port_dc --corner slow_cold --at vdd=1.26 -j 1 --out build/crossings/port_dc.slow_cold_1v26` | 3 s | 0 |
+| fast_hot_1v14 | `signoff sim signoff/gemqbandamp.toml port_dc --corner fast_hot --at vdd=1.14 -j 1 --out build/crossings/port_dc.fast_hot_1v14` | 4 s | 0 |
 | slow_transistors_fast_passives | `signoff sim crossings/gemqbandamp.toml port_dc --corner slow_transistors_fast_passives -j 1 --out build/crossings/port_dc.slow_transistors_fast_passives` | 2 s | 0 |
-| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml port_dc --corner fast_transistors_slow_passives_cold -j 1 --out build/crossings/port_dc.fast_transistors_slow_passives_cold` | 2 s | 0 |
-| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml port_dc --corner fast_transistors_slow_passives_hot -j 1 --out build/crossings/port_dc.fast_transistors_slow_passives_hot` | 1 s | 0 |
+| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml port_dc --corner fast_transistors_slow_passives_cold -j 1 --out build/crossings/port_dc.fast_transistors_slow_passives_cold` | 3 s | 0 |
+| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml port_dc --corner fast_transistors_slow_passives_hot -j 1 --out build/crossings/port_dc.fast_transistors_slow_passives_hot` | 2 s | 0 |
 
 ## stage_gm
 
-Basis: Schematic of bias_ref, cal_dac, nerf_driver, nerf_output (netlists judged: none).
+Basis: Schematic of bias_ref, cal_dac (netlists judged: schematic).
 
 | Row | Limit | slow_cold_1v26 | fast_hot_1v14 | slow_transistors_fast_passives | fast_transistors_slow_passives_cold | fast_transistors_slow_passives_hot |
 |---|---|---|---|---|---|---|
-| driver_gm_margin | at least 1 | **not measured** | **not measured** | **not measured** | **not measured** | **not measured** |
-| output_gm_margin | at least 1 | **not measured** | **not measured** | **not measured** | **not measured** | **not measured** |
+| driver_gm_margin | at least 1 | 2.8679, met | 2.8723, met | 2.6313, met | 3.41, met | 2.7216, met |
+| output_gm_margin | at least 1 | 4.2346, met | 4.5465, met | 3.9412, met | 5.1971, met | 4.1586, met |
+
+Figures printed by the nominal run of each crossing:
+
+| Figure | slow_cold_1v26 | fast_hot_1v14 | slow_transistors_fast_passives | fast_transistors_slow_passives_cold | fast_transistors_slow_passives_hot |
+|---|---|---|---|---|---|
+| y21_drv_s | 0.18558 | 0.18153 | 0.15398 | 0.23647 | 0.18794 |
+| ci_over_cmu_drv | 3.2354 | 3.1601 | 2.9259 | 3.4673 | 3.4528 |
+| gm_margin_drv | 2.8679 | 2.8723 | 2.6313 | 3.41 | 2.7216 |
+| ci_drv_ff | 229.6 | 189.72 | 189.71 | 229.61 | 229.71 |
+| cmu_drv_ff | 70.964 | 60.037 | 64.837 | 66.222 | 66.529 |
+| y21_out_s | 0.25298 | 0.26356 | 0.20734 | 0.33974 | 0.27036 |
+| ci_over_cmu_out | 2.987 | 2.8984 | 2.6304 | 3.2686 | 3.2506 |
+| gm_margin_out | 4.2346 | 4.5465 | 3.9412 | 5.1971 | 4.1586 |
+| ci_out_ff | 206.27 | 170.62 | 170.59 | 206.31 | 206.4 |
+| cmu_out_ff | 69.057 | 58.866 | 64.853 | 63.119 | 63.495 |
 
 | Crossing | Command | Time | Exit |
 |---|---|---|---|
-| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml stage_gm --corner slow_cold --at vdd=1.26 -j 1 --out build/crossings/stage_gm.slow_cold_1v26` | 1 s | 1 |
-| fast_hot_1v14 | `signoff sim signoff/gemqbandamp.toml stage_gm --corner fast_hot --at vdd=1.14 -j 1 --out build/crossings/stage_gm.fast_hot_1v14` | 2 s | 1 |
-| slow_transistors_fast_passives | `signoff sim crossings/gemqbandamp.toml stage_gm --corner slow_transistors_fast_passives -j 1 --out build/crossings/stage_gm.slow_transistors_fast_passives` | 2 s | 1 |
-| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml stage_gm --corner fast_transistors_slow_passives_cold -j 1 --out build/crossings/stage_gm.fast_transistors_slow_passives_cold` | 2 s | 1 |
-| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml stage_gm --corner fast_transistors_slow_passives_hot -j 1 --out build/crossings/stage_gm.fast_transistors_slow_passives_hot` | 2 s | 1 |
+| slow_cold_1v26 | `signoff sim signoff/gemqbandamp.toml stage_gm --corner slow_cold --at vdd=1.26 -j 1 --out build/crossings/stage_gm.slow_cold_1v26` | 3 s | 0 |
+| fast_hot_1v14 | `signoff sim signoff/gemqbandamp.toml stage_gm --corner fast_hot --at vdd=1.14 -j 1 --out build/crossings/stage_gm.fast_hot_1v14` | 3 s | 0 |
+| slow_transistors_fast_passives | `signoff sim crossings/gemqbandamp.toml stage_gm --corner slow_transistors_fast_passives -j 1 --out build/crossings/stage_gm.slow_transistors_fast_passives` | 3 s | 0 |
+| fast_transistors_slow_passives_cold | `signoff sim crossings/gemqbandamp.toml stage_gm --corner fast_transistors_slow_passives_cold -j 1 --out build/crossings/stage_gm.fast_transistors_slow_passives_cold` | 3 s | 0 |
+| fast_transistors_slow_passives_hot | `signoff sim crossings/gemqbandamp.toml stage_gm --corner fast_transistors_slow_passives_hot -j 1 --out build/crossings/stage_gm.fast_transistors_slow_passives_hot` | 3 s | 0 |
 
 ## Run time
 
-The 30 runs took 1097 s of simulation in all, two at a time.
+The 30 runs took 1523 s of simulation in all, two at a time.

@@ -18,7 +18,7 @@ Under full drive the output stage's collector swings well above the supply, and 
 
 ## Run
 
-The figures come from `make ruggedness`, which runs `signoff sim signoff/gemqbandamp.toml ruggedness --corner CORNER -j 1 --out build/ruggedness/CORNER` at each corner, on the schematic basis of the output stage. The whole sweep took 7.0 minutes with two ngspice runs at a time.
+The figures come from `make ruggedness`, which runs `signoff sim signoff/gemqbandamp.toml ruggedness --corner CORNER -j 1 --out build/ruggedness/CORNER` at each corner, on the extracted layout basis of the output stage. The whole sweep took 9.5 minutes with two ngspice runs at a time.
 
 Not covered here are the slow corners, mismatch samples, other drive levels, a mismatched source and the extracted layout.
 
@@ -26,84 +26,84 @@ Not covered here are the slow corners, mismatch samples, other drive levels, a m
 
 | Corner | Code | Highest collector peak (V) | At | Least base current (uA) | At | Least base current at 50 ohm (uA) | Failed cases | Minutes | Remark |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 2.433 | 3:1 and 0 deg | 8.53 | 3:1 and 135 deg | 13.94 | 0 | 2.2 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| fast_cold | 12 | 2.757 | 3:1 and 0 deg | -5.26 | 50 ohm | -5.26 | 0 | 2.3 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| fast_hot | 11 | 2.648 | 3:1 and 0 deg | 7.11 | 3:1 and 135 deg | 14.74 | 0 | 2.4 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| tt | 13 | 2.289 | 3:1 and 45 deg | 6.87 | 3:1 and 135 deg | 16.86 | 0 | 2.7 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| fast_cold | 11 | 2.480 | 3:1 and 0 deg | 1.28 | 3:1 and 135 deg | 5.55 | 0 | 2.8 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| fast_hot | 10 | 2.407 | 3:1 and 0 deg | 4.88 | 3:1 and 90 deg | 11.12 | 0 | 4.0 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
 
 The model's figures for a collector peak above 2.0 V are extrapolations.
 
-The mean base current is the forward base current less the avalanche current that the collector drives out of the base, so we take the corner with the lowest base current as the avalanche corner. From these runs that is **fast_cold**, with -5.26 uA at 50 ohm. The collector peaks at 2.146 V in that case, outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V. The highest collector peak of the sweep, 2.757 V at 3:1 and 0 deg, is at the same corner and also lies outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V. The base current reverses at fast_cold.
+The mean base current is the forward base current less the avalanche current that the collector drives out of the base, so we take the corner with the lowest base current as the avalanche corner. From these runs that is **fast_cold**, with 1.28 uA at 3:1 and 135 deg. The collector peaks at 1.674 V in that case. The highest collector peak of the sweep, 2.480 V at 3:1 and 0 deg, is at the same corner and also lies outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V. The base current stays positive in every case that ran.
 
 The design review (finding R10) named fast_hot as the avalanche corner. These runs do not bear that out.
 
 ## tt
 
-tt MOS, 1.2 V, 27 C, code 15, schematic, 2.2 minutes.
+tt MOS, 1.2 V, 27 C, code 13, extracted layout, 2.7 minutes.
 
 | VSWR | Phase (deg) | Load (ohm) | Collector peak (V) | Output DC current (mA) | Least base current (uA) | Base net | Unit spread (uA) | Delivered (dBm) | Remark |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 (50 ohm) | 0 | 50.0 + j0.0 | 1.877 | 20.09 | 13.94 | b6 | 0.00 | 10.04 |  |
-| 2:1 | 0 | 100.0 + j0.0 | 2.237 | 14.49 | 24.50 | b6 | 0.00 | 9.26 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 45 | 69.5 + j36.8 | 2.220 | 18.75 | 15.76 | b0 | 0.00 | 9.96 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 90 | 40.0 + j30.0 | 1.927 | 24.03 | 9.33 | b0 | 0.00 | 10.34 |  |
-| 2:1 | 135 | 28.1 + j14.9 | 1.531 | 26.10 | 9.29 | b0 | 0.00 | 10.20 |  |
-| 2:1 | 180 | 25.0 + j0.0 | 1.757 | 24.79 | 10.77 | b6 | 0.00 | 9.66 |  |
-| 2:1 | 225 | 28.1 - j14.9 | 1.995 | 21.27 | 15.61 | b7 | 0.00 | 8.96 |  |
-| 2:1 | 270 | 40.0 - j30.0 | 2.122 | 17.19 | 23.26 | b6 | 0.00 | 8.59 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 315 | 69.5 - j36.8 | 2.182 | 14.41 | 26.29 | b6 | 0.00 | 8.73 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 0 | 150.0 + j0.0 | 2.433 | 11.80 | 30.46 | b6 | 0.00 | 8.38 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 45 | 69.1 + j65.1 | 2.430 | 18.28 | 17.48 | b0 | 0.00 | 9.45 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 90 | 30.0 + j40.0 | 1.978 | 26.42 | 9.30 | b0 | 0.00 | 9.96 |  |
-| 3:1 | 135 | 19.2 + j18.1 | 1.451 | 29.38 | 8.53 | b0 | 0.00 | 9.75 |  |
-| 3:1 | 180 | 16.7 + j0.0 | 1.757 | 26.70 | 10.73 | b7 | 0.00 | 8.94 |  |
-| 3:1 | 225 | 19.2 - j18.1 | 2.073 | 21.35 | 19.27 | b6 | 0.00 | 7.85 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 270 | 30.0 - j40.0 | 2.243 | 16.12 | 27.93 | b3 | 0.00 | 7.35 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 315 | 69.1 - j65.1 | 2.311 | 12.05 | 33.07 | b6 | 0.00 | 7.56 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 1 (50 ohm) | 0 | 50.0 + j0.0 | 1.805 | 23.48 | 16.86 | b4 | 0.30 | 10.25 |  |
+| 2:1 | 0 | 100.0 + j0.0 | 2.112 | 16.77 | 27.23 | b4 | 0.40 | 9.08 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 2:1 | 45 | 69.5 + j36.8 | 2.136 | 18.77 | 18.91 | b4 | 0.35 | 9.80 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 2:1 | 90 | 40.0 + j30.0 | 1.949 | 24.19 | 10.61 | b4 | 0.25 | 10.46 |  |
+| 2:1 | 135 | 28.1 + j14.9 | 1.635 | 29.13 | 8.44 | b4 | 0.21 | 10.68 |  |
+| 2:1 | 180 | 25.0 + j0.0 | 1.461 | 30.23 | 10.57 | b4 | 0.18 | 10.31 |  |
+| 2:1 | 225 | 28.1 - j14.9 | 1.673 | 26.96 | 17.08 | b4 | 0.29 | 9.54 |  |
+| 2:1 | 270 | 40.0 - j30.0 | 1.862 | 22.26 | 24.94 | b4 | 0.37 | 8.91 |  |
+| 2:1 | 315 | 69.5 - j36.8 | 2.010 | 18.61 | 28.01 | b4 | 0.50 | 8.75 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 0 | 150.0 + j0.0 | 2.242 | 13.86 | 32.04 | b4 | 0.45 | 8.01 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 45 | 69.1 + j65.1 | 2.289 | 16.35 | 20.95 | b4 | 0.36 | 9.00 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 90 | 30.0 + j40.0 | 2.015 | 24.52 | 9.49 | b4 | 0.20 | 9.93 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 135 | 19.2 + j18.1 | 1.559 | 32.16 | 6.87 | b4 | 0.15 | 10.35 |  |
+| 3:1 | 180 | 16.7 + j0.0 | 1.378 | 33.13 | 10.57 | b4 | 0.14 | 9.84 |  |
+| 3:1 | 225 | 19.2 - j18.1 | 1.733 | 27.87 | 18.96 | b4 | 0.23 | 8.63 |  |
+| 3:1 | 270 | 30.0 - j40.0 | 1.933 | 21.46 | 29.04 | b4 | 0.46 | 7.73 |  |
+| 3:1 | 315 | 69.1 - j65.1 | 2.095 | 16.43 | 34.48 | b4 | 0.49 | 7.51 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
 
 ## fast_cold
 
-ff MOS, 1.26 V, -40 C, code 12, schematic, 2.3 minutes.
+ff MOS, 1.26 V, -40 C, code 11, extracted layout, 2.8 minutes.
 
 | VSWR | Phase (deg) | Load (ohm) | Collector peak (V) | Output DC current (mA) | Least base current (uA) | Base net | Unit spread (uA) | Delivered (dBm) | Remark |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 (50 ohm) | 0 | 50.0 + j0.0 | 2.146 | 25.76 | -5.26 | b2 | 0.18 | 11.23 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V, base current reversed |
-| 2:1 | 0 | 100.0 + j0.0 | 2.540 | 18.13 | 9.94 | b5 | 0.00 | 10.55 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 45 | 69.5 + j36.8 | 2.510 | 23.59 | 1.62 | b0 | 0.00 | 11.27 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 90 | 40.0 + j30.0 | 2.162 | 29.58 | 1.20 | b0 | 0.00 | 11.65 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 135 | 28.1 + j14.9 | 1.723 | 31.80 | 1.61 | b0 | 0.00 | 11.47 |  |
-| 2:1 | 180 | 25.0 + j0.0 | 1.994 | 30.63 | -1.34 | b5 | 0.00 | 10.72 | Base current reversed |
-| 2:1 | 225 | 28.1 - j14.9 | 2.274 | 26.79 | -1.08 | b1 | 0.00 | 9.95 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V, base current reversed |
-| 2:1 | 270 | 40.0 - j30.0 | 2.424 | 21.36 | 9.62 | b4 | 0.00 | 9.68 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 315 | 69.5 - j36.8 | 2.511 | 18.50 | 7.13 | b5 | 0.00 | 9.95 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 0 | 150.0 + j0.0 | 2.757 | 14.43 | 21.65 | b4 | 0.00 | 9.64 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 45 | 69.1 + j65.1 | 2.722 | 23.28 | -0.23 | b0 | 0.00 | 10.76 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V, base current reversed |
-| 3:1 | 90 | 30.0 + j40.0 | 2.181 | 32.92 | 0.33 | b4 | 0.30 | 11.36 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 135 | 19.2 + j18.1 | 1.580 | 35.56 | 3.31 | b0 | 0.00 | 11.10 |  |
-| 3:1 | 180 | 16.7 + j0.0 | 1.987 | 32.32 | 2.28 | b4 | 0.00 | 9.94 |  |
-| 3:1 | 225 | 19.2 - j18.1 | 2.339 | 26.49 | 5.42 | b5 | 0.00 | 8.78 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 270 | 30.0 - j40.0 | 2.553 | 20.09 | 14.44 | b5 | 0.00 | 8.39 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 315 | 69.1 - j65.1 | 2.611 | 14.36 | 24.67 | b4 | 0.00 | 8.75 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 1 (50 ohm) | 0 | 50.0 + j0.0 | 1.981 | 28.68 | 5.55 | b4 | 0.07 | 11.37 |  |
+| 2:1 | 0 | 100.0 + j0.0 | 2.333 | 19.75 | 14.80 | b4 | 0.28 | 10.20 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 2:1 | 45 | 69.5 + j36.8 | 2.333 | 22.36 | 7.20 | b4 | 0.21 | 10.86 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 2:1 | 90 | 40.0 + j30.0 | 2.110 | 28.76 | 3.04 | b4 | 0.28 | 11.53 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 2:1 | 135 | 28.1 + j14.9 | 1.780 | 34.94 | 2.74 | b4 | 0.04 | 11.87 |  |
+| 2:1 | 180 | 25.0 + j0.0 | 1.596 | 36.80 | 2.95 | b4 | 0.36 | 11.42 |  |
+| 2:1 | 225 | 28.1 - j14.9 | 1.869 | 33.68 | 3.64 | b4 | 0.40 | 10.59 |  |
+| 2:1 | 270 | 40.0 - j30.0 | 2.079 | 27.76 | 11.34 | b5 | 0.15 | 10.01 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 2:1 | 315 | 69.5 - j36.8 | 2.230 | 22.45 | 15.97 | b4 | 0.27 | 9.89 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 0 | 150.0 + j0.0 | 2.480 | 15.47 | 21.33 | b4 | 0.36 | 9.08 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 45 | 69.1 + j65.1 | 2.469 | 19.55 | 9.65 | b4 | 0.42 | 9.96 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 90 | 30.0 + j40.0 | 2.147 | 29.42 | 2.77 | b4 | 0.14 | 10.95 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 135 | 19.2 + j18.1 | 1.674 | 39.05 | 1.28 | b4 | 0.21 | 11.63 |  |
+| 3:1 | 180 | 16.7 + j0.0 | 1.524 | 40.45 | 3.35 | b4 | 0.42 | 10.95 |  |
+| 3:1 | 225 | 19.2 - j18.1 | 1.936 | 34.62 | 6.55 | b4 | 0.09 | 9.65 |  |
+| 3:1 | 270 | 30.0 - j40.0 | 2.167 | 26.70 | 16.11 | b4 | 0.17 | 8.82 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 315 | 69.1 - j65.1 | 2.328 | 19.17 | 24.58 | b4 | 0.48 | 8.66 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
 
 ## fast_hot
 
-ff MOS, 1.26 V, 85 C, code 11, schematic, 2.4 minutes.
+ff MOS, 1.26 V, 85 C, code 10, extracted layout, 4.0 minutes.
 
 | VSWR | Phase (deg) | Load (ohm) | Collector peak (V) | Output DC current (mA) | Least base current (uA) | Base net | Unit spread (uA) | Delivered (dBm) | Remark |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 (50 ohm) | 0 | 50.0 + j0.0 | 2.001 | 21.76 | 14.74 | b4 | 0.00 | 10.92 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 0 | 100.0 + j0.0 | 2.422 | 16.12 | 23.03 | b5 | 0.00 | 10.14 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 45 | 69.5 + j36.8 | 2.369 | 21.72 | 12.51 | b2 | 0.00 | 10.82 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 90 | 40.0 + j30.0 | 2.029 | 27.19 | 9.06 | b2 | 0.00 | 11.18 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 135 | 28.1 + j14.9 | 1.676 | 29.06 | 7.92 | b2 | 0.00 | 11.13 |  |
-| 2:1 | 180 | 25.0 + j0.0 | 1.930 | 26.83 | 11.46 | b4 | 0.00 | 10.56 |  |
-| 2:1 | 225 | 28.1 - j14.9 | 2.174 | 22.34 | 18.30 | b4 | 0.00 | 9.82 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 270 | 40.0 - j30.0 | 2.288 | 17.93 | 24.22 | b4 | 0.00 | 9.46 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 2:1 | 315 | 69.5 - j36.8 | 2.341 | 15.09 | 27.01 | b4 | 0.00 | 9.60 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 0 | 150.0 + j0.0 | 2.648 | 13.45 | 27.80 | b4 | 0.00 | 9.27 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 45 | 69.1 + j65.1 | 2.551 | 21.74 | 14.32 | b2 | 0.00 | 10.25 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 90 | 30.0 + j40.0 | 2.036 | 30.32 | 8.27 | b2 | 0.00 | 10.78 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 135 | 19.2 + j18.1 | 1.633 | 32.85 | 7.11 | b2 | 0.00 | 10.70 |  |
-| 3:1 | 180 | 16.7 + j0.0 | 1.954 | 29.04 | 10.33 | b4 | 0.00 | 9.82 |  |
-| 3:1 | 225 | 19.2 - j18.1 | 2.276 | 22.51 | 20.61 | b5 | 0.00 | 8.71 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 270 | 30.0 - j40.0 | 2.424 | 16.45 | 29.99 | b5 | 0.00 | 8.21 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
-| 3:1 | 315 | 69.1 - j65.1 | 2.477 | 12.22 | 34.27 | b4 | 0.00 | 8.43 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 1 (50 ohm) | 0 | 50.0 + j0.0 | 1.936 | 24.54 | 11.12 | b4 | 0.28 | 11.03 |  |
+| 2:1 | 0 | 100.0 + j0.0 | 2.263 | 17.18 | 16.51 | b4 | 0.32 | 9.77 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 2:1 | 45 | 69.5 + j36.8 | 2.222 | 20.30 | 9.49 | b4 | 0.22 | 10.28 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 2:1 | 90 | 40.0 + j30.0 | 2.005 | 26.16 | 5.50 | b4 | 0.14 | 10.90 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 2:1 | 135 | 28.1 + j14.9 | 1.709 | 31.28 | 5.94 | b4 | 0.13 | 11.34 |  |
+| 2:1 | 180 | 25.0 + j0.0 | 1.564 | 32.39 | 8.78 | b4 | 0.21 | 11.23 |  |
+| 2:1 | 225 | 28.1 - j14.9 | 1.806 | 28.34 | 15.39 | b4 | 0.31 | 10.50 |  |
+| 2:1 | 270 | 40.0 - j30.0 | 2.012 | 22.78 | 21.08 | b4 | 0.37 | 9.82 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 2:1 | 315 | 69.5 - j36.8 | 2.168 | 18.50 | 21.28 | b4 | 0.39 | 9.57 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 0 | 150.0 + j0.0 | 2.407 | 14.09 | 18.67 | b4 | 0.36 | 8.68 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 45 | 69.1 + j65.1 | 2.335 | 18.65 | 8.95 | b4 | 0.24 | 9.34 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 90 | 30.0 + j40.0 | 2.015 | 27.05 | 4.88 | b4 | 0.10 | 10.19 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 135 | 19.2 + j18.1 | 1.604 | 34.59 | 6.85 | b4 | 0.09 | 10.91 |  |
+| 3:1 | 180 | 16.7 + j0.0 | 1.498 | 36.20 | 9.10 | b4 | 0.12 | 10.82 |  |
+| 3:1 | 225 | 19.2 - j18.1 | 1.884 | 29.68 | 17.41 | b4 | 0.37 | 9.64 |  |
+| 3:1 | 270 | 30.0 - j40.0 | 2.090 | 21.61 | 27.04 | b4 | 0.40 | 8.66 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
+| 3:1 | 315 | 69.1 - j65.1 | 2.267 | 16.08 | 26.28 | b4 | 0.43 | 8.35 | Peak outside the npn13G2 model's valid Vce range of 0.4 to 2.0 V |
