@@ -36,7 +36,7 @@ def test_units_of_the_case():
 def test_units_of_the_output_stage_follow_its_hbts():
     design = Path(__file__).parents[1] / "design"
     stage = netlist.subckts_of_files([design / "nerf_output.sp"])["nerf_output"]
-    array = [call for call in netlist.calls(stage) if call.model == "npn13g2" and call.nodes[1] != "bias"]
+    array = [call for call in netlist.calls(stage) if call.model == "npn13g2" and call.nodes[0] == "col"]
     assert len(ballast.units(netlist.subckts_of_files([design / "nerf_output.sp"]))) == len(array) > 0
 
 
