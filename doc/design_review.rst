@@ -90,7 +90,7 @@ run that covers it. Rows of the project's own configuration are named as in
      - calibration accuracy
      - The drive must stay off from reset release until cal_done, which is the transmit enable.
      - compression bench prints cal_drive_limit_dbm, the drive that raises the output stage's DC
-       current by 1% (row cal_drive_limit, reported): -25.0 dBm at fast_cold, the lowest.
+       current by 1% (row cal_drive_limit, reported): -24.9 dBm at tt and slow_cold, the lowest.
    * - C3
      - The DAC step grows with the array-to-mirror ratio, so at a 30% low Qm2 an LSB is 4.3% of
        target and the error can reach 8.4%.
@@ -137,7 +137,9 @@ run that covers it. Rows of the project's own configuration are named as in
      - ``make crossings`` runs each block's shortest bench at slow_cold with 1.26 V, fast_hot with
        1.14 V, and slow transistors against fast passives and the reverse. The comparator's folding
        bias was shortened after an offset of 0.209 mV at ff MOS with wcs resistors, 85 C.
-     - doc/crossings.md.
+     - doc/crossings.md, every row met. The comparator's failing case stays as a corner of
+       crossings/gemqbandamp.toml, run by ``make crossings`` outside CI, because a corner added to the
+       sign-off configuration would run every row there.
    * - R16
      - Drawing removes the wire resistors that stage_gm and the base-current figure probed, and the
        planted circuit fault patched the driver, which then moves no row.

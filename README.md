@@ -5,7 +5,7 @@ on IHP SG13G2 npn13G2 HBTs. Each stage is a common-emitter array inside a nested
 (NeRF) network, after "A Nested Reactive Feedback Power Amplifier for Q-band Operation" (Kalantari,
 Asbeck and Buckwalter), sections III and IV. The output stage's quiescent current is calibrated at
 every power-up: a SAR controller trims a 5-bit current DAC until a comparator finds the array's own
-collector current, sensed across Rs in the vcc_out feed, at 200 times the reference current.
+collector current, sensed across Rs in the vcc_out feed, at 250 times the reference current.
 
 ## Block diagram
 
@@ -24,46 +24,69 @@ rf_in -||-+--[ nerf_driver ]----+-mid--+--[ nerf_output ]----+-||- rf_out
 
 | Block | File | Function |
 |---|---|---|
-| nerf_driver | design/nerf_driver.sp | 4 x npn13G2 Nx=2 with Ci, Cf, Co, ballast, base stoppers and an Nx=1 mirror |
-| nerf_output | design/nerf_output.sp | 8 x npn13G2 Nx=2, the same cell, mirror ratio 16 |
+| nerf_driver | design/nerf_driver.sp | 8 x npn13G2 Nx=2 with Ci, Cf, Co, ballast, base stoppers and an Nx=1 mirror, drawn |
+| nerf_output | design/nerf_output.sp | 10 x npn13G2 Nx=2, the same cell, mirror ratio 20, drawn |
 | bias_ref | design/bias_ref.sp | iref diode, PMOS feeds for both mirrors, cascoded reference leg, comparator bias |
 | cal_dac | design/cal_dac.sp | 5-bit binary-weighted gate-switched PMOS DAC into the output mirror |
-| iq_comparator | design/iq_comparator.sp | Rs and Rr from one rppd unit, two-stage comparator, output inverter |
+| iq_comparator | design/iq_comparator.sp | Rs (3.6 ohm) and Rr from one rppd unit, two-stage comparator, output inverter |
 | ind_q15 | design/ind_q15.sp | lumped inductor, Q of 15 at 40 GHz |
-| gemq_pa | design/gemq_pa.sp | top: blocks, inductors, DC blocks, stabilisers, supply bypass |
+| gemq_pa | design/gemq_pa.sp | top: blocks, inductors, DC blocks, stabilisers, choke dampers, supply bypass |
 | cal_sar | rtl/cal_sar.sv | SAR search after reset, then hold; d_cosim under Icarus in the benches |
+
+## Layout
+
+The two stages are drawn by layout/pa_core.py with the kit's npn13G2, cap_cmim and rppd PCells.
+Each array sits in one row with its mirror and the mirror's base ballast in the middle, Ci under the
+rf_in bus and the collectors on the col bus, both on TopMetal2, and Co with the rf_out pad above the
+middle of the row. The 2 pF bypass of the mirror node is at the left end. Inductors, the stabilisers,
+the choke dampers, the DC blocks, Rs and the bias blocks stay outside the drawn core. Every row of the
+sign-off simulates the stages from their capacitance-only extraction, and each stage also has a
+configuration of its own (signoff/nerf_driver.toml, signoff/nerf_output.toml) where DRC and LVS run.
+
+| Cell | Size | Area |
+|---|---|---|
+| nerf_driver | 141 x 49 um | 6920 um2 |
+| nerf_output | 159 x 52 um | 8170 um2 |
+
+![nerf_driver](doc/nerf_driver.png)
+
+![nerf_output](doc/nerf_output.png)
 
 ## Results
 
-Figures from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a clean clone, on the schematic
-(no layout is drawn yet), at the five corners of the specification. The calibration rows hold for 10 mismatch samples at each
-corner. The model, the controller's bench and flow, and the layout are not built yet, so no figure
-here comes from the model or an extracted layout.
+Figures from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit
+7178e25, at the five corners of the specification. The two NeRF stages are simulated from their
+capacitance-only extraction; bias_ref, cal_dac, iq_comparator, the inductor model and the top are
+simulated from their schematics, and the controller runs in d_cosim. The calibration rows hold for
+10 mismatch samples at each corner. In the same run signoff/nerf_driver.toml and
+signoff/nerf_output.toml ended in SIGNOFF PASS (DRC clean, LVS matched, bias-ratio rows met, planted
+layout fault caught), and gemqbandamp in SIGNOFF OPEN, with only the model, the controller's bench
+and its flow on the pending list. No figure here comes from the model.
 
 | Figure | Limit | tt | Worst, corner | Status |
 |---|---|---|---|---|
-| S21 at 40 GHz | at least 8 dB | 12.3 dB | 10.2 dB, slow_hot | met |
-| S11 at 40 GHz | at most -6 dB | -11.7 dB | -11.0 dB, slow_hot | met |
-| least mu, 1 to 100 GHz | above 1 | 1.20 | 1.17, fast_cold | met |
-| gain compression at 6 dBm output | at most 1 dB | 0.61 dB | 1.35 dB, slow_hot | met at tt, missed at slow_hot and slow_cold (1.002 dB), listed in signoff/pending |
-| PAE at 6 dBm output | at least 10% | 13.9% | 13.0%, fast_hot | met |
-| output collector peak at the largest drive | reported | 1.88 V | 2.12 V, fast_cold | reported |
-| quiescent current after calibration | within 8% | 2.4% | 3.2%, fast_hot sample 7 | met on 50 samples |
-| quiescent current before calibration | reported | 15.4% | 26.5% | reported |
-| quiescent DC power | at most 48 mW | 21.2 mW | | met |
-| whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.2 dB | 10.1 dB, slow_hot | met |
+| S21 at 40 GHz | at least 8 dB | 12.1 dB | 11.1 dB, fast_hot | met, extracted stages |
+| S11 at 40 GHz | at most -6 dB | -13.4 dB | -11.2 dB, fast_cold | met, extracted stages |
+| least mu, 1 to 100 GHz | above 1 | 1.10 | 1.09, fast_cold | met, extracted stages |
+| least mu of the driver side of mid | above 1 | 1.08 | 1.07, fast_cold | met, extracted stages |
+| least mu of the output side of mid | above 1 | 1.05 | 1.04, fast_cold | met, extracted stages |
+| gain compression at 6 dBm output | at most 1 dB | 0.40 dB | 0.88 dB, slow_hot | met, extracted stages |
+| PAE at 6 dBm output | at least 10% | 11.5% | 10.4%, fast_hot | met, extracted stages |
+| output collector peak at the largest drive | reported | 1.81 V | 1.98 V, fast_cold | reported |
+| least output unit base current at the largest drive | positive | 16.9 uA | 5.5 uA, fast_cold | met, extracted stages |
+| bias settling after a 10 ns or 100 us supply ramp | at most 1 us | 0.31 us | 0.39 us, fast_hot, 10 ns | met |
+| quiescent current after calibration | within 8% | | 5.3%, fast_hot sample 3 | met on 50 samples |
+| quiescent current before calibration | reported | | 31.3% | reported |
+| quiescent current after a 100 us ramp, rst_n 1 us after it | within 8% | 1.0% | | met, tt only |
+| quiescent DC power | at most 48 mW | 27.0 mW | | met |
+| whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.1 dB | 11.1 dB, fast_hot | met, extracted stages |
+| driver y21 magnitude over its critical transconductance | at least 1 | 2.89 | 2.43, slow_hot | met, extracted stages |
+| output stage y21 magnitude over its critical transconductance | at least 1 | 4.39 | 3.50, slow_hot | met, extracted stages |
 
-The start-up and slow-ramp rows came after that run. Their figures are from `signoff sim` of the
-startup and calibration_ramp benches, on the schematic.
-
-| Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|---|
-| bias settling after a 10 ns supply ramp | at most 1 us | 0.31 us | 0.38 us | 0.32 us | 0.31 us | 0.38 us | met |
-| bias settling after a 100 us supply ramp | at most 1 us | 0 | 0 | 0 | 0 | 0 | met |
-| quiescent current after calibration, 100 us ramp, rst_n released 1 us after it | within 8% | 1.2% | | | | | met, tt only |
-
-The slow-ramp calibration found code 01111, the same code and error as the calibration bench's own
-nominal run at tt.
+The calibration target is 250 times the current that enters iref, 12.5 mA, since the output stage
+grew to ten units for compression at the slow corners. The driver and output stage compress by
+0.34 dB and 0.66 dB of their own at slow_hot. The load-mismatch sweep (doc/ruggedness.md, extracted
+stages) and the crossings of the specification's ranges (doc/crossings.md) are recorded outside CI.
 
 ## Ports
 
@@ -81,15 +104,15 @@ nominal run at tt.
 
 rst_n must be held low for at least 1 us after vcc_drv, vcc_out and vdd have reached their final
 levels within 1.14 to 1.26 V and iref its 50 uA. Nothing in the IP ties the reset to the supplies,
-and a search that starts before the bias currents have settled holds a wrong code until the next reset. The startup bench finds every bias current within 1% of its final value at most
-0.38 us after a 10 ns ramp (slow_cold) and already at the end of a 100 us ramp, so the rule keeps a
-margin of 2.6 over that figure. A release while the supplies are still rising was not simulated.
+and a search that starts before the bias currents have settled holds a wrong code until the next
+reset. The startup bench finds every bias current within 1% of its final value at most a 10 ns ramp (fast_hot) and already at the end of a 100 us ramp, so the rule keeps a margin of 2.6
+over that figure. A release while the supplies are still rising was not simulated.
 
 RF drive must stay off from the release of rst_n until cal_done rises, and cal_done serves as the
 transmit enable. The controller trims the DC current that it sees, so drive during the search sets the
 quiescent current low by the DC rise that the drive causes. The compression bench prints the drive
-that raises it by 1% (cal_drive_limit_dbm): -25.0 dBm available at fast_cold and -23.9 dBm at tt, on
-the schematic in the same run as the results above.
+that raises it by 1% (cal_drive_limit_dbm): -24.9 dBm available at tt and slow_cold, the lowest, in
+the same run as the results above.
 
 ## Tools
 
@@ -107,3 +130,15 @@ Set up and run the main job, the whole-circuit bench at the typical corner:
 Build everything, run `signoff run` on each configuration in signoff/, and run the tests:
 
     make check
+
+Draw both stages into build/layout, and render their pictures into doc/:
+
+    make layout
+    make layout-png
+
+Two longer runs stay outside CI and write their own records: each block's shortest bench at the
+crossings of the specification's ranges (doc/crossings.md), and the load-mismatch sweep at full
+drive (doc/ruggedness.md):
+
+    make crossings
+    make ruggedness
