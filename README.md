@@ -105,8 +105,9 @@ stages) and the crossings of the specification's ranges (doc/crossings.md) are r
 rst_n must be held low for at least 1 us after vcc_drv, vcc_out and vdd have reached their final
 levels within 1.14 to 1.26 V and iref its 50 uA. Nothing in the IP ties the reset to the supplies,
 and a search that starts before the bias currents have settled holds a wrong code until the next
-reset. The startup bench finds every bias current within 1% of its final value at most a 10 ns ramp (fast_hot) and already at the end of a 100 us ramp, so the rule keeps a margin of 2.6
-over that figure. A release while the supplies are still rising was not simulated.
+reset. The startup bench finds every bias current within 1% of its final value at most 0.39 us
+after a 10 ns ramp (fast_hot) and already at the end of a 100 us ramp, so the rule keeps a margin of
+2.6 over that figure. A release while the supplies are still rising was not simulated.
 
 RF drive must stay off from the release of rst_n until cal_done rises, and cal_done serves as the
 transmit enable. The controller trims the DC current that it sees, so drive during the search sets the
