@@ -4,6 +4,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from gemq import netlist
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "layout"
 BODIES = {"cap_cmim": (36, 0), "rppd": (128, 0)}    # MIM and PolyRes
@@ -15,13 +17,12 @@ def microns(text):
 
 
 def schematic_sizes(stage):
+    body = netlist.subckts_of_files([ROOT / "design" / f"{stage}.sp"])[stage].body
     sizes = {}
-    for line in (ROOT / "design" / f"{stage}.sp").read_text().splitlines():
-        words = line.split(";")[0].split()
-        devices = [word for word in words if word in BODIES]
-        if words and words[0].lower().startswith("x") and devices:
-            params = dict(word.split("=") for word in words if "=" in word)
-            sizes[words[0]] = (devices[0], microns(params["w"]), microns(params["l"]))
+    for call in map(netlist.instance, (line for line in body if line.startswith("x"))):
+        if call.model in BODIES:
+            params = dict(word.split("=") for word in call.params)
+            sizes[call.name] = (call.model, microns(params["w"]), microns(params["l"]))
     return sizes
 
 
