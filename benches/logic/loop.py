@@ -1,0 +1,161 @@
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.types import Logic
+
+CLOCK_NS = 20  # 50 MHz
+SETTLE = 8
+BITS = 5
+RESET_CODE = 0b10000
+RESET_CLOCKS = 10
+
+# Two clocks of the reset synchroniser, then for every bit SETTLE clocks and two more
+# through the comparator synchroniser.
+SEARCH_CLOCKS = 2 + BITS * (SETTLE + 2)
+SAMPLE_CLOCK = 2 + SETTLE  # first sampling edge, in clocks after rst_n rises
+
+SEARCH_BUDGET_NS = 1100  # about 1 us, with 10% over it
+
+
+class CheckFailures(AssertionError):
+    pass
+
+
+class Checks:
+    """Counts failed checks, so that a test goes on after its first failure."""
+
+    def __init__(self, log):
+        self.log = log
+        self.run = 0
+        self.failed = 0
+
+    def expect(self, condition, message):
+        self.run += 1
+        if not condition:
+            self.failed += 1
+            if self.failed <= 20:
+                self.log.error(message)
+        return condition
+
+    def finish(self):
+        if self.run == 0:
+            raise RuntimeError("no check ran")
+        if self.failed:
+            raise CheckFailures(f"{self.failed} of {self.run} checks failed")
+        self.log.info("%d checks passed", self.run)
+
+
+def known(value):
+    return all(bit in "01" for bit in str(value))
+
+
+def code_of(dut):
+    value = dut.code.value
+    return value.to_unsigned() if known(value) else None
+
+
+def done_of(dut):
+    value = dut.cal_done.value
+    return int(value) if known(value) else None
+
+
+def reference_search(threshold, stale_bit=None, stale_answer=None):
+    """Trial codes and found code of an ideal search; one bit may be decided on a stale answer."""
+    code = 0
+    trials = []
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        trials.append(trial)
+        high = stale_answer if bit == stale_bit else trial >= threshold
+        code = trial & ~(1 << bit) if high else trial
+    return trials, code
+
+
+def expected_code(threshold):
+    return min(max(threshold - 1, 0), 2**BITS - 1)
+
+
+def start_clock(dut):
+    return Clock(dut.clk, CLOCK_NS, unit="ns").start(start_high=False)
+
+
+class Comparator:
+    """cmp of the analog loop: high once the code reaches the threshold, after a settling delay."""
+
+    def __init__(self, dut, threshold, delay_ns=100):
+        self.dut = dut
+        self.threshold = threshold
+        self.delay_ps = round(delay_ns * 1000)
+        self.held_code = None  # a trial whose answer the bench drives itself
+        self.held_answer = None  # shown for the held code until then, or the last answer if None
+        self.task = cocotb.start_soon(self._follow())
+
+    def answer(self, code):
+        if code is None:
+            return Logic("X")
+        return Logic(int(code >= self.threshold))
+
+    def retarget(self, threshold, delay_ns=100, held_code=None, held_answer=None):
+        self.threshold = threshold
+        self.delay_ps = round(delay_ns * 1000)
+        self.held_code = held_code
+        self.held_answer = held_answer
+        self._react(code_of(self.dut))
+
+    def stop(self):
+        self.task.cancel()
+
+    def _react(self, code):
+        if code is None or code != self.held_code:
+            cocotb.start_soon(self._settle(lambda: self.answer(code)))
+        elif self.held_answer is not None:
+            cocotb.start_soon(self._settle(lambda: Logic(int(self.held_answer))))
+
+    async def _follow(self):
+        while True:
+            await self.dut.code.value_change
+            self._react(code_of(self.dut))
+
+    async def _settle(self, answer):
+        await Timer(self.delay_ps, unit="ps")
+        self.dut.cmp.value = answer()
+
+
+async def reset(dut, clocks=RESET_CLOCKS):
+    """Assert rst_n for some clocks and release it on a falling edge, away from the synchroniser's edge."""
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 0
+    for _ in range(clocks):
+        await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+
+async def next_sample(dut):
+    """The outputs just after the next rising edge."""
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    return code_of(dut), done_of(dut)
+
+
+async def search(dut, limit=2 * SEARCH_CLOCKS, at_release=None, reset_clocks=RESET_CLOCKS):
+    """Release reset and follow the search; returns the clock of cal_done (or None) and the code after each clock."""
+    await reset(dut, reset_clocks)
+    if at_release:
+        at_release()
+    codes = []
+    for clock in range(1, limit + 1):
+        code, done = await next_sample(dut)
+        codes.append(code)
+        if done == 1:
+            return clock, codes
+    return None, codes
+
+
+def distinct(codes):
+    """A trace with repeats removed."""
+    out = []
+    for code in codes:
+        if not out or out[-1] != code:
+            out.append(code)
+    return out

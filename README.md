@@ -115,6 +115,35 @@ quiescent current low by the DC rise that the drive causes. The compression benc
 that raises it by 1% (cal_drive_limit_dbm): -24.9 dBm available at tt and slow_cold, the lowest, in
 the same run as the results above.
 
+## Controller testbench
+
+The cocotb testbench in benches/logic runs rtl/cal_sar.sv in Icarus with a 50 MHz clock, around a
+model of the analog loop. In the model, cmp is high when the code is at or above a threshold code,
+and it follows every code change after a settling delay. Every test counts its failed checks and
+goes on after a failure. The two reset tests each start from power-up in a simulation of their own.
+
+| Test | Checks |
+|---|---|
+| search_codes | the found code (the threshold less one, within 0 to 31) and the order of trial codes, for thresholds 0 to 32, with the comparator answering 100 ns and 150 ns after each code change |
+| search_time | cal_done exactly 52 clocks after rst_n rises (two synchroniser clocks, then ten for each bit), and within 1.1 us |
+| hold_after_done | code and cal_done unchanged over 2000 clocks while cmp takes 0, 1, X or Z at seeded random times |
+| reset_mid_search | 24 resets at seeded random times during and after the search: code 10000 and cal_done low while rst_n is low, then a correct search |
+| cmp_near_edge | one answer landing 50, 20 or 5 ps before or after its sampling edge, or on it: no unknown code, and the decision taken on the sampling edge, SETTLE clocks after the code change |
+| reset_from_unknown_inputs | clk, rst_n and cmp unknown at power-up: no X or Z on code or cal_done at any sampled clock from the assertion of rst_n, through the search and 40 clocks after it |
+| reset_with_running_clock | the same with the clock running and rst_n and cmp unknown before the reset |
+
+The specification gives about 1 us for the search, and we hold it to 1.1 us. The command bench
+logic prints failures (failed checks of the first five tests, row logic_bench) and
+unknown_after_reset (unknown output bits in the reset tests, row logic_reset). It exits non-zero
+when the RTL does not compile, a simulation fails, or a results file is missing, garbled or holds
+other tests than expected. A test that stops on an error outside its own checks counts as garbled.
+
+The planted fault tests/faults/early_decision.patch decides each bit one clock early, on cmp
+sampled 140 ns after the code change. With the 100 ns comparator it still finds every code, so the
+150 ns comparator, the clock count and the sampling-edge checks are what catch it. In
+`signoff run --only faults` it gave failures = 135 (search_codes 60, search_time 6,
+reset_mid_search 24, cmp_near_edge 45) against 0 on the clean copy. The bench takes about 3 s.
+
 ## Tools
 
 The project needs `signoff`, the project's sign-off command, with ngspice 45, Icarus Verilog, Yosys
@@ -131,6 +160,10 @@ Set up and run the main job, the whole-circuit bench at the typical corner:
 Build everything, run `signoff run` on each configuration in signoff/, and run the tests:
 
     make check
+
+Run the controller's cocotb testbench and reset tests alone, into build/logic:
+
+    make logic
 
 Draw both stages into build/layout, and render their pictures into doc/:
 
