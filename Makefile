@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 STAGES := nerf_driver nerf_output
 
-.PHONY: all setup rtl synth layout layout-png test signoff main check crossings ruggedness clean
+.PHONY: all setup rtl synth flow layout layout-png test signoff main check crossings ruggedness clean
 
 all: rtl synth
 
@@ -22,6 +22,10 @@ synth: $(BUILD)/rtl/cal_sar_synth.log
 $(BUILD)/rtl/cal_sar_synth.log: rtl/cal_sar.sv
 	mkdir -p $(@D)
 	yosys -q -p "read_slang rtl/cal_sar.sv; synth -top cal_sar; check -assert; stat" -l $@
+
+# The kit's OpenROAD flow into build/flow, from an empty folder every time.
+flow:
+	flow/run.sh
 
 # LAYOUT
 layout: $(STAGES:%=$(BUILD)/layout/%.gds)

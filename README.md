@@ -52,6 +52,32 @@ configuration of its own (signoff/nerf_driver.toml, signoff/nerf_output.toml) wh
 
 ![nerf_output](doc/nerf_output.png)
 
+## Controller layout
+
+cal_sar is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2) from flow/config.mk and the constraints in flow/cal_sar.sdc. The flow repairs against
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together. flow/run.sh starts from
+an empty build/flow every time, and then times the routed block once for each corner, with only
+that corner's Liberty loaded, the 5% early and late derate, and the flow's own OpenRCX extraction
+(6_final.spef). The bench `flow` prints the figures.
+
+| Figure | Counts | Limit | Value |
+|---|---|---|---|
+| route_violations | the detailed router's last DRC count and the nets that check_antennas flags on the routed wires | 0 | 0 |
+| slack_slow_ns | worst setup, recovery, hold or removal slack at the slow corner | at least 0 | 0.349 ns |
+| slack_fast_ns | the same at the fast corner | at least 0 | 0.116 ns |
+
+The values come from `signoff sim signoff/gemqbandamp.toml flow --corner tt` on an empty build
+folder, which took about 70 s on two threads. They have not yet been part of a whole `signoff run`.
+Both corners are timed with the flow's one nominal RC extraction, not with a maximum-RC and a
+minimum-RC one.
+
+| Port | Constraint |
+|---|---|
+| clk | 20 ns period, uncertainty 0.25 ns for setup and 0.05 ns for hold |
+| cmp, rst_n | 0 to 4 ns after the mean clock arrival at the registers, asynchronous, each into a two-stage synchroniser |
+| code, cal_done | 0 to 4 ns before the mean clock arrival, 10 fF load |
+
 ## Results
 
 Figures from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit
@@ -117,10 +143,10 @@ the same run as the results above.
 
 ## Tools
 
-The project needs `signoff`, the project's sign-off command, with ngspice 45, Icarus Verilog, Yosys
-and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a
-sign-off; SIGNOFF OPEN means that every failure is on the list in signoff/pending. Python packages
-are in requirements.txt.
+The project needs `signoff`, the project's sign-off command, with ngspice 45, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. Only a
+last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failure is
+on the list in signoff/pending. Python packages are in requirements.txt.
 
 ## Commands
 
@@ -131,6 +157,10 @@ Set up and run the main job, the whole-circuit bench at the typical corner:
 Build everything, run `signoff run` on each configuration in signoff/, and run the tests:
 
     make check
+
+Place and route the controller into build/flow and time it at both corners:
+
+    make flow
 
 Draw both stages into build/layout, and render their pictures into doc/:
 
