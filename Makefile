@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 STAGES := nerf_driver nerf_output
 
-.PHONY: all setup rtl synth logic layout layout-png test signoff main check crossings ruggedness clean
+.PHONY: all setup rtl synth logic flow layout layout-png test signoff main check crossings ruggedness clean
 
 all: rtl synth
 
@@ -26,6 +26,10 @@ $(BUILD)/rtl/cal_sar_synth.log: rtl/cal_sar.sv
 # cocotb bench and reset tests in Icarus
 logic:
 	PYTHONPATH=. $(PYTHON) benches/logic/run.py --out $(BUILD)/logic
+
+# The kit's OpenROAD flow into build/flow, from an empty folder every time.
+flow:
+	flow/run.sh
 
 # LAYOUT
 layout: $(STAGES:%=$(BUILD)/layout/%.gds)
