@@ -6,9 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 STAGES := nerf_driver nerf_output
 
-.PHONY: all setup rtl synth layout layout-png test signoff main check crossings ruggedness clean
+.PHONY: all setup rtl synth model layout layout-png test signoff main check crossings ruggedness sweeps clean
 
-all: rtl synth
+all: rtl synth model
 
 # LOGIC
 rtl: $(BUILD)/rtl/cal_sar_cosim.vvp
@@ -22,6 +22,13 @@ synth: $(BUILD)/rtl/cal_sar_synth.log
 $(BUILD)/rtl/cal_sar_synth.log: rtl/cal_sar.sv
 	mkdir -p $(@D)
 	yosys -q -p "read_slang rtl/cal_sar.sv; synth -top cal_sar; check -assert; stat" -l $@
+
+# STAGE MODEL
+model: $(BUILD)/model/nerf_stage.osdi
+
+$(BUILD)/model/nerf_stage.osdi: model/nerf_stage.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # LAYOUT
 layout: $(STAGES:%=$(BUILD)/layout/%.gds)
@@ -92,6 +99,21 @@ ruggedness: rtl layout
 		signoff sim signoff/gemqbandamp.toml ruggedness --corner $$corner -j 1 --out $(BUILD)/ruggedness/$$corner || status=1; \
 	done; \
 	PYTHONPATH=. $(PYTHON) benches/ruggedness.py --report $(BUILD)/ruggedness $(RUGGED_CORNERS) && exit $$status
+
+# SWEEPS, outside CI
+# The model's sweeps over power and frequency and the transistors' S-parameters, at each corner.
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+SWEEP_RUNS := $(CORNERS:%=$(BUILD)/sweeps/%.log)
+
+sweeps: all layout
+	rm -rf $(BUILD)/sweeps
+	$(MAKE) -j 5 $(SWEEP_RUNS)
+	$(PYTHON) benches/sweeps_collect.py $(BUILD)/sweeps $(CORNERS)
+
+$(BUILD)/sweeps/%.log:
+	@mkdir -p $(@D)
+	signoff sim signoff/gemqbandamp.toml sweeps --corner $* -j 1 --out $(BUILD)/sweeps/$* > $@.part 2>&1; \
+	status=$$?; echo "exit: $$status" >> $@.part; mv $@.part $@
 
 clean:
 	rm -rf $(BUILD)
