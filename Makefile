@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 STAGES := nerf_driver nerf_output
 
-.PHONY: all setup rtl synth model logic flow layout layout-png test signoff main check crossings ruggedness sweeps clean
+.PHONY: all setup rtl synth model logic flow layout layout-png test signoff main check crossings ruggedness sweeps datasheet clean
 
 all: rtl synth model
 
@@ -122,6 +122,15 @@ $(BUILD)/sweeps/%.log:
 	@mkdir -p $(@D)
 	signoff sim signoff/gemqbandamp.toml sweeps --corner $* -j 1 --out $(BUILD)/sweeps/$* > $@.part 2>&1; \
 	status=$$?; echo "exit: $$status" >> $@.part; mv $@.part $@
+
+# DATASHEET PLOTS
+# From make sweeps and the sign-off run's values, each made first where it is missing.
+REPORT := $(BUILD)/signoff/gemqbandamp/spec/values.csv
+
+datasheet:
+	test -f $(BUILD)/sweeps/status.txt || $(MAKE) sweeps
+	test -f $(REPORT) || $(MAKE) signoff
+	$(PYTHON) doc/datasheet_plots.py $(BUILD)/sweeps $(REPORT) doc/datasheet
 
 clean:
 	rm -rf $(BUILD)

@@ -263,8 +263,7 @@ def report(folder, corners):
         f"{' and '.join(bases) if bases else 'unknown'} basis of the output stage. The whole sweep took "
         f"{minutes:.1f} minutes with two ngspice runs at a time.",
         "",
-        "Not covered here are the slow corners, mismatch samples, other drive levels, a mismatched source and "
-        "the extracted layout.",
+        "Not covered here are the slow corners, mismatch samples, other drive levels and a mismatched source.",
         "",
         "## Summary",
         "",

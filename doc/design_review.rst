@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. A second review of the
 plan added C1 to C4. The first landing, a whole amplifier on transistors, was reviewed in turn, which
-added R11 to R20. Each finding keeps its failing case, its severity, the fix taken and the test or
+added R11 to R20. The stage model, the controller's testbench and its flow were reviewed as they
+landed, which added R21 to R25. Each finding keeps its failing case, its severity, the fix taken and the test or
 run that covers it. Rows of the project's own configuration are named as in
 ``signoff/gemqbandamp.toml``; "pending" means the covering part is listed in ``signoff/pending``.
 
@@ -175,3 +176,38 @@ run that covers it. Rows of the project's own configuration are named as in
      - Stoppers w=4.6u l=0.5u and stabilisers w=2.7u l=0.5u, at the same resistance; the layout
        script stops when a PCell changes a parameter or draws a body of another size.
      - tests/test_layout.py compares every drawn resistor and capacitor body with the schematic.
+   * - R21
+     - Ci, Cf and Co held at their drawn values left each stage's fitted Y 2 to 3% off at 40 GHz, and
+       the cascaded models 0.4 to 0.55 dB above the transistors' S21 at tt.
+     - margin on model_s21
+     - Ci is fitted with the device; Co lands within 1% of its drawn value. The bench prints the
+       drawn and fitted capacitors side by side.
+     - row model_s21 at five corners; tests/test_stagemodel.py.
+   * - R22
+     - A model top that keeps the bias network costs as much per 40 GHz transient as the
+       transistors, so the sweeps over power and frequency would take hours a corner.
+     - sweeps unusable
+     - The model top has the sense resistance from the quiescent run in place of the bias network,
+       whose own draw is added to the DC power as a constant.
+     - model bench; make sweeps.
+   * - R23
+     - A planted stage fault in a schematic moves nothing, since every row simulates the stages
+       from their layout.
+     - fault not caught
+     - The planted model fault patches the layout script, and the fault entry rebuilds the layout
+       before the row runs.
+     - fault tests/faults/output_cf_size.patch, caught by s21_40ghz.
+   * - R24
+     - A comparator model that answers 100 ns after each code change lets a decision taken one clock
+       early (140 ns) still find every code.
+     - logic fault not caught
+     - The testbench also runs a 150 ns comparator, counts the clocks to cal_done exactly and moves
+       the answer across the sampling edge.
+     - row logic_bench; fault tests/faults/early_decision.patch.
+   * - R25
+     - With both Liberty corners loaded in one session a clock's latency mixes them, so the flow's
+       own slack is not the slack of either corner.
+     - flow_slack rows misread
+     - flow/run.sh times the routed block once a corner with only that corner's Liberty, on the
+       flow's OpenRCX extraction.
+     - rows flow_slack_slow and flow_slack_fast.

@@ -151,3 +151,23 @@ With rst_n held low and no clock, d_cosim never gets an input event, and the con
 at 00000 rather than the reset code 10000. The startup deck holds the code cells at 10000 from the
 supply through 50 ohm, as the held-code benches do. The slow-ramp calibration starts its clock 3 us
 ahead of the release, which brings up 10000 in time.
+
+## The stage model with the drawn Ci missed S21 by half a dB
+The first fit held Ci, Cf and Co at their drawn values and fitted the device around them. Each stage's
+Y then missed by 2 to 3% at 40 GHz in y11 and y13, and the two models in the top's network gave S21
+0.4 to 0.55 dB above the transistors at tt, whatever band the fit used. With Ci fitted too (Co still
+lands within 1% of its drawn value) the error is 0.08 dB at tt and at most 0.28 dB over the corners.
+Ci comes out near 1.5 times its drawn value. It stands for the input network as a whole, with the
+stoppers, the ballasts and the array's distributed base, and the bench prints both values.
+
+## The model amplifier was as slow as the transistors
+The first model top kept the bias network, whose MOS devices set the step cost, so each 40 GHz
+transient of the model took as long as the transistors' (15 s). The model top replaces the bias
+network with the sense resistance taken from the quiescent run and adds the bias network's own draw
+to the DC power. A model transient now takes under half a second, which the sweeps need.
+
+## A smaller Cf slip stays inside the S21 margin
+As a candidate for the planted model fault, the output stage's Cf was drawn at 1.92 um instead of
+1.29 um (transposed digits). S21 fell to 9.6 dB at slow_hot, still above the specification's 8 dB,
+and the model's OP1dB at tt moved from 8.3 to 7.8 dBm. Only those two runs were made with it. The
+planted fault draws Cf at the size of Ci instead, which s21_40ghz catches (6.9 dB at fast_hot).

@@ -20,7 +20,7 @@ Under full drive the output stage's collector swings well above the supply, and 
 
 The figures come from `make ruggedness`, which runs `signoff sim signoff/gemqbandamp.toml ruggedness --corner CORNER -j 1 --out build/ruggedness/CORNER` at each corner, on the extracted layout basis of the output stage. The whole sweep took 9.5 minutes with two ngspice runs at a time.
 
-Not covered here are the slow corners, mismatch samples, other drive levels, a mismatched source and the extracted layout.
+Not covered here are the slow corners, mismatch samples, other drive levels and a mismatched source.
 
 ## Summary
 
