@@ -77,6 +77,7 @@ def power(sweeps, out):
         axis.set_ylabel(name)
         axis.grid(alpha=0.3)
     axes[1].set_ylim(0, 14)
+    axes[2].set_ylim(0, 30)
     axes[0].legend(fontsize=7, title="dots: transistors\ndashes: model", title_fontsize=7)
     save(figure, out / "power.png")
 
