@@ -7,6 +7,9 @@ Asbeck and Buckwalter), sections III and IV. The output stage's quiescent curren
 every power-up: a SAR controller trims a 5-bit current DAC until a comparator finds the array's own
 collector current, sensed across Rs in the vcc_out feed, at 250 times the reference current.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating conditions, rules of
+use, electrical characteristics over the corners and the main curves.
+
 ## Block diagram
 
 ```
@@ -32,6 +35,7 @@ rf_in -||-+--[ nerf_driver ]----+-mid--+--[ nerf_output ]----+-||- rf_out
 | ind_q15 | design/ind_q15.sp | lumped inductor, Q of 15 at 40 GHz |
 | gemq_pa | design/gemq_pa.sp | top: blocks, inductors, DC blocks, stabilisers, choke dampers, supply bypass |
 | cal_sar | rtl/cal_sar.sv | SAR search after reset, then hold; d_cosim under Icarus in the benches |
+| nerf_stage | model/nerf_stage.va | Verilog-A model of one stage for OpenVAF, fitted at each corner by the bench model |
 
 ## Layout
 
@@ -67,10 +71,9 @@ that corner's Liberty loaded, the 5% early and late derate, and the flow's own O
 | slack_slow_ns | worst setup, recovery, hold or removal slack at the slow corner | at least 0 | 0.349 ns |
 | slack_fast_ns | the same at the fast corner | at least 0 | 0.116 ns |
 
-The values come from `signoff sim signoff/gemqbandamp.toml flow --corner tt` on an empty build
-folder, which took about 70 s on two threads. They have not yet been part of a whole `signoff run`.
-Both corners are timed with the flow's one nominal RC extraction, not with a maximum-RC and a
-minimum-RC one.
+The values come from the clean-clone sign-off run of the Results below, where the flow took 67 s on
+two threads from an empty build folder. Both corners are timed with the flow's one nominal RC
+extraction, not with a maximum-RC and a minimum-RC one.
 
 | Port | Constraint |
 |---|---|
@@ -81,13 +84,14 @@ minimum-RC one.
 ## Results
 
 Figures from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit
-7178e25, at the five corners of the specification. The two NeRF stages are simulated from their
+c72c656, at the five corners of the specification. The two NeRF stages are simulated from their
 capacitance-only extraction; bias_ref, cal_dac, iq_comparator, the inductor model and the top are
 simulated from their schematics, and the controller runs in d_cosim. The calibration rows hold for
-10 mismatch samples at each corner. In the same run signoff/nerf_driver.toml and
-signoff/nerf_output.toml ended in SIGNOFF PASS (DRC clean, LVS matched, bias-ratio rows met, planted
-layout fault caught), and gemqbandamp in SIGNOFF OPEN, with only the model, the controller's bench
-and its flow on the pending list. No figure here comes from the model.
+10 mismatch samples at each corner. All three configurations ended in SIGNOFF PASS: gemqbandamp
+with every row met and its three planted faults caught, and signoff/nerf_driver.toml and
+signoff/nerf_output.toml with DRC clean, LVS matched, their bias-ratio rows met and the planted
+layout fault caught. The whole of .ci/run took 23 minutes. Only the rows marked "model" come from the
+Verilog-A model.
 
 | Figure | Limit | tt | Worst, corner | Status |
 |---|---|---|---|---|
@@ -108,38 +112,37 @@ and its flow on the pending list. No figure here comes from the model.
 | whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.1 dB | 11.1 dB, fast_hot | met, extracted stages |
 | driver y21 magnitude over its critical transconductance | at least 1 | 2.89 | 2.43, slow_hot | met, extracted stages |
 | output stage y21 magnitude over its critical transconductance | at least 1 | 4.39 | 3.50, slow_hot | met, extracted stages |
+| S21 at 40 GHz, model against transistors | within 1 dB | 0.08 dB | 0.28 dB, slow_hot | met, model |
+| OP1dB at 40 GHz | at least 8 dBm, stretch | 8.35 dBm | 5.97 dBm, slow_hot | missed at the slow corners, model |
+| PAE at OP1dB | at least 15%, stretch | 19.2% | 12.2%, slow_hot | missed at slow_hot, model |
+| failed checks of the controller's testbench | 0 | 0 | | met, RTL |
+| unknown outputs after reset | 0 | 0 | | met, RTL |
+| violations of the routed controller | 0 | 0 | | met, routed |
+| worst slack, slow and fast Liberty corners | at least 0 | | 0.349 ns, 0.116 ns | met, routed |
 
 The calibration target is 250 times the current that enters iref, 12.5 mA, since the output stage
 grew to ten units for compression at the slow corners. The driver and output stage compress by
 0.34 dB and 0.66 dB of their own at slow_hot. The load-mismatch sweep (doc/ruggedness.md, extracted
 stages) and the crossings of the specification's ranges (doc/crossings.md) are recorded outside CI.
 
-## Ports
+## Stage model
 
-| Port | Dir | Description |
-|---|---|---|
-| rf_in, rf_out | inout | 50 ohm RF ports, DC blocked by 2 pF |
-| vcc_drv | supply | driver collector feed |
-| vcc_out | supply | output collector feed through Rs |
-| vdd | supply | bias, DAC, comparator and controller, same voltage as the collectors |
-| vss | ground | substrate and emitters |
-| iref | in | 50 uA sourced into the pin |
-| code4 to code0 | in | DAC code from cal_sar |
-| cmp | out | high when the output stage runs above its threshold |
-| clk, rst_n, cal_done | logic | 50 MHz clock, reset (the search starts on release), search finished |
+model/nerf_stage.va describes one NeRF stage by Ci, Cmu, Co and the series Lf with its 40 GHz loss,
+around a device with a base resistance, Cpi and a collector current i0 + gm1 v + gm2 v^2 + gm3 v^3
+behind a transconductance delay. The divider of Ci and Cpi scales each coefficient by
+(Ci/(Ci+Cpi))^k as seen from the stage input, as in section III.F of the NeRF paper. The command
+bench `model` fits every parameter at each corner from the stages' own runs (their 3-port Y from 10
+to 70 GHz and a 40 GHz drive of each side of the amplifier), places both models in the top's own
+network and compares S21 at 40 GHz with the transistor amplifier of the same run. It prints
+s21_error_db, op1db_dbm and pae_op1db_pct with the fitted parameters. The model amplifier's
+transient takes under half a second, so `make sweeps` runs the long sweeps on it. The fit and the
+model netlist are in gemq/stagemodel.py, with tests in tests/test_stagemodel.py. The datasheet lists
+the fitted parameters and the agreement at each corner.
 
-rst_n must be held low for at least 1 us after vcc_drv, vcc_out and vdd have reached their final
-levels within 1.14 to 1.26 V and iref its 50 uA. Nothing in the IP ties the reset to the supplies,
-and a search that starts before the bias currents have settled holds a wrong code until the next
-reset. The startup bench finds every bias current within 1% of its final value at most 0.39 us
-after a 10 ns ramp (fast_hot) and already at the end of a 100 us ramp, so the rule keeps a margin of
-2.6 over that figure. A release while the supplies are still rising was not simulated.
-
-RF drive must stay off from the release of rst_n until cal_done rises, and cal_done serves as the
-transmit enable. The controller trims the DC current that it sees, so drive during the search sets the
-quiescent current low by the DC rise that the drive causes. The compression bench prints the drive
-that raises it by 1% (cal_drive_limit_dbm): -24.9 dBm available at tt and slow_cold, the lowest, in
-the same run as the results above.
+The planted fault tests/faults/output_cf_size.patch draws the output stage's Cf at the size of its
+Ci. The fault entry rebuilds the layout, and s21_40ghz catches it at every corner (3.8 to 7.97 dB
+against at least 8). In a trial run at tt the same patch moved the model's OP1dB from 8.35 to
+3.75 dBm, while the model still followed the transistors' S21 within 0.2 dB.
 
 ## Controller testbench
 
@@ -172,10 +175,12 @@ reset_mid_search 24, cmp_near_edge 45) against 0 on the clean copy. The bench ta
 
 ## Tools
 
-The project needs `signoff`, the project's sign-off command, with ngspice 45, Icarus Verilog, Yosys,
-OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. Only a
+The project needs `signoff`, the project's sign-off command, with ngspice 45, OpenVAF, Icarus
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under
+$PDK_ROOT. Only a
 last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failure is
-on the list in signoff/pending. Python packages are in requirements.txt.
+on the list in signoff/pending. Python packages, cocotb and matplotlib among them, are in
+requirements.txt.
 
 ## Commands
 
@@ -206,3 +211,16 @@ drive (doc/ruggedness.md):
 
     make crossings
     make ruggedness
+
+The model's sweeps at every corner (gain, output power and PAE against drive into saturation at
+40 GHz, S21 and S11 from 1 to 100 GHz, OP1dB from 37 to 47 GHz), with the transistors' drive sweep
+and S-parameters, go to build/sweeps as CSV, and the amplifier's S-parameters at each corner as a
+Touchstone file in build/sweeps/touchstone. A corner whose run fails is listed in
+build/sweeps/status.txt, and the target fails. It takes about 15 minutes with five runs at a time:
+
+    make sweeps
+
+The datasheet's plots in doc/datasheet are drawn from build/sweeps and the sign-off run's values,
+each made first where it is missing:
+
+    make datasheet
