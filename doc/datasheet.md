@@ -86,13 +86,14 @@ running in d_cosim. Unless noted, they come from `signoff run signoff/gemqbandam
 | Quiescent DC power | all supplies, after calibration | | 27.0 | | mW | at most 48 | extracted, tt only |
 | Quiescent current error after calibration | 10 mismatch samples a corner | 0.06 | | 5.3 | % | within 8 | extracted |
 | Quiescent current error before calibration | the same samples | 0.02 | | 31.3 | % | reported | extracted |
-| Bias settling | after a 10 ns or 100 us supply ramp | 0 | 0.31 | 0.39 | us | at most 1 | schematic |
+| Bias settling | after a 10 ns or 100 us supply ramp | 0 | 0.31 | 0.39 | us | at most 1 | extracted |
 | Gain after power-up and self-calibration | 40 GHz, -15 dBm available | 11.1 | 12.1 | 12.7 | dB | at least 8 | extracted |
 | Drive that lifts the quiescent current 1% | during the search | -24.9 | -24.9 | -22.8 | dBm | reported | extracted |
 | Model against transistors | S21 at 40 GHz | 0.08 | 0.08 | 0.28 | dB | at most 1 | model |
 
-The two stretch rows are missed at the slow corners, where the model gives an OP1dB of 6.7 dBm
-(slow_cold) and 5.97 dBm (slow_hot) and a PAE there of 15.2% and 12.2%. They gate nothing. The
+The stretch goal on OP1dB is missed at both slow corners, where the model gives 6.69 dBm
+(slow_cold) and 5.97 dBm (slow_hot), and the one on PAE at slow_hot, with 12.2%. Stretch rows gate
+nothing. The
 saturated output power is the largest output of the model's sweep to +16 dBm available. It and the
 OP1dB across the band come from `make sweeps` on the same clean clone after its CI run, advanced to
 commit 8fe96c6, which changes only a plot's axis. OP1dB falls with frequency at every corner, from
@@ -141,7 +142,7 @@ that figure. A release of rst_n while the supplies are still rising was not simu
 VSWR circles at eight phases, at tt, fast_cold and fast_hot, on the extracted stages. The least mean
 base current of any output unit stays positive in every case, down to 1.28 uA at fast_cold (3:1,
 135 deg). The collector peaks reach 2.48 V (fast_cold, 3:1, 0 deg), beyond the npn13G2 model's valid
-Vce range of 2.0 V, so those figures are extrapolations. The slow corners and mismatch were not run.
+Vce range, which ends at 2.0 V, so those figures are extrapolations. The slow corners and mismatch were not run.
 The full record is doc/ruggedness.md.
 
 ## Stage model
@@ -182,6 +183,7 @@ Fitted parameters at tt, with the drawn capacitors measured on lone copies in th
 | Base resistance | 3.9 | 2.6 | ohm |
 | Transconductance delay | 0.61 | 0.61 | ps |
 | gm1 | 148 | 180 | mS |
+| gm2 | 261 | 87 | mA/V^2 |
 | gm3 | -498 | -518 | mA/V^3 |
 | gm1 and gm3 seen from the input | 105, -177 | 120, -153 | mS, mA/V^3 |
 | i0 | 8.68 | 12.37 | mA |
@@ -190,9 +192,24 @@ Fitted parameters at tt, with the drawn capacitors measured on lone copies in th
 Ci comes out 1.5 to 1.9 times its drawn value. It stands for the whole input network, with the
 stoppers, the ballasts and the array's distributed base. Co lands within 1% of its drawn value.
 Against the transistors at tt, the model's output power stays within 0.35 dB over the transistors'
-sweep (to +6 dBm available), and its OP1dB is 8.35 dBm against about 8.6 dBm from the transistors.
-Its DC power rises less with drive, so its PAE near OP1dB reads 1 to 2.5 points high (19.2% against
-about 17.8%).
+sweep (to +6 dBm available), and its OP1dB is 8.35 dBm against about 8.6 dBm interpolated from the
+transistors' drive sweep of `make sweeps`. Its DC power rises less with drive, so its PAE near OP1dB
+reads 1 to 2.5 points high (19.2% against about 17.8%).
+
+## Layout
+
+Both stages are drawn by layout/pa_core.py with the kit's npn13G2, cap_cmim and rppd PCells, and pass
+the kit's DRC and LVS in their own sign-off configurations. Inductors, stabilisers, choke dampers,
+DC blocks, Rs and the bias blocks lie outside the drawn core.
+
+| Cell | Size | Area |
+|---|---|---|
+| nerf_driver | 141 x 49 um | 6920 um2 |
+| nerf_output | 159 x 52 um | 8170 um2 |
+
+![nerf_driver](nerf_driver.png)
+
+![nerf_output](nerf_output.png)
 
 ## Curves
 
@@ -214,18 +231,3 @@ Output power, gain and PAE at 40 GHz against available input power, transistors 
 OP1dB from the model across the band:
 
 ![OP1dB across the band](datasheet/op1db_band.png)
-
-## Layout
-
-Both stages are drawn by layout/pa_core.py with the kit's npn13G2, cap_cmim and rppd PCells, and pass
-the kit's DRC and LVS in their own sign-off configurations. Inductors, stabilisers, choke dampers,
-DC blocks, Rs and the bias blocks lie outside the drawn core.
-
-| Cell | Size | Area |
-|---|---|---|
-| nerf_driver | 141 x 49 um | 6920 um2 |
-| nerf_output | 159 x 52 um | 8170 um2 |
-
-![nerf_driver](nerf_driver.png)
-
-![nerf_output](nerf_output.png)
