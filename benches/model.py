@@ -77,7 +77,6 @@ def drawn_caps(cell):
 def quiescent(held):
     """Terminal voltages, choke and feed currents and supply currents at rest, with 50 ohm at every side port."""
     names = {}
-    lines = []
     for key, stage in STAGES.items():
         for net, label in zip(stage["nets"], ("in", "out", "col")):
             names[f"{key}_{label}"] = f"v({net})"
@@ -229,7 +228,7 @@ def model_drive(circuit, pin_dbm, freq=F0):
             rf.dc_power_w(supplies, trim.VDD))
 
 
-def compression(circuit, overhead, freq=F0, drives=MODEL_DRIVES):
+def power_sweep(circuit, overhead, freq=F0, drives=MODEL_DRIVES):
     """(OP1dB, PAE there in percent, small-signal gain) of the model amplifier."""
     runs = np.array([model_drive(circuit, level, freq) for level in drives])
     pin, pout, pdc = runs.T
@@ -254,7 +253,7 @@ def main():
     freq, s_transistors = s_parameters("cascade", held + AMPLIFIER)
     circuit = model_circuit(stages, sense_ohm)
     freq_model, s_model = s_parameters("cascade_model", circuit)
-    op1db, pae, gain, _ = compression(circuit, overhead)
+    op1db, pae, gain, _ = power_sweep(circuit, overhead)
 
     s21 = at_40g(freq, s_transistors, 1, 0)
     s21_model = at_40g(freq_model, s_model, 1, 0)

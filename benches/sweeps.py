@@ -49,7 +49,7 @@ def main():
               db(transistors[:, 0, 1]), db(modelled[:, 1, 0]), db(modelled[:, 0, 0]), db(modelled[:, 1, 1])))
 
     # POWER SWEEP at 40 GHz
-    op1db, pae_1db, gain, runs = model.compression(circuit, overhead, drives=MODEL_DRIVES)
+    op1db, pae_1db, gain, runs = model.power_sweep(circuit, overhead, drives=MODEL_DRIVES)
     pin, pout, pdc = runs.T
     pdc = pdc + overhead
     write("power_model.csv", ["pin_dbm", "pout_dbm", "gain_db", "pdc_mw", "pae_pct"],
@@ -65,7 +65,7 @@ def main():
     # OP1DB ACROSS THE BAND
     band = []
     for ghz in BAND_GHZ:
-        point = model.compression(circuit, overhead, ghz * 1e9, BAND_DRIVES)
+        point = model.power_sweep(circuit, overhead, ghz * 1e9, BAND_DRIVES)
         band.append((ghz, *point[:3]))
     write("op1db_band.csv", ["frequency_ghz", "op1db_dbm", "pae_op1db_pct", "gain_db"], band)
 
