@@ -40,7 +40,7 @@ def ballast_lines():
 
 def drive(held, pin_dbm, load=LOAD_50, name=None):
     """One 40 GHz transient at the available drive, into load (SPICE lines at rf_out)."""
-    emf = 2 * np.sqrt(2 * 50 * rf.watt(pin_dbm))
+    emf = rf.source_emf(pin_dbm)
     name = name or f"drive_{pin_dbm:+.0f}dbm".replace("+", "p").replace("-", "m")
     references, drops = ballast_lines()
     circuit = held + (

@@ -1,5 +1,6 @@
 import numpy as np
 
+import sparam
 import trim
 from gemq import netlist, rf, spicedata, stagemodel
 
@@ -11,7 +12,6 @@ DRIVES = [-30, -14, -8, -4, -2, 0, 2, 4]
 OUTPUT_OFFSET = 6
 # Available drive of the model amplifier, dBm. The first two set its small-signal gain.
 MODEL_DRIVES = [-30, -20] + list(range(-12, 15))
-SWEEP = "sp lin 100 1g 100g"
 
 DESIGN = trim.ROOT / "design"
 TOP = (DESIGN / "gemq_pa.sp").read_text()
@@ -35,13 +35,6 @@ vfeed_drv bias_drv bias_drv_stage 0
 vfeed_out bias_out bias_out_stage 0
 """
 
-PORTS = """
-vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
-vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
-rp1 p1 rf_in 1m
-rp2 p2 rf_out 1m
-"""
-
 AMPLIFIER = "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp gemq_pa\n"
 
 MODEL_SUPPLIES = """
@@ -50,11 +43,6 @@ vco vcc_out 0 {vdd}
 vdd vdd 0 {vdd}
 xpa rf_in rf_out vcc_drv vcc_out vdd 0 gemq_pa_model
 """
-
-
-def emf(pin_dbm):
-    """Open-circuit amplitude of a 50 ohm source with that available power."""
-    return 2 * np.sqrt(2 * 50 * rf.watt(pin_dbm))
 
 
 def drawn_caps(cell):
@@ -151,8 +139,8 @@ def side_drive(held, pin_dbm):
         vectors += [f"v({net})" for net in stage["nets"]] + [f"i({stage['choke']})"]
     vectors += ["v(source_drv)", "v(source_out)"]
     circuit = held + SIDES + (
-        f"vsource_drv source_drv 0 sin(0 {emf(pin_dbm):.6g} {F0:g})\nrsource_drv source_drv rf_in 50\n"
-        f"vsource_out source_out 0 sin(0 {emf(pin_dbm + OUTPUT_OFFSET):.6g} {F0:g})\nrsource_out source_out mid_back 50\n"
+        f"vsource_drv source_drv 0 sin(0 {rf.source_emf(pin_dbm):.6g} {F0:g})\nrsource_drv source_drv rf_in 50\n"
+        f"vsource_out source_out 0 sin(0 {rf.source_emf(pin_dbm + OUTPUT_OFFSET):.6g} {F0:g})\nrsource_out source_out mid_back 50\n"
         "rload_drv mid_front 0 50\nrload_out rf_out 0 50\n"
         f".control\ntran 0.2p 1.5n 0 0.5p\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n")
     trim.simulate(name, circuit)
@@ -204,12 +192,7 @@ def model_circuit(stages, sense_ohm):
 
 
 def s_parameters(name, circuit):
-    names = ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]
-    trim.simulate(name, circuit + PORTS + f".control\n{SWEEP}\nset wr_singlescale\nset wr_vecnames\n"
-                  f"wrdata {name}.txt {' '.join(names)}\n.endc\n")
-    data = spicedata.read_wrdata(trim.FOLDER / f"{name}.txt", names)
-    s = np.array([[data["s_1_1"], data["s_1_2"]], [data["s_2_1"], data["s_2_2"]]])
-    return data["frequency"], np.moveaxis(s, -1, 0)
+    return sparam.analyse(name, circuit + sparam.PORTS, 2)
 
 
 def model_drive(circuit, pin_dbm, freq=F0):
@@ -217,7 +200,7 @@ def model_drive(circuit, pin_dbm, freq=F0):
     name = f"model_{freq / 1e9:.0f}g_{pin_dbm:+.0f}dbm".replace("+", "p").replace("-", "m")
     vectors = ["v(rf_source)", "v(rf_out)", "i(vcd)", "i(vco)", "i(vdd)"]
     trim.simulate(name, circuit + (
-        f"vrf rf_source 0 sin(0 {emf(pin_dbm):.6g} {freq:g})\nrsource rf_source rf_in 50\nrload rf_out 0 50\n"
+        f"vrf rf_source 0 sin(0 {rf.source_emf(pin_dbm):.6g} {freq:g})\nrsource rf_source rf_in 50\nrload rf_out 0 50\n"
         f".control\ntran {0.008 / freq:.4g} {60 / freq:.4g} 0 {0.02 / freq:.4g}\nset wr_singlescale\nset wr_vecnames\n"
         f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n"))
     data = spicedata.read_wrdata(trim.FOLDER / f"{name}.txt", vectors)

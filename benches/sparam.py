@@ -71,4 +71,5 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -88,6 +88,13 @@ def available_dbm(vs_phasor, rs_ohm=50.0):
     return dbm(np.abs(vs_phasor) ** 2 / (8 * rs_ohm))
 
 
+def source_emf(pin_dbm, rs_ohm=50.0):
+    """Peak open-circuit voltage of a source of rs_ohm with that available power."""
+    if not rs_ohm > 0:
+        raise ValueError("resistance must be positive")
+    return _result(np.sqrt(8 * rs_ohm * watt(pin_dbm)))
+
+
 def gain_db(pin_dbm, pout_dbm):
     pin = _finite_array(pin_dbm, "pin_dbm")
     pout = _finite_array(pout_dbm, "pout_dbm")

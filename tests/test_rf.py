@@ -167,3 +167,14 @@ def test_op1db():
         rf.op1db(pin, pin + 15.0)
     with pytest.raises(ValueError):
         rf.op1db(pin[::-1], pout[::-1])
+
+
+def test_source_emf_gives_the_available_power():
+    assert rf.source_emf(0.0) == pytest.approx(np.sqrt(8 * 50 * 1e-3))
+    assert rf.source_emf(6.0) / rf.source_emf(0.0) == pytest.approx(10 ** (6 / 20))
+    assert rf.available_dbm(rf.source_emf(-12.5)) == pytest.approx(-12.5)
+    assert rf.source_emf(0.0, rs_ohm=25.0) == pytest.approx(rf.source_emf(0.0) / np.sqrt(2))
+    with pytest.raises(ValueError):
+        rf.source_emf(0.0, rs_ohm=0)
+    with pytest.raises(ValueError):
+        rf.source_emf(float("nan"))
