@@ -41,7 +41,7 @@ flow:
 # LAYOUT
 layout: $(STAGES:%=$(BUILD)/layout/%.gds)
 
-$(STAGES:%=$(BUILD)/layout/%.gds) &: layout/pa_core.py
+$(STAGES:%=$(BUILD)/layout/%.gds) &: layout/pa_core.py layout/drawing.py
 	$(KLAYOUT) -r layout/pa_core.py
 
 layout-png: layout/pa_core.py

@@ -16,12 +16,12 @@ vref_pin iref_src iref 0
 
 * BIAS AND COMPARATOR
 * The feeds land on diode-connected stand-ins for the stages' mirror transistors.
-xbias iref feed_drv feed_out ref_leg tail vbp vdd_bias 0 bias_ref
+xbias iref feed_drv feed_out ref_leg tail vbp vdd vdd_bias 0 bias_ref
 vfeed_drv feed_drv mirror_drv 0
 vfeed_out feed_out mirror_out 0
 xmirror_drv mirror_drv mirror_drv 0 0 npn13G2 Nx=1
 xmirror_out mirror_out mirror_out 0 0 npn13G2 Nx=1
-xcmp vcc_out vcc_s ref_leg tail cmp vdd_cmp 0 iq_comparator
+xcmp vcc_out vcc_s ref_leg tail cmp vdd vdd_cmp 0 iq_comparator
 xload cmp_load cmp vdd 0 sg13g2_buf_1
 
 * OUTPUT STAGE

@@ -12,7 +12,7 @@ CAL_DRIVE_RISE = 0.01
 
 VECTORS = ["v(rf_source)", "v(rf_in)", "v(xpa.mid)", "v(rf_out)", "v(xpa.xback.col_out)",
            "i(vcd)", "i(vco)", "i(vdd)", "i(l.xpa.xback.xlc2.l1)"]
-TOP = "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp gemq_pa"
+TOP = "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp bias_on gemq_pa"
 LOAD_50 = "rload rf_out 0 50\n"
 
 # OUTPUT ARRAY BALLASTS

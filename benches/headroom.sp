@@ -23,7 +23,7 @@ rcode1 vdd code1 50
 rcode0 vdd code0 50
 
 * BIAS AND DAC
-xbias iref bias_drv bias_out ref_leg tail vbp vdd 0 bias_ref
+xbias iref bias_drv bias_out ref_leg tail vbp vdd vdd 0 bias_ref
 xdac code4 code3 code2 code1 code0 vbp bias_out vdd 0 cal_dac
 
 * The reference leg sinks through an Rr stand-in and the tail feeds the comparator's input diode.

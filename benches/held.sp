@@ -25,3 +25,7 @@ xbd2 code2 h2 vdd 0 sg13g2_buf_1
 xbd1 code1 h1 vdd 0 sg13g2_buf_1
 xbd0 code0 h0 vdd 0 sg13g2_buf_1
 xbcmp cmp_cell cmp vdd 0 sg13g2_buf_1
+
+* BIAS ENABLE held on
+rhon vdd hon 50
+xbon bias_on hon vdd 0 sg13g2_buf_1

@@ -35,7 +35,7 @@ vfeed_drv bias_drv bias_drv_stage 0
 vfeed_out bias_out bias_out_stage 0
 """
 
-AMPLIFIER = "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp gemq_pa\n"
+AMPLIFIER = "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp bias_on gemq_pa\n"
 
 MODEL_SUPPLIES = """
 vcd vcc_drv 0 {vdd}

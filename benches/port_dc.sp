@@ -3,7 +3,7 @@ port_dc: DC current into either RF port from DC-coupled neighbours at the supply
 .include $ROOT/benches/held.sp
 
 .param code4=1 code3=0 code2=0 code1=0 code0=0
-xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp gemq_pa
+xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp bias_on gemq_pa
 
 * the previous stage's collector through its choke, and a load returned to the supply
 vprev prev 0 {vdd}

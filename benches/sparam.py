@@ -41,7 +41,7 @@ def main():
     code, calibration = trim.calibrate()
     held = trim.held(code)
 
-    freq, s = analyse("cascade", held + "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp gemq_pa\n" + PORTS, 2)
+    freq, s = analyse("cascade", held + "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp bias_on gemq_pa\n" + PORTS, 2)
     mu = sparam.mu_factor(s)
     mu_min, mu_min_frequency = sparam.worst(freq, mu)
     s40 = sparam.at_frequency(freq, s, 40e9)

@@ -21,7 +21,7 @@ stage_gm: each NeRF array's |y21| at 40 GHz against the critical transconductanc
 vdd vdd 0 {vdd}
 iref 0 iref 50u
 rleak iref 0 100meg
-xref iref feed_drv feed_out ref_leg tail vbp vdd 0 bias_ref
+xref iref feed_drv feed_out ref_leg tail vbp vdd vdd 0 bias_ref
 rrl vdd ref_leg 1k
 rtl vdd tail 10k
 * the reset code 10000, the mid-range feed

@@ -26,9 +26,11 @@ xbd2 code2 h2 vdd 0 sg13g2_buf_1
 xbd1 code1 h1 vdd 0 sg13g2_buf_1
 xbd0 code0 h0 vdd 0 sg13g2_buf_1
 xbcmp cmp_cell cmp vdd 0 sg13g2_buf_1
+rhon vdd hon 50
+xbon bias_on hon vdd 0 sg13g2_buf_1
 
 * AMPLIFIER
-xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp gemq_pa
+xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp bias_on gemq_pa
 rsource rf_in 0 50
 rload rf_out 0 50
 

@@ -1,4 +1,4 @@
-.subckt bias_ref iref feed_drv feed_out ref_leg tail vbp vdd vss
+.subckt bias_ref iref feed_drv feed_out ref_leg tail vbp on vdd vss
 
 * INPUT DIODE
 * The pin drives the gate of xn_in and its drain through xn_in_casc, so xn_in and xn_ref
@@ -46,7 +46,10 @@ xp_diode4 vbp vbp vdd vdd sg13_lv_pmos w=30u l=0.3u ng=5 ad=8.7p as=8.7p pd=60.5
 * device (one fifth of a unit) overpowers the 0.3 uA pull-down and xp_start turns off.
 xp_sense start_n vbp vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
 xn_sense start_n iref vss vss sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; weak pull-down
-xp_start vcasc_low start_n vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; vcasc_low carries 4 pF of cascode gates
+xp_start vcasc_low start_n start_src vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; vcasc_low carries 4 pF of cascode gates
+* The same signal drags vbp down through xp_kick, so that the 13 pF of unit gates on vbp need
+* not wait for the 62.5 uA diode current after a transmit enable.
+xp_kick kick_drain start_n vbp vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * FEEDS
 * The unit runs in moderate inversion (w/l = 100) to stay saturated with 0.19 V across it
@@ -56,5 +59,20 @@ xp_feed_out feed_out vbp vdd vdd sg13_lv_pmos w=810u l=0.3u ng=135 ad=234.9p as=
 
 * COMPARATOR TAIL
 xp_tail tail vbp vdd vdd sg13_lv_pmos w=30u l=0.3u ng=5 ad=8.7p as=8.7p pd=60.58u ps=60.58u ; 15.6 uA sourced into the comparator
+
+* TRANSMIT ENABLE
+* With on low every leg on vdd and vcc_out stops and both mirror feeds are grounded, so the
+* feeds' leakage cannot reach the arrays through the mirrors' gain. The host's iref keeps
+* flowing in xn_in, closed on itself by xn_in_short, so the NMOS gate line stays at its level
+* and the restart only has to bring vbp and the cascode gates back.
+xn_on_inv on_n on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xp_on_inv on_n on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xn_in_short iref on_n in_src vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xn_casc_off vcasc_low on_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xp_vbp_off vbp on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xp_start_on start_src on_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xn_kick_on kick_drain on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xn_drv_off feed_drv on_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xn_out_off feed_out on_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 .ends

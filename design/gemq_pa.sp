@@ -1,11 +1,11 @@
-.subckt gemq_pa rf_in rf_out vcc_drv vcc_out vdd vss iref code4 code3 code2 code1 code0 cmp
+.subckt gemq_pa rf_in rf_out vcc_drv vcc_out vdd vss iref code4 code3 code2 code1 code0 cmp bias_on
 
 * RF PATH
 xfront rf_in mid vcc_drv bias_drv vss gemq_front
 xback mid rf_out vcc_s bias_out vss gemq_back
 
 * BIAS AND CALIBRATION
-xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp vdd vss gemq_bias
+xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vdd vss gemq_bias
 
 * SUPPLY BYPASS
 * vcc_s gets no bypass of its own: Rs then damps Lc2 below 20 GHz
@@ -50,10 +50,10 @@ xwmid mid vss cparasitic c=4f
 xwout rf_out vss cparasitic c=10f
 .ends gemq_back
 
-.subckt gemq_bias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp vdd vss
-xref iref feed_drv feed_out ref_leg tail vbp vdd vss bias_ref
+.subckt gemq_bias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vdd vss
+xref iref feed_drv feed_out ref_leg tail vbp bias_on vdd vss bias_ref
 rwfd feed_drv bias_drv 2                     ; estimated feed wire
 rwfo feed_out bias_out 2
 xdac code4 code3 code2 code1 code0 vbp bias_out vdd vss cal_dac
-xcmp vcc_out vcc_s ref_leg tail cmp vdd vss iq_comparator
+xcmp vcc_out vcc_s ref_leg tail cmp bias_on vdd vss iq_comparator
 .ends gemq_bias

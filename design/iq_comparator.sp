@@ -1,4 +1,4 @@
-.subckt iq_comparator vcc_out vcc_s ref tail cmp vdd vss
+.subckt iq_comparator vcc_out vcc_s ref tail cmp on vdd vss
 
 * SENSE RESISTOR
 * 112 units of about 405 ohm in parallel give Rs = 3.6 ohm. The units are 2 um wide to keep the
@@ -217,10 +217,19 @@ xn_bot_b low_b low_b vss vss sg13_lv_nmos w=8u l=4u ng=1 ad=2.32p as=2.32p pd=16
 * at the same level.
 xr_load out_a trip_ref vss rppd w=0.5u l=233u b=0
 xn_replica trip_ref trip_ref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; 4 uA to 13 uA
-xp_replica trip_ref trip_ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xp_replica trip_ref trip_ref vdd_chain vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xn_inv cmp_n out_a vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xp_inv cmp_n out_a vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xp_inv cmp_n out_a vdd_chain vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xn_out cmp cmp_n vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xp_out cmp cmp_n vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xp_out cmp cmp_n vdd_chain vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* TRANSMIT ENABLE
+* The replica and both inverters sit at their trip point and draw up to 40 uA, so they run
+* from a header that opens in standby, and cmp is held low. The rest of the block stops
+* with its tail current.
+xn_on_inv on_n on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xp_on_inv on_n on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xp_chain vdd_chain on_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xn_cmp_off cmp on_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 .ends

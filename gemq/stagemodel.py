@@ -229,6 +229,6 @@ def model_top(text, stages, sense_ohm):
             words[-1] += "_model"
         body.append(" ".join(words))
     body.append(f"rsense vcc_out vcc_s {sense_ohm:.6g}")
-    ports = [port for port in top.ports if port not in ("iref", "code4", "code3", "code2", "code1", "code0", "cmp")]
+    ports = [port for port in top.ports if port not in ("iref", "code4", "code3", "code2", "code1", "code0", "cmp", "bias_on")]
     lines += [f".subckt gemq_pa_model {' '.join(ports)}", *body, ".ends gemq_pa_model", ""]
     return "\n".join(lines)

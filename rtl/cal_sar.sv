@@ -6,8 +6,10 @@ module cal_sar #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       tx_en,     // bias on after calibration, asynchronous
     output logic [4:0] code,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       bias_on
 );
 
     localparam int COUNT_WIDTH = $clog2(SETTLE + 2);
@@ -70,5 +72,11 @@ module cal_sar #(
             end
         end
     end
+
+    // BIAS ENABLE
+    // The bias stays on through the search, whatever tx_en does. Afterwards tx_en passes
+    // straight through, unsampled, because a synchroniser would add up to three clocks to
+    // the turn-on time. cal_done is static once set, so the gate cannot glitch.
+    assign bias_on = tx_en | ~cal_done;
 
 endmodule

@@ -9,12 +9,14 @@ module cal_sar_cosim (
     input  wire clk,
     input  wire rst_n,
     input  wire cmp,
+    input  wire tx_en,
     output wire code4,
     output wire code3,
     output wire code2,
     output wire code1,
     output wire code0,
-    output wire cal_done
+    output wire cal_done,
+    output wire bias_on
 );
 
     wire [4:0] code;
@@ -23,8 +25,10 @@ module cal_sar_cosim (
         .clk      (clk),
         .rst_n    (rst_n),
         .cmp      (cmp),
+        .tx_en    (tx_en),
         .code     (code),
-        .cal_done (cal_done)
+        .cal_done (cal_done),
+        .bias_on  (bias_on)
     );
 
     assign {code4, code3, code2, code1, code0} = code;
