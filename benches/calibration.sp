@@ -4,6 +4,10 @@ calibration: power-up, reset, SAR search and hold of the output-stage bias
 
 * Reset is released once the supplies have settled, and the search ends near 1.35 us.
 .param trst=300n
+* TRANSMIT ENABLE, high with the supplies
+vtx tx_source 0 pwl(0 0 100n {vdd})
+rtx tx_source tx_pin 50
+
 rsource rf_in 0 50
 rload rf_out 0 50
 .tran 0.2n 1.5u

@@ -22,6 +22,10 @@ rclk clk_source clk_pin 50
 vrst rst_source 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
 rrst rst_source rst_pin 50
 
+* TRANSMIT ENABLE, high with the supplies
+vtx tx_source 0 pwl(0 0 {tramp} {vdd})
+rtx tx_source tx_pin 50
+
 .include $ROOT/benches/controller.sp
 rsource rf_in 0 50
 rload rf_out 0 50

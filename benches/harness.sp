@@ -16,8 +16,4 @@ rclk clk_source clk_pin 50
 vrst rst_source 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
 rrst rst_source rst_pin 50
 
-* TRANSMIT ENABLE, high with the supplies
-vtx tx_source 0 pwl(0 0 100n {vdd})
-rtx tx_source tx_pin 50
-
 .include $ROOT/benches/controller.sp

@@ -1,5 +1,6 @@
 import numpy as np
 
+import compression
 import sparam
 import trim
 from gemq import netlist, rf, spicedata, stagemodel
@@ -30,7 +31,7 @@ STAGES = {
 SIDES = """
 xfront rf_in mid_front vcc_drv bias_drv_stage 0 gemq_front
 xback mid_back rf_out vcc_s bias_out_stage 0 gemq_back
-xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp vdd 0 gemq_bias
+xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vdd 0 gemq_bias
 vfeed_drv bias_drv bias_drv_stage 0
 vfeed_out bias_out bias_out_stage 0
 """
@@ -83,7 +84,7 @@ def block_runs(held, rest):
 
     Lone copies of each stage's capacitors give the drawn values at the corner.
     """
-    lines = ["xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp vdd 0 gemq_bias"]
+    lines = ["xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vdd 0 gemq_bias"]
     sources = {}
     for key, stage in STAGES.items():
         terminals = [f"{key}_{label}" for label in ("in", "out", "col")]
@@ -174,6 +175,7 @@ def fit(held):
         params["gm2"] = stagemodel.fit_square(amplitude, i_dc, i_dc[0])
         params["i0"] = -rest[f"{key}_choke"]
         params["rbias"] = rest[f"{key}_bias"] / rest[f"{key}_feed"]
+        params["dc1"], params["dc2"] = stagemodel.fit_dc_rise(amplitude, i_dc, params)
         params["lf"] = stagemodel.series_inductance(LIBRARY[stage["side"]], stage["inductor"])
         stages[key] = params
         report[key] = dict(fit_error=error, drawn=drawn[key], amplitude=amplitude)
@@ -221,6 +223,27 @@ def power_sweep(circuit, overhead, freq=F0, drives=MODEL_DRIVES):
     return op1db, rf.pae_pct(op1db, pin_1db, pdc_1db), float(np.mean(pout[:2] - pin[:2])), runs
 
 
+def transistor_pae(held, pout_target, model_runs):
+    """PAE of the transistors where their output reaches pout_target, from drives around the model's own.
+
+    The drives start 1.5 dB either side of the model's drive for that output and widen, three steps
+    at most, until they bracket it.
+    """
+    pin_model, pout_model, _ = model_runs.T
+    centre = float(np.interp(pout_target, pout_model, pin_model))
+    runs = {}
+    for spread in (1.5, 3.0, 4.5):
+        for level in (centre - spread, centre, centre + spread):
+            if round(level, 3) not in runs:
+                runs[round(level, 3)] = compression.drive(held, level, name=f"transistors_{len(runs)}")
+        ordered = [runs[key] for key in sorted(runs)]
+        pout = np.array([run["pout"] for run in ordered])
+        if pout[0] <= pout_target <= pout[-1] and np.all(np.diff(pout) > 0):
+            pae = [rf.pae_pct(run["pout"], run["pin"], run["pdc"]) for run in ordered]
+            return float(np.interp(pout_target, pout, pae)), ordered
+    raise SystemExit(f"transistor drives from {min(runs):.1f} to {max(runs):.1f} dBm never bracket {pout_target:.2f} dBm out")
+
+
 def at_40g(freq, s, row, column):
     k = int(np.argmin(np.abs(freq - F0)))
     if abs(freq[k] - F0) > 1:
@@ -236,7 +259,8 @@ def main():
     freq, s_transistors = s_parameters("cascade", held + AMPLIFIER)
     circuit = model_circuit(stages, sense_ohm)
     freq_model, s_model = s_parameters("cascade_model", circuit)
-    op1db, pae, gain, _ = power_sweep(circuit, overhead)
+    op1db, pae, gain, model_runs = power_sweep(circuit, overhead)
+    pae_transistors, _ = transistor_pae(held, op1db, model_runs)
 
     s21 = at_40g(freq, s_transistors, 1, 0)
     s21_model = at_40g(freq_model, s_model, 1, 0)
@@ -249,6 +273,8 @@ def main():
         "s11_model_db": at_40g(freq_model, s_model, 0, 0),
         "op1db_dbm": op1db,
         "pae_op1db_pct": pae,
+        "pae_transistors_pct": pae_transistors,
+        "pae_error_pts": abs(pae - pae_transistors),
         "gain_model_db": gain,
         "bias_overhead_mw": overhead * 1e3,
         "sense_ohm": sense_ohm,
@@ -267,6 +293,8 @@ def main():
             f"{key}_gm1_ms": params["gm1"] * 1e3,
             f"{key}_gm2_ma_per_v2": params["gm2"] * 1e3,
             f"{key}_gm3_ma_per_v3": params["gm3"] * 1e3,
+            f"{key}_dc1_ma_per_v": params["dc1"] * 1e3,
+            f"{key}_dc2_ma_per_v2": params["dc2"] * 1e3,
             f"{key}_input_gm1_ms": stagemodel.input_referred(params, 1) * 1e3,
             f"{key}_input_gm3_ma_per_v3": stagemodel.input_referred(params, 3) * 1e3,
             f"{key}_i0_ma": params["i0"] * 1e3,

@@ -5,6 +5,10 @@ whole: power-up, self-calibration, then 40 GHz at -15 dBm available
 .param trst=300n
 .param trf=1.45u
 
+* TRANSMIT ENABLE, high with the supplies
+vtx tx_source 0 pwl(0 0 100n {vdd})
+rtx tx_source tx_pin 50
+
 * RF SOURCE AND LOAD
 * 0.1125 V peak behind 50 ohm is -15 dBm available.
 vrf rf_source 0 sin(0 0.1125 40g {trf})

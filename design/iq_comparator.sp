@@ -191,7 +191,7 @@ xr_gate_ref ref ref_gate vss rppd w=0.5u l=9.46u b=0
 * After power-up only the 15.6 uA that the top sources deliver beyond the tail charges the
 * pair's 6 pF source node. While source is below about 0.4 V, source_low stays high and
 * xn_source_lift charges the node directly.
-xp_source_sense source_low vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xp_source_sense source_low on_n vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xn_source_sense source_low source vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xn_source_lift vdd source_low source vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * The top sources run 39 uA in weak inversion at 0.185 V. Their mismatch reaches the input
@@ -225,11 +225,14 @@ xp_out cmp cmp_n vdd_chain vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=
 
 * TRANSMIT ENABLE
 * The replica and both inverters sit at their trip point and draw up to 40 uA, so they run
-* from a header that opens in standby, and cmp is held low. The rest of the block stops
-* with its tail current.
+* from a header that opens in standby, and cmp is held low. Without its tail current the
+* start-up kick would still drag vbtop down and leave the top sources leaking, so vbtop and
+* kick_n are held at vdd. xp_source_sense takes on_n as its gate for the same reason.
 xn_on_inv on_n on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xp_on_inv on_n on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xp_chain vdd_chain on_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xn_cmp_off cmp on_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xp_vbtop_off vbtop on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xp_kick_off kick_n on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 .ends

@@ -1,7 +1,7 @@
 import re
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, nnls
 
 from gemq import netlist
 
@@ -163,6 +163,33 @@ def fit_square(amplitude, i_dc, i0):
         raise ValueError("amplitudes must be positive and currents finite")
     half = amplitude ** 2 / 2
     return float(np.dot(half, i_dc - i0) / np.dot(half, half))
+
+
+def clamped_mean_square(amplitude, vpeak):
+    """Mean of v^2 over a cycle of v = A sin(theta) held within +-vpeak, as the model clamps it."""
+    theta = 2 * np.pi * (np.arange(4096) + 0.5) / 4096
+    amplitude = np.atleast_1d(np.asarray(amplitude, dtype=float))
+    v = np.clip(np.outer(amplitude, np.sin(theta)), -vpeak, vpeak)
+    return np.mean(v * v, axis=1)
+
+
+def fit_dc_rise(amplitude, i_dc, params):
+    """dc1 and dc2 of the envelope term dc1 A + dc2 A^2, both at least zero, A the amplitude of v unclamped.
+
+    The term carries the rise of the DC current that gm2 v^2 leaves over once the model clamps v
+    at the cubic's peak, where the device's own rectified current keeps rising. Neither term may
+    be negative, so the current never turns down past the drives that it was fitted to.
+    """
+    amplitude = np.asarray(amplitude, dtype=float)
+    i_dc = np.asarray(i_dc, dtype=float)
+    if amplitude.ndim != 1 or i_dc.shape != amplitude.shape or amplitude.size < 3:
+        raise ValueError("need at least 3 drives")
+    if not (np.all(np.isfinite(i_dc)) and np.all(amplitude > 0)):
+        raise ValueError("amplitudes must be positive and currents finite")
+    vpeak = np.sqrt(params["gm1"] / (-3 * params["gm3"])) if params["gm3"] < 0 else np.inf
+    left = i_dc - params["i0"] - params["gm2"] * clamped_mean_square(amplitude, vpeak)
+    (dc1, dc2), _ = nnls(np.stack([amplitude, amplitude ** 2], axis=1), left)
+    return float(dc1), float(dc2)
 
 
 def input_referred(params, order):

@@ -6,7 +6,7 @@
 module nerf_stage(rf_in, rf_out, col, bias, vss);
     inout rf_in, rf_out, col, bias, vss;
     electrical rf_in, rf_out, col, bias, vss;
-    electrical b, bi, x, lf_tap, sub;
+    electrical b, bi, x, lf_tap, sub, envelope;
 
     // NETWORK
     parameter real ci = 200f from (0:inf);      // input capacitor
@@ -29,10 +29,14 @@ module nerf_stage(rf_in, rf_out, col, bias, vss);
     parameter real gm1 = 0.2 from (0:inf);      // A/V
     parameter real gm2 = 0;                     // A/V^2
     parameter real gm3 = 0;                     // A/V^3
+    parameter real dc1 = 0 from [0:inf);        // A/V, DC rise on the amplitude of v
+    parameter real dc2 = 0 from [0:inf);        // A/V^2
+    parameter real tenv = 100p from (0:inf);    // envelope time constant, four periods at f0
+    parameter real vfloor = 1m from (0:inf);    // keeps the amplitude's slope finite at rest
     parameter real i0 = 10m from [0:inf);       // quiescent collector current
     parameter real rbias = 1k from (0:inf);     // DC load of the bias feed
 
-    real rloss, v, vpeak;
+    real rloss, v, vpeak, amplitude;
 
     analog begin
         rloss = `M_TWO_PI * f0 * lf / q;
@@ -61,6 +65,14 @@ module nerf_stage(rf_in, rf_out, col, bias, vss);
         // each coefficient is scaled by (Ci/(Ci+Cpi))^k, as in (11). Past the cubic's peak v is
         // held, so the fundamental saturates instead of turning back.
         v = V(x, vss);
+
+        // DC RISE
+        // The envelope node holds the mean of v^2 before the clamp, so the supply current keeps
+        // rising with drive after the fundamental has saturated.
+        I(envelope, vss) <+ V(envelope, vss) - v * v + tenv * ddt(V(envelope, vss));
+        amplitude = sqrt(2 * max(V(envelope, vss), 0) + vfloor * vfloor) - vfloor;
+        I(col, vss) <+ dc1 * amplitude + dc2 * amplitude * amplitude;
+
         if (gm3 < 0) begin
             vpeak = sqrt(gm1 / (-3 * gm3));
             v = min(max(v, -vpeak), vpeak);

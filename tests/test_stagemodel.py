@@ -167,3 +167,32 @@ def test_model_top_refuses_a_missing_stage():
         stagemodel.model_top(TOP, {"gemq_front": ("xdriver", "xlf1", "stage_driver")}, 3.6)
     with pytest.raises(ValueError, match="no gemq_pa"):
         stagemodel.model_top(".subckt other a b\n.ends\n", STAGES, 3.6)
+
+
+def test_clamped_mean_square():
+    assert stagemodel.clamped_mean_square([0.01, 0.02], 1.0) == pytest.approx([0.5e-4, 2e-4], rel=1e-6)
+    # held at the peak for most of the cycle, the mean tends to vpeak^2
+    assert stagemodel.clamped_mean_square([100.0], 0.5)[0] == pytest.approx(0.25, rel=0.01)
+    assert stagemodel.clamped_mean_square([0.5], 0.5)[0] == pytest.approx(0.125, rel=1e-6)
+
+
+def test_dc_rise_on_top_of_the_clamped_square():
+    params = {"i0": 10e-3, "gm1": 0.3, "gm2": 0.2, "gm3": -2.0}
+    vpeak = np.sqrt(0.3 / 6)
+    amplitude = np.array([0.01, 0.1, 0.2, 0.3, 0.4])
+    i_dc = 10e-3 + 0.2 * stagemodel.clamped_mean_square(amplitude, vpeak) + 0.02 * amplitude + 0.3 * amplitude ** 2
+    assert stagemodel.fit_dc_rise(amplitude, i_dc, params) == pytest.approx((0.02, 0.3), rel=1e-6)
+    assert stagemodel.fit_dc_rise(amplitude[::-1], i_dc[::-1], params) == pytest.approx((0.02, 0.3), rel=1e-6)
+    # a current that falls with drive gets no term at all, rather than one that turns down
+    falling = 2 * (10e-3 + 0.2 * stagemodel.clamped_mean_square(amplitude, vpeak)) - i_dc
+    assert stagemodel.fit_dc_rise(amplitude, falling, params) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+def test_dc_rise_refuses_too_few_or_garbled_drives():
+    params = {"i0": 10e-3, "gm1": 0.3, "gm2": 0.2, "gm3": -2.0}
+    with pytest.raises(ValueError):
+        stagemodel.fit_dc_rise([0.1, 0.2], [10e-3, 11e-3], params)
+    with pytest.raises(ValueError):
+        stagemodel.fit_dc_rise([0.1, 0.2, 0.3], [10e-3, np.nan, 11e-3], params)
+    with pytest.raises(ValueError):
+        stagemodel.fit_dc_rise([0.1, 0.0, 0.3], [10e-3, 10e-3, 11e-3], params)

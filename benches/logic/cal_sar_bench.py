@@ -19,6 +19,7 @@ EDGE_THRESHOLDS = 3  # per bit
 async def setup(dut):
     dut.rst_n.value = 0
     dut.cmp.value = 0
+    dut.tx_en.value = 1
     start_clock(dut)
     await RisingEdge(dut.clk)
     return Checks(dut._log), Comparator(dut, 0)
@@ -178,3 +179,51 @@ async def cmp_near_edge(dut):
                     checks.expect(codes[-1] == expected, f"{label}: found {codes[-1]}, expected {expected}")
 
     checks.finish()
+
+
+# TRANSMIT ENABLE
+async def wander(dut, rng, events):
+    """tx_en at random levels and times, near clock edges too."""
+    for _ in range(events):
+        await Timer(rng.randint(1, 3 * CLOCK_NS * 1000), unit="ps")
+        dut.tx_en.value = rng.randint(0, 1)
+
+
+@cocotb.test()
+async def bias_enable(dut):
+    checks, comparator = await setup(dut)
+    rng = random.Random(SEED + 3)
+
+    for threshold in (5, 26):
+        comparator.retarget(threshold)
+
+        # The bias stays on through reset and the search, whatever tx_en does.
+        dut.tx_en.value = 0
+        noise = cocotb.start_soon(wander(dut, rng, 10**6))
+        clock, codes = await search(dut)
+        noise.cancel()
+        found = codes[-1]
+        checks.expect(clock is not None and found == expected_code(threshold),
+                      f"threshold {threshold}: search with tx_en moving ended with code {found} after {clock} clocks")
+
+        # Afterwards bias_on follows tx_en within the same time step, and the code holds.
+        for _ in range(200):
+            level = rng.randint(0, 1)
+            await Timer(rng.randint(1, 3 * CLOCK_NS * 1000), unit="ps")
+            dut.tx_en.value = level
+            await ReadOnly()
+            bias, code, done = str(dut.bias_on.value), code_of(dut), done_of(dut)
+            checks.expect(bias == str(level), f"threshold {threshold}: tx_en {level}, bias_on {bias} at {get_sim_time('ns')} ns")
+            checks.expect(code == found and done == 1, f"threshold {threshold}: code {code}, cal_done {done} after a toggle")
+            await Timer(1, unit="ps")
+
+        # A reset turns the bias back on for the next search.
+        dut.tx_en.value = 0
+        dut.rst_n.value = 0
+        await Timer(100, unit="ps")
+        await ReadOnly()
+        checks.expect(str(dut.bias_on.value) == "1", f"threshold {threshold}: bias_on {dut.bias_on.value} in reset with tx_en low")
+        await Timer(1, unit="ps")
+
+    checks.finish()
+

@@ -12,7 +12,7 @@ HOLD_CLOCKS = 40
 def sample(dut, checks):
     """Every output bit must be 0 or 1."""
     now = get_sim_time("ns")
-    for name in ("code", "cal_done"):
+    for name in ("code", "cal_done", "bias_on"):
         value = str(getattr(dut, name).value)
         for position, bit in enumerate(value):
             checks.expect(bit in "01", f"{name} is {value} at {now} ns (bit {len(value) - 1 - position})")
@@ -42,6 +42,7 @@ async def search_with_loop(dut, checks):
 
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
+    dut.tx_en.value = 1
     await sample_clocks(dut, checks, SEARCH_CLOCKS + HOLD_CLOCKS)
 
 
@@ -49,7 +50,7 @@ async def search_with_loop(dut, checks):
 @cocotb.test()
 async def reset_from_unknown_inputs(dut):
     checks = Checks(dut._log)
-    for signal in (dut.clk, dut.rst_n, dut.cmp):
+    for signal in (dut.clk, dut.rst_n, dut.cmp, dut.tx_en):
         signal.value = Logic("X")
     await Timer(50, unit="ns")
 
@@ -68,6 +69,7 @@ async def reset_with_running_clock(dut):
     checks = Checks(dut._log)
     dut.rst_n.value = Logic("X")
     dut.cmp.value = Logic("X")
+    dut.tx_en.value = Logic("X")
     start_clock(dut)
     for _ in range(RESET_CLOCKS):
         await RisingEdge(dut.clk)

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SOURCE = ROOT / "rtl/cal_sar.sv"
 SEED = 1
 
-BENCH_TESTS = ["search_codes", "search_time", "hold_after_done", "reset_mid_search", "cmp_near_edge"]
+BENCH_TESTS = ["search_codes", "search_time", "hold_after_done", "reset_mid_search", "cmp_near_edge", "bias_enable"]
 
 # Each reset test runs in a simulation of its own, so that it starts from power-up.
 RUNS = [

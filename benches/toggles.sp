@@ -1,0 +1,54 @@
+toggles: gain before and after ten bias toggles by tx_en, with the calibrated code held
+.include $ROOT/benches/amplifier.sp
+.include $ROOT/benches/harness.sp
+
+.param trst=300n
+.param trf1=1.45u
+.param ttog=1.5u
+.param tperiod=300n
+.param trf2={ttog+10*tperiod+150n}
+.param twin=1.2n
+
+* TRANSMIT ENABLE, ten toggles after calibration, each 150 ns low and 150 ns high
+vtx tx_source 0 pulse({vdd} 0 {ttog} 50p 50p {tperiod/2} {tperiod} 10)
+rtx tx_source tx_pin 50
+
+* RF SOURCE AND LOAD
+* -15 dBm available in two windows of 48 cycles, the second ending 150 ns after the last toggle
+vrf1 rf_source rf_a sin(0 0.1125 40g {trf1})
+vrf1_stop rf_a rf_b sin(0 -0.1125 40g {trf1+twin})
+vrf2 rf_b rf_c sin(0 0.1125 40g {trf2})
+vrf2_stop rf_c 0 sin(0 -0.1125 40g {trf2+twin})
+rsource rf_source rf_in 50
+rload rf_out 0 50
+
+* STEP LIMIT in the RF windows alone
+vtick1 tick 0 pulse(0 1 {trf1} 1p 1p 1p 5p {twin/5p})
+vtick2 tick2 0 pulse(0 1 {trf2} 1p 1p 1p 5p {twin/5p})
+rtick1 tick 0 1k
+rtick2 tick2 0 1k
+
+.option method=gear
+.tran 0.2n {trf2+twin}
+.meas tran t_done when v(cal_done)='vdd/2' rise=1
+.meas tran cal_done_ns param='t_done*1e9'
+.meas tran bit4_first find v(code4) at={trf1}
+.meas tran bit3_first find v(code3) at={trf1}
+.meas tran bit2_first find v(code2) at={trf1}
+.meas tran bit1_first find v(code1) at={trf1}
+.meas tran bit0_first find v(code0) at={trf1}
+.meas tran bit4_last find v(code4) at={trf2}
+.meas tran bit3_last find v(code3) at={trf2}
+.meas tran bit2_last find v(code2) at={trf2}
+.meas tran bit1_last find v(code1) at={trf2}
+.meas tran bit0_last find v(code0) at={trf2}
+.meas tran code_first param='16*(bit4_first>vdd/2)+8*(bit3_first>vdd/2)+4*(bit2_first>vdd/2)+2*(bit1_first>vdd/2)+(bit0_first>vdd/2)'
+.meas tran code_last param='16*(bit4_last>vdd/2)+8*(bit3_last>vdd/2)+4*(bit2_last>vdd/2)+2*(bit1_last>vdd/2)+(bit0_last>vdd/2)'
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata toggles.txt v(rf_source) v(rf_out)
+quit
+.endc
+.end
