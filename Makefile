@@ -39,13 +39,17 @@ flow:
 	flow/run.sh
 
 # LAYOUT
-layout: $(STAGES:%=$(BUILD)/layout/%.gds)
+layout: $(STAGES:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/bias_ref.gds
 
 $(STAGES:%=$(BUILD)/layout/%.gds) &: layout/pa_core.py layout/drawing.py
 	$(KLAYOUT) -r layout/pa_core.py
 
-layout-png: layout/pa_core.py
+$(BUILD)/layout/bias_ref.gds: layout/bias_ref.py layout/drawing.py
+	$(KLAYOUT) -r layout/bias_ref.py
+
+layout-png: layout/pa_core.py layout/bias_ref.py
 	$(KLAYOUT) -rd png=doc -r layout/pa_core.py
+	$(KLAYOUT) -rd png=doc -r layout/bias_ref.py
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
