@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 STAGES := nerf_driver nerf_output
 
-.PHONY: all setup rtl synth model logic flow layout layout-png test signoff main check crossings ruggedness sweeps datasheet clean
+.PHONY: all setup rtl synth model logic flow layout extract layout-png test signoff main check crossings ruggedness sweeps datasheet clean
 
 all: rtl synth model
 
@@ -47,6 +47,18 @@ $(STAGES:%=$(BUILD)/layout/%.gds) &: layout/pa_core.py layout/drawing.py
 $(BUILD)/layout/bias_ref.gds: layout/bias_ref.py layout/drawing.py
 	$(KLAYOUT) -r layout/bias_ref.py
 
+# EXTRACTION
+# Magic's netlist of each drawn calibration block, with its parallel fingers merged and named after
+# the schematic, for the models configuration. Finger by finger, bias_ref alone made its benches
+# four times slower.
+CAL_BLOCKS := bias_ref
+
+extract: $(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice)
+
+$(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds design/%.sp gemq/fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m gemq.fingers $(BUILD)/extracted/$*.spice $@ --schematic design/$*.sp
+
 layout-png: layout/pa_core.py layout/bias_ref.py
 	$(KLAYOUT) -rd png=doc -r layout/pa_core.py
 	$(KLAYOUT) -rd png=doc -r layout/bias_ref.py
@@ -76,7 +88,7 @@ fast_transistors_slow_passives_hot := crossings/gemqbandamp.toml --corner fast_t
 # Ten samples took 5.5 min a corner at tt, so the crossings draw four.
 calibration_options := --samples 4
 
-crossings: all layout
+crossings: all layout extract
 	rm -rf $(CROSSINGS)
 	$(MAKE) -j 2 $(CROSSING_RUNS)
 	$(PYTHON) crossings/collect.py $(CROSSINGS) doc/crossings.md $(CROSSING_RUNS)
@@ -93,10 +105,10 @@ $(CROSSINGS)/%.log:
 	mv $@.part $@
 
 # SIGN-OFF
-signoff: all layout
+signoff: all layout extract
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-main: setup all
+main: setup all layout extract
 	signoff sim signoff/gemqbandamp.toml whole --corner tt
 
 check: signoff test
@@ -105,7 +117,7 @@ check: signoff test
 # The bench runs two ngspice decks at a time, so signoff gets one core.
 RUGGED_CORNERS := tt fast_cold fast_hot
 
-ruggedness: rtl layout
+ruggedness: rtl layout extract
 	status=0; \
 	for corner in $(RUGGED_CORNERS); do \
 		signoff sim signoff/gemqbandamp.toml ruggedness --corner $$corner -j 1 --out $(BUILD)/ruggedness/$$corner || status=1; \
@@ -117,7 +129,7 @@ ruggedness: rtl layout
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 SWEEP_RUNS := $(CORNERS:%=$(BUILD)/sweeps/%.log)
 
-sweeps: all layout
+sweeps: all layout extract
 	rm -rf $(BUILD)/sweeps
 	$(MAKE) -j 5 $(SWEEP_RUNS)
 	$(PYTHON) benches/sweeps_collect.py $(BUILD)/sweeps $(CORNERS)

@@ -2,15 +2,16 @@
 
 * INPUT DIODE
 * The pin drives the gate of xn_in and its drain through xn_in_casc, so xn_in and xn_ref
-* sit at one vds set by vcasc_low. Strong inversion (0.25 V overdrive) and 100 um2 keep the
-* ref_leg copy within 0.5 % over mismatch.
-xn_in in_src iref vss vss sg13_lv_nmos w=20u l=5u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u
+* sit at one vds set by vcasc_low. Strong inversion (0.25 V overdrive) and 196 um2 keep the
+* ref_leg copy within 0.4 % (one sigma) over mismatch. At 100 um2 one sample in forty missed
+* 1.5 % at fast_cold.
+xn_in in_src iref vss vss sg13_lv_nmos w=28u l=7u ng=4 ad=8.12p as=8.12p pd=56.58u ps=56.58u
 xn_in_casc iref vcasc_low in_src vss sg13_lv_nmos w=80u l=2u ng=16 ad=23.2p as=23.2p pd=160.6u ps=160.6u ; wide, for 0.11 V to 0.16 V of vdsat
 
 * REFERENCE LEG
 * xn_ref_top holds the drain of xn_ref_casc at the pin voltage, so the two cascodes see the
 * same vds and their drain-induced shift cancels.
-xn_ref ref_src iref vss vss sg13_lv_nmos w=20u l=5u ng=4 ad=5.8p as=5.8p pd=40.58u ps=40.58u
+xn_ref ref_src iref vss vss sg13_lv_nmos w=28u l=7u ng=4 ad=8.12p as=8.12p pd=56.58u ps=56.58u
 xn_ref_casc ref_mid vcasc_low ref_src vss sg13_lv_nmos w=80u l=2u ng=16 ad=23.2p as=23.2p pd=160.6u ps=160.6u
 xn_ref_top ref_leg vcasc ref_mid vss sg13_lv_nmos w=40u l=4u ng=8 ad=11.6p as=11.6p pd=80.58u ps=80.58u
 
@@ -33,7 +34,7 @@ xn_casc_bot casc_mid casc_mid vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.45p as=1.
 
 * UNIT GATE VOLTAGE
 * Four units in the diode at 62.5 uA keep vbp stiff against the DAC's gate switching charge.
-xn_unit unit_src iref vss vss sg13_lv_nmos w=25u l=5u ng=5 ad=7.25p as=7.25p pd=50.58u ps=50.58u ; 5 input fingers
+xn_unit unit_src iref vss vss sg13_lv_nmos w=35u l=7u ng=5 ad=10.15p as=10.15p pd=70.58u ps=70.58u ; 5 input fingers
 xn_unit_casc vbp vcasc_low unit_src vss sg13_lv_nmos w=100u l=2u ng=20 ad=29p as=29p pd=200.6u ps=200.6u
 xp_diode1 vbp vbp vdd vdd sg13_lv_pmos w=30u l=0.3u ng=5 ad=8.7p as=8.7p pd=60.58u ps=60.58u
 xp_diode2 vbp vbp vdd vdd sg13_lv_pmos w=30u l=0.3u ng=5 ad=8.7p as=8.7p pd=60.58u ps=60.58u

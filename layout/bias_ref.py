@@ -151,13 +151,13 @@ COPY = {"U": ("xn_unit", "unit_src", "vbp", "xn_unit_casc"),
 
 def copy_row():
     # xn_in, xn_ref and xn_unit are drawn finger by finger, pieces named DEVICE.k
-    elements = [Mos("dummy_copy.0", "nmos", 5, 5, 1, "vss", "vss", "vss")]
+    elements = [Mos("dummy_copy.0", "nmos", 7, 7, 1, "vss", "vss", "vss")]
     count = {}
     for key in COPY_ORDER:
         device, source_net, _, _ = COPY[key]
         k = count[device] = count.get(device, -1) + 1
-        elements.append(Mos(f"{device}.{k}", "nmos", 5, 5, 1, source_net, "iref", "vss"))
-    elements.append(Mos("dummy_copy.1", "nmos", 5, 5, 1, "vss", "vss", "vss"))
+        elements.append(Mos(f"{device}.{k}", "nmos", 7, 7, 1, source_net, "iref", "vss"))
+    elements.append(Mos("dummy_copy.1", "nmos", 7, 7, 1, "vss", "vss", "vss"))
     return Row("copy", elements, False)
 
 
