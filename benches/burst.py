@@ -29,7 +29,7 @@ def bursts(starts):
     for k, start in enumerate(starts):
         lines += [f"vrf{k}_on {node} rf{k}_a sin(0 {EMF:.6g} {F0:g} {start:.6g})",
                   f"vrf{k}_off rf{k}_a rf{k}_b sin(0 {-EMF:.6g} {F0:g} {start + BURST:.6g})",
-                  f"vtick{k} tick{k} 0 pulse(0 1 {start:.6g} 1p 1p 1p 5p {round(BURST / 5e-12)})",
+                  f"vtick{k} tick{k} 0 pulse(0 1 {start:.6g} 2.4p 2.4p 0.1p 5p {round(BURST / 5e-12)})",
                   f"rtick{k} tick{k} 0 1k"]
         node = f"rf{k}_b"
     lines.append(f"vrf_end {node} 0 0")
@@ -44,7 +44,7 @@ def deck(starts):
             + "rsource rf_source rf_in 50\nrload rf_out 0 50\n.option method=gear\n"
             + f".tran 0.2n {starts[-1] + BURST:.6g}\n"
             + ".meas tran t_done when v(cal_done)='vdd/2' rise=1\n.meas tran cal_done_ns param='t_done*1e9'\n"
-            + ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata burst.txt v(tx_pin) v(rf_source) v(rf_out)\n"
+            + ".control\nset numdgt=12\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata burst.txt v(tx_pin) v(rf_source) v(rf_out)\n"
             + "quit\n.endc\n")
 
 

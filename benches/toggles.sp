@@ -23,8 +23,8 @@ rsource rf_source rf_in 50
 rload rf_out 0 50
 
 * STEP LIMIT in the RF windows alone
-vtick1 tick 0 pulse(0 1 {trf1} 1p 1p 1p 5p {twin/5p})
-vtick2 tick2 0 pulse(0 1 {trf2} 1p 1p 1p 5p {twin/5p})
+vtick1 tick 0 pulse(0 1 {trf1} 2.4p 2.4p 0.1p 5p {twin/5p})
+vtick2 tick2 0 pulse(0 1 {trf2} 2.4p 2.4p 0.1p 5p {twin/5p})
 rtick1 tick 0 1k
 rtick2 tick2 0 1k
 
@@ -44,7 +44,13 @@ rtick2 tick2 0 1k
 .meas tran bit0_last find v(code0) at={trf2}
 .meas tran code_first param='16*(bit4_first>vdd/2)+8*(bit3_first>vdd/2)+4*(bit2_first>vdd/2)+2*(bit1_first>vdd/2)+(bit0_first>vdd/2)'
 .meas tran code_last param='16*(bit4_last>vdd/2)+8*(bit3_last>vdd/2)+4*(bit2_last>vdd/2)+2*(bit1_last>vdd/2)+(bit0_last>vdd/2)'
+.meas tran code_change param='abs(code_last-code_first)'
+.meas tran window1_start param='trf1'
+.meas tran window2_start param='trf2'
+.meas tran window_length param='twin'
 .control
+* wrdata's default 7 digits resolve only 1 ps at 4 us
+set numdgt=12
 run
 set wr_singlescale
 set wr_vecnames
