@@ -39,13 +39,17 @@ flow:
 	flow/run.sh
 
 # LAYOUT
-layout: $(STAGES:%=$(BUILD)/layout/%.gds)
+layout: $(STAGES:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/cal_dac.gds
 
 $(STAGES:%=$(BUILD)/layout/%.gds) &: layout/pa_core.py layout/drawing.py
 	$(KLAYOUT) -r layout/pa_core.py
 
+$(BUILD)/layout/cal_dac.gds: layout/cal_dac.py layout/drawing.py
+	$(KLAYOUT) -r layout/cal_dac.py
+
 layout-png: layout/pa_core.py
 	$(KLAYOUT) -rd png=doc -r layout/pa_core.py
+	$(KLAYOUT) -rd png=doc -r layout/cal_dac.py
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -47,14 +47,27 @@ the choke dampers, the DC blocks, Rs and the bias blocks stay outside the drawn 
 sign-off simulates the stages from their capacitance-only extraction, and each stage also has a
 configuration of its own (signoff/nerf_driver.toml, signoff/nerf_output.toml) where DRC and LVS run.
 
+cal_dac is drawn by layout/cal_dac.py. Its 31 current units sit in a common-centroid array of
+four rows of eight, where the one spare place holds a dummy, inside a ring of dummy units with gate,
+source and drain on vdd. The array rows are mirrored in pairs so that two rows share one channel of
+Metal2 gate tracks. The gate switches and inverters sit in one row for each bit, left of the array,
+and reach the channels through a Metal3 trunk for each gate line. out leaves the array on 2.4 um
+Metal2 bars and a 2 um Metal3 trunk. The main configuration simulates the block from its
+capacitance-only extraction. signoff/cal_dac.toml runs DRC and LVS on it and holds its worst
+differential nonlinearity over the 32 codes to 0.5 LSB, on 10 mismatch samples at each of tt,
+slow_hot and fast_cold.
+
 | Cell | Size | Area |
 |---|---|---|
 | nerf_driver | 141 x 49 um | 6920 um2 |
 | nerf_output | 159 x 52 um | 8170 um2 |
+| cal_dac | 87 x 57 um | 4930 um2 |
 
 ![nerf_driver](doc/nerf_driver.png)
 
 ![nerf_output](doc/nerf_output.png)
+
+![cal_dac](doc/cal_dac.png)
 
 ## Controller layout
 
