@@ -39,29 +39,29 @@ flow:
 	flow/run.sh
 
 # LAYOUT
-layout: $(STAGES:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/bias_ref.gds
+CAL_BLOCKS := bias_ref cal_dac
+
+layout: $(STAGES:%=$(BUILD)/layout/%.gds) $(CAL_BLOCKS:%=$(BUILD)/layout/%.gds)
 
 $(STAGES:%=$(BUILD)/layout/%.gds) &: layout/pa_core.py layout/drawing.py
 	$(KLAYOUT) -r layout/pa_core.py
 
-$(BUILD)/layout/bias_ref.gds: layout/bias_ref.py layout/drawing.py
-	$(KLAYOUT) -r layout/bias_ref.py
+$(CAL_BLOCKS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/%.py layout/drawing.py
+	$(KLAYOUT) -r layout/$*.py
 
 # EXTRACTION
 # Magic's netlist of each drawn calibration block, with its parallel fingers merged and named after
 # the schematic, for the models configuration. Finger by finger, bias_ref alone made its benches
 # four times slower.
-CAL_BLOCKS := bias_ref
-
 extract: $(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice)
 
 $(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds design/%.sp gemq/fingers.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) -m gemq.fingers $(BUILD)/extracted/$*.spice $@ --schematic design/$*.sp
 
-layout-png: layout/pa_core.py layout/bias_ref.py
+layout-png: layout/pa_core.py $(CAL_BLOCKS:%=layout/%.py)
 	$(KLAYOUT) -rd png=doc -r layout/pa_core.py
-	$(KLAYOUT) -rd png=doc -r layout/bias_ref.py
+	for block in $(CAL_BLOCKS); do $(KLAYOUT) -rd png=doc -r layout/$$block.py || exit 1; done
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
