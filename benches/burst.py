@@ -4,20 +4,22 @@ import trim
 from gemq import burst, rf, spicedata
 
 F0 = 40e9
-PERIODS = 20
+PERIODS = 16
 EMF = rf.source_emf(-15)
 
 # TIMING (s)
-# Calibration ends near 1.35 us. Each tone burst lasts 48 cycles and is read over its last 20,
-# after the ring of the matching network has died away.
+# Calibration ends near 1.35 us. Each tone burst lasts 32 cycles and is read over its last 16,
+# after the ring of the matching network (about 120 ps) has died away. A burst costs about as
+# many time points as 3 us of the bias settling, so they are spaced 10 ns apart where the gain
+# crosses into its band and sparsely elsewhere.
 RESET = 300e-9
 TX_LOW = 1.5e-6
 TX_ON = 2.0e-6
 TX_OFF = 2.35e-6
-BURST = 1.2e-9
-ON_DELAYS = [k * 10e-9 for k in range(1, 17)] + [220e-9, 260e-9, 300e-9]
-FINAL_DELAYS = ON_DELAYS[-3:]
-OFF_DELAYS = [0, 1.5e-9, 3e-9, 4.5e-9, 6e-9, 8e-9, 10e-9, 15e-9, 20e-9, 30e-9, 50e-9]
+BURST = 0.8e-9
+ON_DELAYS = [k * 10e-9 for k in range(2, 13)] + [200e-9, 300e-9]
+FINAL_DELAYS = ON_DELAYS[-2:]
+OFF_DELAYS = [0, 5e-9, 10e-9, 20e-9, 40e-9]
 TOLERANCE_DB = 1.0
 OFF_DROP_DB = 20.0
 

@@ -50,38 +50,14 @@ op
 * in source-drain terms.
 let feed_drv_margin_mv = @n.xbias.xp_feed_drv.nsg13_lv_pmos[vsat]*1000
 let feed_out_margin_mv = @n.xbias.xp_feed_out.nsg13_lv_pmos[vsat]*1000
-let unit_margins = vector(31)
+* The units of a bit share every net, so the extracted netlist holds each bit as one device
+* named after its first unit.
+let unit_margins = vector(5)
 let unit_margins[0] = @n.xdac.xp_unit4_0.nsg13_lv_pmos[vsat]
-let unit_margins[1] = @n.xdac.xp_unit4_1.nsg13_lv_pmos[vsat]
-let unit_margins[2] = @n.xdac.xp_unit4_2.nsg13_lv_pmos[vsat]
-let unit_margins[3] = @n.xdac.xp_unit4_3.nsg13_lv_pmos[vsat]
-let unit_margins[4] = @n.xdac.xp_unit4_4.nsg13_lv_pmos[vsat]
-let unit_margins[5] = @n.xdac.xp_unit4_5.nsg13_lv_pmos[vsat]
-let unit_margins[6] = @n.xdac.xp_unit4_6.nsg13_lv_pmos[vsat]
-let unit_margins[7] = @n.xdac.xp_unit4_7.nsg13_lv_pmos[vsat]
-let unit_margins[8] = @n.xdac.xp_unit4_8.nsg13_lv_pmos[vsat]
-let unit_margins[9] = @n.xdac.xp_unit4_9.nsg13_lv_pmos[vsat]
-let unit_margins[10] = @n.xdac.xp_unit4_10.nsg13_lv_pmos[vsat]
-let unit_margins[11] = @n.xdac.xp_unit4_11.nsg13_lv_pmos[vsat]
-let unit_margins[12] = @n.xdac.xp_unit4_12.nsg13_lv_pmos[vsat]
-let unit_margins[13] = @n.xdac.xp_unit4_13.nsg13_lv_pmos[vsat]
-let unit_margins[14] = @n.xdac.xp_unit4_14.nsg13_lv_pmos[vsat]
-let unit_margins[15] = @n.xdac.xp_unit4_15.nsg13_lv_pmos[vsat]
-let unit_margins[16] = @n.xdac.xp_unit3_0.nsg13_lv_pmos[vsat]
-let unit_margins[17] = @n.xdac.xp_unit3_1.nsg13_lv_pmos[vsat]
-let unit_margins[18] = @n.xdac.xp_unit3_2.nsg13_lv_pmos[vsat]
-let unit_margins[19] = @n.xdac.xp_unit3_3.nsg13_lv_pmos[vsat]
-let unit_margins[20] = @n.xdac.xp_unit3_4.nsg13_lv_pmos[vsat]
-let unit_margins[21] = @n.xdac.xp_unit3_5.nsg13_lv_pmos[vsat]
-let unit_margins[22] = @n.xdac.xp_unit3_6.nsg13_lv_pmos[vsat]
-let unit_margins[23] = @n.xdac.xp_unit3_7.nsg13_lv_pmos[vsat]
-let unit_margins[24] = @n.xdac.xp_unit2_0.nsg13_lv_pmos[vsat]
-let unit_margins[25] = @n.xdac.xp_unit2_1.nsg13_lv_pmos[vsat]
-let unit_margins[26] = @n.xdac.xp_unit2_2.nsg13_lv_pmos[vsat]
-let unit_margins[27] = @n.xdac.xp_unit2_3.nsg13_lv_pmos[vsat]
-let unit_margins[28] = @n.xdac.xp_unit1_0.nsg13_lv_pmos[vsat]
-let unit_margins[29] = @n.xdac.xp_unit1_1.nsg13_lv_pmos[vsat]
-let unit_margins[30] = @n.xdac.xp_unit0_0.nsg13_lv_pmos[vsat]
+let unit_margins[1] = @n.xdac.xp_unit3_0.nsg13_lv_pmos[vsat]
+let unit_margins[2] = @n.xdac.xp_unit2_0.nsg13_lv_pmos[vsat]
+let unit_margins[3] = @n.xdac.xp_unit1_0.nsg13_lv_pmos[vsat]
+let unit_margins[4] = @n.xdac.xp_unit0_0.nsg13_lv_pmos[vsat]
 let dac_margin_mv = vecmin(unit_margins)*1000
 let bias_drv_v = v(bias_drv)
 let bias_out_v = v(bias_out)

@@ -29,3 +29,10 @@ set_input_delay {*}$outside -min 0.0 [get_ports {cmp rst_n}]
 # code drives the DAC's switches and settles for SETTLE clocks before each comparator sample.
 set_output_delay {*}$outside -max $io_budget [get_ports {code[*] cal_done}]
 set_output_delay {*}$outside -min 0.0 [get_ports {code[*] cal_done}]
+
+# tx_en passes to bias_on through one gate with no register, since the bias turn-on must not
+# wait for a synchroniser. The clock budgets only keep that path short.
+set_input_delay {*}$outside -max $io_budget [get_ports tx_en]
+set_input_delay {*}$outside -min 0.0 [get_ports tx_en]
+set_output_delay {*}$outside -max $io_budget [get_ports bias_on]
+set_output_delay {*}$outside -min 0.0 [get_ports bias_on]

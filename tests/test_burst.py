@@ -88,3 +88,22 @@ def test_garbled_records_fail():
         burst.gain_track(t, source, output[:-1], F0, 5e-9, 19e-9, 4)
     with pytest.raises(ValueError):
         burst.settle_time(np.array([1.0]), np.array([0.0]), 2.0, 0.0, 1.0)
+
+
+def test_sparse_windows_settle_at_the_first_window_inside():
+    ends = np.array([1.0, 2.0, 3.0, 4.0])
+    gains = np.array([0.0, 5.0, 10.0, 10.0])
+    assert burst.settle_time(ends, gains, 0.0, 10.0, 1.0) == pytest.approx(3.0)
+    assert burst.settle_time(ends[::-1], gains[::-1], 0.0, 10.0, 1.0) == pytest.approx(3.0)
+    # inside from the first window on: known only from that window's end
+    assert burst.settle_time(ends, np.full(4, 10.0), 0.5, 10.0, 1.0) == pytest.approx(0.5)
+
+
+def test_available_gain_of_known_phasors():
+    assert burst.available_gain_db(1.0, 0.5) == pytest.approx(0.0, abs=1e-12)
+    assert burst.available_gain_db(0.1 + 0.1j, 0.2j * np.sqrt(2)) == pytest.approx(20 * np.log10(4), abs=1e-9)
+    assert burst.available_gain_db(1.0, 0.0) == -np.inf
+    with pytest.raises(ValueError):
+        burst.available_gain_db(0.0, 1.0)
+    with pytest.raises(ValueError):
+        burst.available_gain_db(np.nan, 1.0)

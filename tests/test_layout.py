@@ -40,12 +40,12 @@ def drawn_bodies(stage):
     return bodies
 
 
-@pytest.mark.parametrize("stage", ["nerf_driver", "nerf_output"])
+@pytest.mark.parametrize("stage", ["nerf_driver", "nerf_output", "bias_ref", "cal_dac"])
 def test_drawn_sizes_match_schematic(stage):
     sizes = schematic_sizes(stage)
     bodies = drawn_bodies(stage)
     record = json.loads((BUILD / f"{stage}.json").read_text())
-    placed = {device["name"]: device for device in record["devices"] if "box" in device}
+    placed = {device["name"]: device for device in record["devices"] if device["device"] in BODIES}
     assert sorted(placed) == sorted(sizes)
 
     for name, (device, width, length) in sizes.items():
@@ -58,3 +58,35 @@ def test_drawn_sizes_match_schematic(stage):
     for device in BODIES:
         expected = sum(1 for kind, _, _ in sizes.values() if kind == device)
         assert len(bodies[device]) == expected, f"{device} bodies drawn"
+
+
+def schematic_mos(cell):
+    body = netlist.subckts_of_files([ROOT / "design" / f"{cell}.sp"])[cell].body
+    sizes = {}
+    for call in map(netlist.instance, (line for line in body if line.startswith("x"))):
+        if call.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            params = dict(word.split("=") for word in call.params)
+            sizes[call.name] = (call.model, microns(params["w"]), microns(params["l"]), int(params["ng"]))
+    return sizes
+
+
+@pytest.mark.parametrize("cell", ["bias_ref", "cal_dac"])
+def test_drawn_mos_match_schematic(cell):
+    """Every schematic MOS is drawn at its size, whole or as pieces named DEVICE.k; dummies are extra."""
+    path = BUILD / f"{cell}.json"
+    assert path.is_file(), f"{path} is missing (make layout)"
+    drawn = {}
+    for device in json.loads(path.read_text())["devices"]:
+        if device["device"] not in ("sg13_lv_nmos", "sg13_lv_pmos") or device["name"].startswith("dummy"):
+            continue
+        name = device["name"].split(".")[0]
+        model, width, length, fingers = drawn.get(name, (device["device"], 0.0, device["l"], 0))
+        assert model == device["device"] and length == pytest.approx(device["l"]), f"{device['name']}: pieces differ"
+        drawn[name] = (model, width + device["w"], length, fingers + device["ng"])
+    sizes = schematic_mos(cell)
+    assert sorted(drawn) == sorted(sizes)
+    for name, (model, width, length, fingers) in sizes.items():
+        assert drawn[name][0] == model, f"{name}: drawn as {drawn[name][0]}"
+        assert drawn[name][1] == pytest.approx(width, abs=1e-3), f"{name}: w"
+        assert drawn[name][2] == pytest.approx(length, abs=1e-3), f"{name}: l"
+        assert drawn[name][3] == fingers, f"{name}: ng"
