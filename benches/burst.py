@@ -19,7 +19,7 @@ TX_OFF = 2.35e-6
 BURST = 0.8e-9
 ON_DELAYS = [k * 10e-9 for k in range(2, 13)] + [200e-9, 300e-9]
 FINAL_DELAYS = ON_DELAYS[-2:]
-OFF_DELAYS = [0, 5e-9, 10e-9, 20e-9, 40e-9]
+OFF_DELAYS = [0, 1e-9, 2e-9, 4e-9, 8e-9, 20e-9, 40e-9]
 TOLERANCE_DB = 1.0
 OFF_DROP_DB = 20.0
 

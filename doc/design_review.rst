@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. A second review of the
 plan added C1 to C4. The first landing, a whole amplifier on transistors, was reviewed in turn, which
 added R11 to R20. The stage model, the controller's testbench and its flow were reviewed as they
-landed, which added R21 to R25. Each finding keeps its failing case, its severity, the fix taken and the test or
+landed, which added R21 to R25. The transmit enable, the drawn calibration blocks and the model's
+DC rise added R26 to R32. Each finding keeps its failing case, its severity, the fix taken and the test or
 run that covers it. Rows of the project's own configuration are named as in
 ``signoff/gemqbandamp.toml``; "pending" means the covering part is listed in ``signoff/pending``.
 
@@ -211,3 +212,52 @@ run that covers it. Rows of the project's own configuration are named as in
      - flow/run.sh times the routed block once a corner with only that corner's Liberty, on the
        flow's OpenRCX extraction.
      - rows flow_slack_slow and flow_slack_fast.
+   * - R26
+     - With tx_en low the comparator loses its tail current, but its start-up kick still drags
+       vbtop down and its source sense is always on, so 5.5 uA flowed at tt and kept falling.
+     - standby aim missed
+     - vbtop and kick_n are held at vdd in standby, the source sense takes on_n as its gate, and
+       the replica and inverters run from a header.
+     - row standby_current at five corners.
+   * - R27
+     - The PMOS feeds leak with their gates at vdd, and each stage's mirror multiplies that leakage
+       by 12 to 20 in its array.
+     - standby aim missed at fast_hot
+     - Both feeds are grounded in standby by xn_drv_off and xn_out_off.
+     - row standby_current at fast_hot.
+   * - R28
+     - After standby vbp must come down from vdd through 13 pF of unit gates on the diode's
+       62.5 uA (about 90 ns), after the NMOS gate line has recharged on iref (60 ns).
+     - turn-on aim missed
+     - In standby xn_in_short closes the input diode on itself, so the host's iref keeps the NMOS
+       gate line at its level. At turn-on the start-up signal also drags vbp down through xp_kick
+       until the sense device sees current.
+     - row turn_on_time at five corners.
+   * - R29
+     - A two-flop synchroniser on tx_en adds up to three clocks (60 ns) to the turn-on, and the
+       clock would have to run during transmission.
+     - turn-on aim missed
+     - bias_on is tx_en or not cal_done, with no register. cal_done is static after the search, so
+       the gate cannot glitch, and the bias stays on through the search whatever tx_en does.
+     - row logic_bench (test bias_enable), logic_reset; flow constraints on tx_en and bias_on.
+   * - R30
+     - Magic extracts every finger as a device, which made each bench with a drawn calibration
+       block 3 to 4 times slower and the calibration rows alone longer than the CI budget.
+     - CI budget
+     - The models configuration simulates the extracted netlist with parallel fingers merged and
+       named after the schematic (gemq/fingers.py); each block's own configuration keeps Magic's.
+     - tests/test_fingers.py; signoff's pex and lvs checks on the merged netlists.
+   * - R31
+     - At 100 um2 a 3.6 sigma threshold difference between xn_in and xn_ref gave a reference copy
+       1.77% off at fast_cold, above the 1.5% calibration budget.
+     - budget missed on one sample
+     - xn_in, xn_ref and xn_unit use 7 um by 7 um fingers (196 um2 for the pair).
+     - row reference_copy of the bias_ref configuration (10 samples, three corners).
+   * - R32
+     - The stage model holds v at the cubic's peak, so its gm2 v^2 term stops raising the DC current
+       there, and the model's PAE near OP1dB read 1 to 2.5 points above the transistors.
+     - stretch rows misread
+     - An envelope node carries the mean of v^2 before the clamp, and a DC term on its amplitude,
+       fitted to the side drives with both coefficients at least zero, supplies the rest.
+     - row pae_model_error at five corners; tests/test_stagemodel.py.
+

@@ -171,3 +171,40 @@ As a candidate for the planted model fault, the output stage's Cf was drawn at 1
 1.29 um (transposed digits). S21 fell to 9.6 dB at slow_hot, still above the specification's 8 dB,
 and the model's OP1dB at tt moved from 8.3 to 7.8 dBm. Only those two runs were made with it. The
 planted fault draws Cf at the size of Ci instead, which s21_40ghz catches (6.9 dB at fast_hot).
+
+## Standby current kept flowing in the comparator
+The first standby cut stopped the bias block's legs, grounded both feeds and ran the comparator's
+replica and inverters from a header. The supply current 1 us after tx_en fell was still 5.5 uA at
+tt and falling. With its tail current gone, the comparator's start-up kick dragged vbtop down, so
+the top sources and the input pair leaked into the pair's tail, and the always-on source sense
+drew 1.7 uA by itself. In standby vbtop and kick_n are now held at vdd and the source sense takes
+on_n as its gate. The standby current is 0.5 to 0.6 uA at tt and the cold corners and 3.5 uA at
+fast_hot, against the 10 uA aim.
+
+## Drawn calibration blocks made every bench several times slower
+Magic extracts every MOS finger as a device of its own and keeps the shorted dummies. bias_ref went
+from 39 devices to 439 and cal_dac from 56 to 330, and the calibration bench took 3 to 4 times as
+long with either one drawn, which would have put the calibration rows alone past the CI budget.
+gemq/fingers.py merges the fingers that share all four nets and the length into one device named
+after its schematic device, and the models configuration simulates that netlist. Merged devices
+draw their mismatch over their whole area, as the schematic's do. The blocks' own configurations
+still simulate Magic's netlist as extracted.
+
+## The reference copy missed its budget on one mismatch sample
+With xn_in and xn_ref at 100 um2 each, the drawn bias_ref copied the pin current into the reference
+leg within 1.37% at tt and 1.09% at slow_hot over ten samples, but one fast_cold sample read 1.77%
+against the 1.5% calibration budget. The pair's threshold difference in that sample was 3.6 sigma.
+The copies now use 7 um by 7 um fingers (196 um2 for xn_in and xn_ref, same W/L), and the thirty
+samples of the block's own row stay within 0.55%.
+
+## The model's DC current turned negative at high drive
+The first fit of the model's DC rise used the mean of v^2 and its square. Its square term came out
+negative for the driver, whose DC current rises more slowly than v^2 at high drive, and past the
+drives it was fitted to the driver drew a negative supply current from +7 dBm on. The fit now uses
+the amplitude and its square, with neither coefficient below zero.
+
+## A turn-on tone of 350 ns took over 20 minutes
+The first burst bench ran the 40 GHz tone through the whole of the on period at steps of a
+picosecond, and one corner had not finished after 22 minutes. The bench now reads the gain in
+0.8 ns tone bursts at set delays after each tx_en edge. Its wrdata also printed time with 7 digits,
+which left equal time stamps at 2 us; it now prints 12.
