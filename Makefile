@@ -39,13 +39,17 @@ flow:
 	flow/run.sh
 
 # LAYOUT
-layout: $(STAGES:%=$(BUILD)/layout/%.gds)
+layout: $(STAGES:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/iq_comparator.gds
 
 $(STAGES:%=$(BUILD)/layout/%.gds) &: layout/pa_core.py layout/drawing.py
 	$(KLAYOUT) -r layout/pa_core.py
 
-layout-png: layout/pa_core.py
+$(BUILD)/layout/iq_comparator.gds: layout/iq_comparator.py layout/drawing.py
+	$(KLAYOUT) -r layout/iq_comparator.py
+
+layout-png: layout/pa_core.py layout/iq_comparator.py
 	$(KLAYOUT) -rd png=doc -r layout/pa_core.py
+	$(KLAYOUT) -rd png=doc -r layout/iq_comparator.py
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -47,14 +47,36 @@ the choke dampers, the DC blocks, Rs and the bias blocks stay outside the drawn 
 sign-off simulates the stages from their capacitance-only extraction, and each stage also has a
 configuration of its own (signoff/nerf_driver.toml, signoff/nerf_output.toml) where DRC and LVS run.
 
+iq_comparator is drawn by layout/iq_comparator.py. Rs and Rr are one array of 148 rppd units
+(2 x 2.86 um) in four rows of 37, inside a ring of 86 dummies whose ends are tied to vcc_out. Each of
+the nine Rr sections is a whole column, and the nine columns are spread symmetrically among the 28 Rs
+columns, so both resistors share one centroid. Rs units alternate in direction from row to row, so
+every junction row between unit rows is a single bus on Metal4, Metal5 and TopMetal1. A TopMetal2
+comb over the array takes vcc_out to the top bar and vcc_s to the bottom bar. The transistors sit in
+seven rows below the array:
+
+- four rows of the top sources and their mirrors, with xp_top_a and xp_top_b in pieces of 100 um
+  placed ABBA, BAAB, BAAB and ABBA,
+- the folded cascode and the other PMOS,
+- the input pair, each side in two pieces of ng=2 placed ABBA,
+- the NMOS bias, the cascode mirror (bottom pair ABBA), the output inverters and the enable devices.
+
+Every net runs on Metal3 in the channels between the rows and on Metal4 in a column of trunks at the
+right, where the ports are labelled. xr_load (233 um long), xr_fold_bias and the gate resistors
+stand left of the rows. signoff/iq_comparator.toml runs DRC, LVS and the comparator's trip row on
+the extracted block at tt, slow_hot and fast_cold.
+
 | Cell | Size | Area |
 |---|---|---|
 | nerf_driver | 141 x 49 um | 6920 um2 |
 | nerf_output | 159 x 52 um | 8170 um2 |
+| iq_comparator | 198 x 251 um | 49500 um2 |
 
 ![nerf_driver](doc/nerf_driver.png)
 
 ![nerf_output](doc/nerf_output.png)
+
+![iq_comparator](doc/iq_comparator.png)
 
 ## Controller layout
 
@@ -200,7 +222,7 @@ Place and route the controller into build/flow and time it at both corners:
 
     make flow
 
-Draw both stages into build/layout, and render their pictures into doc/:
+Draw both stages and the comparator into build/layout, and render their pictures into doc/:
 
     make layout
     make layout-png
