@@ -66,6 +66,12 @@ right, where the ports are labelled. xr_load (233 um long), xr_fold_bias and the
 stand left of the rows. signoff/iq_comparator.toml runs DRC, LVS and the comparator's trip row on
 the extracted block at tt, slow_hot and fast_cold.
 
+Magic extracts every finger of a transistor as a device of its own, and every rppd body as a node of
+its own that is tied to the circuit only through wiring capacitance. At tt, one run of the comparator
+bench then takes about 110 s instead of 3 s, and one run of the calibration bench about 11 minutes
+instead of 40 s. Most of that is the floating body nodes: with the body capacitance to nets other
+than vss left out, the same runs took 12 s and 98 s and gave the same figures.
+
 | Cell | Size | Area |
 |---|---|---|
 | nerf_driver | 141 x 49 um | 6920 um2 |
