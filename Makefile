@@ -39,7 +39,7 @@ flow:
 	flow/run.sh
 
 # LAYOUT
-CAL_BLOCKS := bias_ref cal_dac
+CAL_BLOCKS := bias_ref cal_dac iq_comparator
 
 layout: $(STAGES:%=$(BUILD)/layout/%.gds) $(CAL_BLOCKS:%=$(BUILD)/layout/%.gds)
 
