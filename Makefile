@@ -55,9 +55,9 @@ $(CAL_BLOCKS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/%.py layout
 # four times slower.
 extract: $(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice)
 
-$(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds design/%.sp gemq/fingers.py
+$(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds design/%.sp gemq/extraction.py
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) -m gemq.fingers $(BUILD)/extracted/$*.spice $@ --schematic design/$*.sp
+	$(PYTHON) -m gemq.extraction $(BUILD)/extracted/$*.spice $@ --schematic design/$*.sp
 
 layout-png: layout/pa_core.py $(CAL_BLOCKS:%=layout/%.py)
 	$(KLAYOUT) -rd png=doc -r layout/pa_core.py

@@ -1,4 +1,4 @@
-"""Merge the parallel MOS fingers of an extracted netlist into one device each."""
+"""An extracted netlist made light enough for long benches: MOS fingers merged, floating nets folded away."""
 import argparse
 import re
 import sys
@@ -101,6 +101,55 @@ def merge(text, names=None):
     return "\n".join(line for _, line in sorted(kept + merged))
 
 
+def fold_floating(text):
+    """The netlist without the nets that only capacitors and a 1e15 ohm tie to ground hold.
+
+    Magic leaves such a net on every rppd body and dummy piece, and ngspice then takes tiny steps
+    around a node that has nothing but capacitance. Each one is removed by the star-mesh
+    transform, which is exact for capacitors: every pair of its neighbours A and B gains
+    C_A C_B / sum(C). Returns the text and the capacitance before and after.
+    """
+    lines = text.split("\n")
+    floating = set()
+    for line in lines:
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("rfloat") and words[2] == "0" and value(words[3]) >= 1e14:
+            floating.add(words[1])
+    capacitors, used, kept = {}, set(), []
+    for line in lines:
+        words = line.split()
+        if words and words[0][:1] in "Cc" and len(words) == 4:
+            pair = tuple(sorted(words[1:3]))
+            capacitors[pair] = capacitors.get(pair, 0.0) + value(words[3])
+            continue
+        if words and words[0].lower().startswith("rfloat") and words[1] in floating:
+            continue
+        if words and words[0][:1] not in "*." and not words[0].lower().startswith("rfloat"):
+            used.update(words[1:])
+        kept.append(line)
+    if floating & used:
+        raise ValueError(f"nets tied off as floating also reach devices: {sorted(floating & used)[:5]}")
+    before = sum(capacitors.values())
+
+    for net in sorted(floating):
+        neighbours = {}
+        for pair in [pair for pair in capacitors if net in pair]:
+            other = pair[0] if pair[1] == net else pair[1]
+            if other != net:
+                neighbours[other] = neighbours.get(other, 0.0) + capacitors[pair]
+            del capacitors[pair]
+        total = sum(neighbours.values())
+        names = sorted(neighbours)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                pair = (a, b)
+                capacitors[pair] = capacitors.get(pair, 0.0) + neighbours[a] * neighbours[b] / total
+
+    ends = next(k for k in range(len(kept) - 1, -1, -1) if kept[k].lower().startswith(".ends"))
+    cards = [f"Cw{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted(capacitors.items())) if a != b]
+    return "\n".join(kept[:ends] + cards + kept[ends:]), before, sum(c for (a, b), c in capacitors.items() if a != b)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", type=Path)
@@ -116,13 +165,14 @@ def main():
     if cell not in schematic:
         raise SystemExit(f"{args.schematic} has no subcircuit {cell}")
     names = schematic_names(schematic[cell])
-    result = merge(text, names)
+    result, before, after = fold_floating(merge(text, names))
     unnamed = [parsed[0] for parsed in map(device, result.split("\n")) if parsed and parsed[0] not in names.values()]
-    args.merged.write_text(f"* {args.extracted.name} with its parallel fingers merged by gemq/fingers.py\n" + result)
-    before = sum(device(line) is not None for line in text.split("\n"))
-    after = sum(device(line) is not None for line in result.split("\n"))
-    print(f"{args.extracted}: {before} MOS fingers into {after} devices, {len(unnamed)} without a schematic name "
-          f"({' '.join(unnamed)})")
+    args.merged.write_text(f"* {args.extracted.name} with its parallel fingers merged and floating nets folded by "
+                           "gemq/extraction.py\n" + result)
+    fingers = sum(device(line) is not None for line in text.split("\n"))
+    devices = sum(device(line) is not None for line in result.split("\n"))
+    print(f"{args.extracted}: {fingers} MOS fingers into {devices} devices, {len(unnamed)} without a schematic name "
+          f"({' '.join(unnamed)}); wiring capacitance {before * 1e12:.4g} pF, {after * 1e12:.4g} pF with floating nets folded")
     return 0
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from gemq import fingers
+from gemq import extraction as fingers
 
 NETLIST = """* cell, extracted
 .subckt cell a b y vdd vss
@@ -72,3 +72,44 @@ xp_unit1 vdd a y vdd sg13_lv_pmos w=7u l=0.5u ng=2
     merged = devices(fingers.merge(NETLIST, fingers.schematic_names(schematic)))
     assert sorted(merged) == ["X3", "xn_other", "xn_pull", "xp_unit0"]
     assert merged["xn_pull"][1] == ["y", "a", "vss", "vss"]
+
+
+FLOATING = """.subckt cell a b vss
+X0 a b vss rppd w=2u l=3u b=0
+Cw0 f a 2e-15
+Cw1 f b 1e-15
+Cw2 f g 1e-15
+Cw3 g vss 1e-15
+Cw4 a b 0.5e-15
+Rfloat0 f 0 1e15
+Rfloat1 g 0 1e15
+.ends cell
+"""
+
+
+def capacitors(text):
+    found = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].startswith("C"):
+            pair = tuple(sorted(words[1:3]))
+            found[pair] = found.get(pair, 0.0) + fingers.value(words[3])
+    return found
+
+
+def test_floating_nets_fold_into_their_neighbours():
+    text, before, after = fingers.fold_floating(FLOATING)
+    assert "Rfloat" not in text and " f " not in text and " g " not in text
+    caps = capacitors(text)
+    # f goes first: a-b gains 2*1/4, a-g 2*1/4 and b-g 1*1/4; then g (a 0.5, b 0.25, vss 1) goes
+    total_g = 0.5 + 0.25 + 1.0
+    assert caps[("a", "b")] == pytest.approx((0.5 + 0.5 + 0.5 * 0.25 / total_g) * 1e-15)
+    assert caps[("a", "vss")] == pytest.approx(0.5 * 1.0 / total_g * 1e-15)
+    assert caps[("b", "vss")] == pytest.approx(0.25 * 1.0 / total_g * 1e-15)
+    assert before == pytest.approx(5.5e-15) and after == pytest.approx(sum(caps.values()))
+    assert text.index("X0") < text.index("Cw") < text.index(".ends")
+
+
+def test_a_floating_net_that_reaches_a_device_fails():
+    with pytest.raises(ValueError):
+        fingers.fold_floating(FLOATING.replace("X0 a b vss", "X0 a f vss"))
