@@ -51,12 +51,15 @@ $(CAL_BLOCKS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/%.py layout
 
 # EXTRACTION
 # Magic's netlist of each drawn calibration block, with its parallel fingers merged and named after
-# the schematic, for the models configuration. Finger by finger, bias_ref alone made its benches
-# four times slower.
+# the schematic and its floating nets folded away, which every configuration simulates. Magic's
+# own netlist made the benches 4 to 40 times slower. signoff extract refuses a configuration whose
+# extracted netlist does not exist yet, so it reads a copy without that key.
 extract: $(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice)
 
-$(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds design/%.sp gemq/extraction.py
-	signoff extract signoff/$*.toml $*
+$(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds design/%.sp signoff/%.toml gemq/extraction.py
+	mkdir -p $(@D)
+	grep -v '^extracted *=' signoff/$*.toml > $(BUILD)/extracted/$*.magic.toml
+	signoff extract $(BUILD)/extracted/$*.magic.toml $*
 	$(PYTHON) -m gemq.extraction $(BUILD)/extracted/$*.spice $@ --schematic design/$*.sp
 
 layout-png: layout/pa_core.py $(CAL_BLOCKS:%=layout/%.py)
