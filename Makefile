@@ -108,8 +108,15 @@ $(CROSSINGS)/%.log:
 	mv $@.part $@
 
 # SIGN-OFF
+# The configurations run side by side, so the short ones fill the cores that the long one leaves idle.
 signoff: all layout extract
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 main: setup all layout extract
 	signoff sim signoff/gemqbandamp.toml whole --corner tt

@@ -11,15 +11,15 @@ EMF = rf.source_emf(-15)
 # Calibration ends near 1.35 us. Each tone burst lasts 32 cycles and is read over its last 16,
 # after the ring of the matching network (about 120 ps) has died away. A burst costs about as
 # many time points as 3 us of the bias settling, so they are spaced 10 ns apart where the gain
-# crosses into its band and sparsely elsewhere.
+# crossed into its band on the first runs (20 to 40 ns) and sparsely elsewhere.
 RESET = 300e-9
 TX_LOW = 1.5e-6
 TX_ON = 2.0e-6
 TX_OFF = 2.35e-6
 BURST = 0.8e-9
-ON_DELAYS = [k * 10e-9 for k in range(2, 13)] + [200e-9, 300e-9]
+ON_DELAYS = [20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 80e-9, 100e-9, 120e-9, 200e-9, 300e-9]
 FINAL_DELAYS = ON_DELAYS[-2:]
-OFF_DELAYS = [0, 1e-9, 2e-9, 4e-9, 8e-9, 20e-9, 40e-9]
+OFF_DELAYS = [0, 1e-9, 2e-9, 4e-9, 8e-9, 16e-9]
 TOLERANCE_DB = 1.0
 OFF_DROP_DB = 20.0
 

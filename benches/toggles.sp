@@ -5,16 +5,16 @@ toggles: gain before and after ten bias toggles by tx_en, with the calibrated co
 .param trst=300n
 .param trf1=1.45u
 .param ttog=1.5u
-.param tperiod=300n
-.param trf2={ttog+10*tperiod+150n}
+.param tperiod=200n
+.param trf2={ttog+10*tperiod+200n}
 .param twin=1.2n
 
-* TRANSMIT ENABLE, ten toggles after calibration, each 150 ns low and 150 ns high
+* TRANSMIT ENABLE, ten toggles after calibration, each 100 ns low and 100 ns high
 vtx tx_source 0 pulse({vdd} 0 {ttog} 50p 50p {tperiod/2} {tperiod} 10)
 rtx tx_source tx_pin 50
 
 * RF SOURCE AND LOAD
-* -15 dBm available in two windows of 48 cycles, the second ending 150 ns after the last toggle
+* -15 dBm available in two windows of 48 cycles, the second 300 ns after the last toggle's rise
 vrf1 rf_source rf_a sin(0 0.1125 40g {trf1})
 vrf1_stop rf_a rf_b sin(0 -0.1125 40g {trf1+twin})
 vrf2 rf_b rf_c sin(0 0.1125 40g {trf2})

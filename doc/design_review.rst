@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
 plan added C1 to C4. The first landing, a whole amplifier on transistors, was reviewed in turn, which
 added R11 to R20. The stage model, the controller's testbench and its flow were reviewed as they
 landed, which added R21 to R25. The transmit enable, the drawn calibration blocks and the model's
-DC rise added R26 to R32. Each finding keeps its failing case, its severity, the fix taken and the test or
+DC rise added R26 to R34. Each finding keeps its failing case, its severity, the fix taken and the test or
 run that covers it. Rows of the project's own configuration are named as in
 ``signoff/gemqbandamp.toml``; "pending" means the covering part is listed in ``signoff/pending``.
 
@@ -260,4 +260,18 @@ run that covers it. Rows of the project's own configuration are named as in
      - An envelope node carries the mean of v^2 before the clamp, and a DC term on its amplitude,
        fitted to the side drives with both coefficients at least zero, supplies the rest.
      - row pae_model_error at five corners; tests/test_stagemodel.py.
+   * - R33
+     - The clock ran from time 0, so its buffer cell sat at the bridge threshold while vdd passed
+       0.6 V, and a time step rejected after an edge there stopped Icarus with a time reversal
+       (2 of 50 calibration runs).
+     - calibration rows unmeasured
+     - The clock starts at 100 ns, once the supplies are up.
+     - rows iq_calibrated and iq_uncalibrated (10 samples, five corners).
+   * - R34
+     - A planted slip in a drawn block's schematic no longer reaches any row, because every row
+       simulates the block's extraction, which no longer matches.
+     - fault not caught
+     - The comparator's schematic fault is caught by LVS in its own configuration, and the project
+       configuration's circuit fault sits in the top netlist, which stays a schematic.
+     - faults reference_extra_section (lvs) and stabiliser_dc_path (port_dc_in).
 

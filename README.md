@@ -39,61 +39,63 @@ rf_in -||-+--[ nerf_driver ]----+-mid--+--[ nerf_output ]----+-||- rf_out
 
 ## Layout
 
+Five of the six analog blocks are drawn; only the lumped inductor stays a model. Each drawn block has
+a configuration of its own in signoff/, where DRC and LVS run and one row holds the block alone at
+tt, slow_hot and fast_cold. Every row of the project's configuration simulates the drawn blocks from
+their capacitance-only extraction.
+
 The two stages are drawn by layout/pa_core.py with the kit's npn13G2, cap_cmim and rppd PCells.
 Each array sits in one row with its mirror and the mirror's base ballast in the middle, Ci under the
 rf_in bus and the collectors on the col bus, both on TopMetal2, and Co with the rf_out pad above the
 middle of the row. The 2 pF bypass of the mirror node is at the left end. Inductors, the stabilisers,
-the choke dampers, the DC blocks, Rs and the bias blocks stay outside the drawn core. Every row of the
-sign-off simulates the stages from their capacitance-only extraction, and each stage also has a
-configuration of its own (signoff/nerf_driver.toml, signoff/nerf_output.toml) where DRC and LVS run.
+the choke dampers and the DC blocks stay outside the drawn core.
 
-cal_dac is drawn by layout/cal_dac.py. Its 31 current units sit in a common-centroid array of
-four rows of eight, where the one spare place holds a dummy, inside a ring of dummy units with gate,
-source and drain on vdd. The array rows are mirrored in pairs so that two rows share one channel of
-Metal2 gate tracks. The gate switches and inverters sit in one row for each bit, left of the array,
-and reach the channels through a Metal3 trunk for each gate line. out leaves the array on 2.4 um
-Metal2 bars and a 2 um Metal3 trunk. The main configuration simulates the block from its
-capacitance-only extraction. signoff/cal_dac.toml runs DRC and LVS on it and holds its worst
-differential nonlinearity over the 32 codes to 0.5 LSB, on 10 mismatch samples at each of tt,
-slow_hot and fast_cold.
+bias_ref is drawn by layout/bias_ref.py as a stack of device rows with their wiring on Metal2 and
+vertical Metal3 trunks at the left. The input copies (xn_in, xn_ref and xn_unit) are 13 fingers of
+7 by 7 um in one common-centroid row with a dummy at each end, and their cascodes follow the same
+order in two rows below. The two feeds, the four vbp diodes and the comparator's tail source are 64
+units of the same PMOS in a point-symmetric array of four rows of sixteen. The vbp filter, the
+start-up and the standby devices sit beside the arrays.
+
+cal_dac is drawn by layout/cal_dac.py. Its 31 current units sit in a common-centroid array of four
+rows of eight, where the one spare place holds a dummy, inside a ring of dummy units with gate,
+source and drain on vdd. The gate switches and inverters sit in one row for each bit, left of the
+array, and out leaves it on 2.4 um Metal2 bars and a 2 um Metal3 trunk.
 
 iq_comparator is drawn by layout/iq_comparator.py. Rs and Rr are one array of 148 rppd units
-(2 x 2.86 um) in four rows of 37, inside a ring of 86 dummies whose ends are tied to vcc_out. Each of
-the nine Rr sections is a whole column, and the nine columns are spread symmetrically among the 28 Rs
-columns, so both resistors share one centroid. Rs units alternate in direction from row to row, so
-every junction row between unit rows is a single bus on Metal4, Metal5 and TopMetal1. A TopMetal2
-comb over the array takes vcc_out to the top bar and vcc_s to the bottom bar. The transistors sit in
-seven rows below the array:
+(2 x 2.86 um) in four rows of 37, inside a ring of 86 dummies whose ends are tied to vcc_out. The
+nine Rr sections are whole columns spread symmetrically among the 28 Rs columns, so both resistors
+share one centroid. A TopMetal2 comb over the array takes vcc_out to the top bar and vcc_s to the
+bottom bar. Below the array, seven rows hold the top sources in pieces of 100 um (ABBA, BAAB, BAAB,
+ABBA), the folded cascode, the input pair (two pieces a side, ABBA), the bias, the mirror and the
+output and standby devices.
 
-- four rows of the top sources and their mirrors, with xp_top_a and xp_top_b in pieces of 100 um
-  placed ABBA, BAAB, BAAB and ABBA,
-- the folded cascode and the other PMOS,
-- the input pair, each side in two pieces of ng=2 placed ABBA,
-- the NMOS bias, the cascode mirror (bottom pair ABBA), the output inverters and the enable devices.
-
-Every net runs on Metal3 in the channels between the rows and on Metal4 in a column of trunks at the
-right, where the ports are labelled. xr_load (233 um long), xr_fold_bias and the gate resistors
-stand left of the rows. signoff/iq_comparator.toml runs DRC, LVS and the comparator's trip row on
-the extracted block at tt, slow_hot and fast_cold.
-
-Magic extracts every finger of a transistor as a device of its own, and every rppd body as a node of
-its own that is tied to the circuit only through wiring capacitance. At tt, one run of the comparator
-bench then takes about 110 s instead of 3 s, and one run of the calibration bench about 11 minutes
-instead of 40 s. Most of that is the floating body nodes: with the body capacitance to nets other
-than vss left out, the same runs took 12 s and 98 s and gave the same figures.
+Magic extracts every MOS finger as a device of its own, and leaves a net on every rppd body that only
+wiring capacitance holds. With that netlist one comparator run took 110 s instead of 3 s and one
+calibration run 11 minutes instead of 40 s. `make extract` therefore hands every configuration
+Magic's netlist of each calibration block reduced by gemq/extraction.py: parallel fingers that share
+all four nets and the length become one device named after its schematic device, and each floating
+net is removed by the star-mesh transform, which is exact for capacitors. signoff checks that the
+reduced netlist matches the schematic and holds at least half of Magic's capacitance; it holds
+99% (bias_ref), 100% (cal_dac) and 92% (iq_comparator). The metal resistance of the Rs buses is not
+simulated, since extraction is capacitance only.
 
 | Cell | Size | Area |
 |---|---|---|
 | nerf_driver | 141 x 49 um | 6920 um2 |
 | nerf_output | 159 x 52 um | 8170 um2 |
+| bias_ref | 169 x 164 um | 27770 um2 |
 | cal_dac | 87 x 57 um | 4930 um2 |
-| iq_comparator | 198 x 251 um | 49500 um2 |
+| iq_comparator | 198 x 251 um | 49530 um2 |
 
 ![nerf_driver](doc/nerf_driver.png)
 
 ![nerf_output](doc/nerf_output.png)
 
+![bias_ref](doc/bias_ref.png)
+
 ![cal_dac](doc/cal_dac.png)
+
 ![iq_comparator](doc/iq_comparator.png)
 
 ## Controller layout
@@ -120,6 +122,7 @@ extraction, not with a maximum-RC and a minimum-RC one.
 | clk | 20 ns period, uncertainty 0.25 ns for setup and 0.05 ns for hold |
 | cmp, rst_n | 0 to 4 ns after the mean clock arrival at the registers, asynchronous, each into a two-stage synchroniser |
 | code, cal_done | 0 to 4 ns before the mean clock arrival, 10 fF load |
+| tx_en, bias_on | the same budgets; the path between them is one gate with no register |
 
 ## Results
 
@@ -198,11 +201,12 @@ goes on after a failure. The two reset tests each start from power-up in a simul
 | hold_after_done | code and cal_done unchanged over 2000 clocks while cmp takes 0, 1, X or Z at seeded random times |
 | reset_mid_search | 24 resets at seeded random times during and after the search: code 10000 and cal_done low while rst_n is low, then a correct search |
 | cmp_near_edge | one answer landing 50, 20 or 5 ps before or after its sampling edge, or on it: no unknown code, and the decision taken on the sampling edge, SETTLE clocks after the code change |
-| reset_from_unknown_inputs | clk, rst_n and cmp unknown at power-up: no X or Z on code or cal_done at any sampled clock from the assertion of rst_n, through the search and 40 clocks after it |
-| reset_with_running_clock | the same with the clock running and rst_n and cmp unknown before the reset |
+| reset_from_unknown_inputs | clk, rst_n, cmp and tx_en unknown at power-up: no X or Z on code, cal_done or bias_on at any sampled clock from the assertion of rst_n, through the search and 40 clocks after it, with tx_en driven high from the release |
+| reset_with_running_clock | the same with the clock running and rst_n, cmp and tx_en unknown before the reset |
+| bias_enable | bias_on high through reset and the search while tx_en moves at seeded random times (and the search still finds its code), then equal to tx_en within the time step of each of 200 toggles with the code and cal_done held, and high again once rst_n falls |
 
 The specification gives about 1 us for the search, and we hold it to 1.1 us. The command bench
-logic prints failures (failed checks of the first five tests, row logic_bench) and
+logic prints failures (failed checks of the six testbench tests, row logic_bench) and
 unknown_after_reset (unknown output bits in the reset tests, row logic_reset). It exits non-zero
 when the RTL does not compile, a simulation fails, or a results file is missing, garbled or holds
 other tests than expected. A test that stops on an error outside its own checks counts as garbled.
@@ -240,9 +244,11 @@ Place and route the controller into build/flow and time it at both corners:
 
     make flow
 
-Draw both stages and the comparator into build/layout, and render their pictures into doc/:
+Draw the five blocks into build/layout, reduce the extracted netlists of the three calibration
+blocks into build/extracted, and render the pictures into doc/:
 
     make layout
+    make extract
     make layout-png
 
 Two longer runs stay outside CI and write their own records: each block's shortest bench at the

@@ -37,7 +37,9 @@ controller's RTL (rtl/cal_sar.sv), a Verilog-A model of one stage (model/nerf_st
 | clk | in | 50 MHz calibration clock |
 | rst_n | in | reset, active low; the search starts on its release |
 | cal_done | out | high once the code is found and held |
+| tx_en | in | bias of both stages on when high, standby when low; ignored until cal_done rises |
 | code4 to code0, cmp | internal | DAC code from cal_sar, and the comparator's decision (high above target) |
+| bias_on | internal | tx_en or not cal_done, from cal_sar to the bias blocks |
 
 ## Operating conditions
 
@@ -57,10 +59,13 @@ controller's RTL (rtl/cal_sar.sv), a Verilog-A model of one stage (model/nerf_st
   levels and iref its 50 uA. Nothing in the IP ties the reset to the supplies, and a search that
   starts before the bias has settled holds a wrong code until the next reset. Every bias current is
   within 1% of its final value at most 0.39 us after a 10 ns ramp (fast_hot).
-- RF drive must be off from the release of rst_n until cal_done rises, and cal_done serves as the
-  transmit enable. The controller trims the DC current that it sees, and drive lifts that current.
-  An available drive of -24.9 dBm (tt and slow_cold, the lowest) raises it by 1%.
-- The search takes 52 clocks (1.04 us at 50 MHz) and the code then holds until the next reset.
+- RF drive must be off from the release of rst_n until cal_done rises. The controller trims the DC
+  current that it sees, and drive lifts that current. An available drive of -24.9 dBm (tt and
+  slow_cold, the lowest) raises it by 1%.
+- The search takes 52 clocks (1.04 us at 50 MHz) and the code then holds until the next reset. The
+  tx_en reaches the bias without a register, so bias_on does not wait for a clock edge. Every
+  bench kept the clock running after cal_done.
+- iref must keep flowing while tx_en is low. A restart after iref was removed was not simulated.
 
 ## Electrical characteristics
 

@@ -208,3 +208,20 @@ The first burst bench ran the 40 GHz tone through the whole of the on period at 
 picosecond, and one corner had not finished after 22 minutes. The bench now reads the gain in
 0.8 ns tone bursts at set delays after each tx_en edge. Its wrdata also printed time with 7 digits,
 which left equal time stamps at 2 us; it now prints 12.
+
+## Icarus stopped on a time reversal during the supply ramp
+With the three calibration blocks extracted, two of the fifty calibration runs (tt, samples 8 and
+10) logged a time reversal in Icarus 50 ns into the supply ramp. The clock ran from time 0, so its
+buffer cell's output sat at the bridge's 0.6 V threshold while vdd itself passed 0.6 V. A time step
+that ngspice rejected after a clock edge there sent the controller back in time, which Icarus can't
+do. The clock now starts at 100 ns, once the supplies are up and 150 ns before the uncalibrated
+current is read. The ten tt samples then ran without it.
+
+## A schematic fault in a drawn block stopped reaching the rows
+The planted comparator fault added a tenth Rr section to design/iq_comparator.sp and was caught by
+comparator_trip. Once the comparator is simulated from its layout, the patched schematic no longer
+matches the extraction, and signoff reported an error on every run instead of a failed row. A
+schematic slip in a drawn block first shows as a mismatch with its layout, so the same patch now
+sits in the comparator's own configuration and LVS catches it. The project configuration's second
+circuit fault is in the top netlist, which stays a schematic: the input stabiliser tied to rf_in,
+outside the DC block, which port_dc_in catches.
