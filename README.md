@@ -5,7 +5,9 @@ on IHP SG13G2 npn13G2 HBTs. Each stage is a common-emitter array inside a nested
 (NeRF) network, after "A Nested Reactive Feedback Power Amplifier for Q-band Operation" (Kalantari,
 Asbeck and Buckwalter), sections III and IV. The output stage's quiescent current is calibrated at
 every power-up: a SAR controller trims a 5-bit current DAC until a comparator finds the array's own
-collector current, sensed across Rs in the vcc_out feed, at 250 times the reference current.
+collector current, sensed across Rs in the vcc_out feed, at 250 times the reference current. Once
+calibrated, tx_en turns the bias of both stages off and on for burst operation, in about 40 ns at
+worst and with under 4 uA drawn in standby, while the code holds.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating conditions, rules of
 use, electrical characteristics over the corners and the main curves.
@@ -29,12 +31,12 @@ rf_in -||-+--[ nerf_driver ]----+-mid--+--[ nerf_output ]----+-||- rf_out
 |---|---|---|
 | nerf_driver | design/nerf_driver.sp | 8 x npn13G2 Nx=2 with Ci, Cf, Co, ballast, base stoppers and an Nx=1 mirror, drawn |
 | nerf_output | design/nerf_output.sp | 10 x npn13G2 Nx=2, the same cell, mirror ratio 20, drawn |
-| bias_ref | design/bias_ref.sp | iref diode, PMOS feeds for both mirrors, cascoded reference leg, comparator bias |
-| cal_dac | design/cal_dac.sp | 5-bit binary-weighted gate-switched PMOS DAC into the output mirror |
-| iq_comparator | design/iq_comparator.sp | Rs (3.6 ohm) and Rr from one rppd unit, two-stage comparator, output inverter |
+| bias_ref | design/bias_ref.sp | iref diode, PMOS feeds for both mirrors, cascoded reference leg, comparator bias, standby switches, drawn |
+| cal_dac | design/cal_dac.sp | 5-bit binary-weighted gate-switched PMOS DAC into the output mirror, drawn |
+| iq_comparator | design/iq_comparator.sp | Rs (3.6 ohm) and Rr from one rppd unit, two-stage comparator, output inverter, standby header, drawn |
 | ind_q15 | design/ind_q15.sp | lumped inductor, Q of 15 at 40 GHz |
 | gemq_pa | design/gemq_pa.sp | top: blocks, inductors, DC blocks, stabilisers, choke dampers, supply bypass |
-| cal_sar | rtl/cal_sar.sv | SAR search after reset, then hold; d_cosim under Icarus in the benches |
+| cal_sar | rtl/cal_sar.sv | SAR search after reset, then hold; passes tx_en to the bias as bias_on once done; d_cosim under Icarus in the benches |
 | nerf_stage | model/nerf_stage.va | Verilog-A model of one stage for OpenVAF, fitted at each corner by the bench model |
 
 ## Layout
@@ -127,46 +129,76 @@ extraction, not with a maximum-RC and a minimum-RC one.
 ## Results
 
 Figures from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit
-c72c656, at the five corners of the specification. The two NeRF stages are simulated from their
-capacitance-only extraction; bias_ref, cal_dac, iq_comparator, the inductor model and the top are
-simulated from their schematics, and the controller runs in d_cosim. The calibration rows hold for
-10 mismatch samples at each corner. All three configurations ended in SIGNOFF PASS: gemqbandamp
-with every row met and its three planted faults caught, and signoff/nerf_driver.toml and
-signoff/nerf_output.toml with DRC clean, LVS matched, their bias-ratio rows met and the planted
-layout fault caught. The whole of .ci/run took 23 minutes. Only the rows marked "model" come from the
-Verilog-A model.
+30995ab, at the five corners of the specification. The two NeRF stages, bias_ref, cal_dac and
+iq_comparator are simulated from their capacitance-only extraction; the inductor model and the top
+are simulated from their netlists, and the controller runs in d_cosim. The calibration rows hold
+for 10 mismatch samples at each corner. All six configurations ended in SIGNOFF PASS: gemqbandamp
+with every row met and its three planted faults caught, and the five drawn blocks' own
+configurations with DRC clean, LVS matched, their rows met and the planted faults of cal_dac,
+iq_comparator and the stages caught. The whole of .ci/run took 29 minutes 47 seconds. Only the rows
+marked "model" come from the Verilog-A model.
 
 | Figure | Limit | tt | Worst, corner | Status |
 |---|---|---|---|---|
-| S21 at 40 GHz | at least 8 dB | 12.1 dB | 11.1 dB, fast_hot | met, extracted stages |
-| S11 at 40 GHz | at most -6 dB | -13.4 dB | -11.2 dB, fast_cold | met, extracted stages |
-| least mu, 1 to 100 GHz | above 1 | 1.10 | 1.09, fast_cold | met, extracted stages |
-| least mu of the driver side of mid | above 1 | 1.08 | 1.07, fast_cold | met, extracted stages |
-| least mu of the output side of mid | above 1 | 1.05 | 1.04, fast_cold | met, extracted stages |
-| gain compression at 6 dBm output | at most 1 dB | 0.40 dB | 0.88 dB, slow_hot | met, extracted stages |
-| PAE at 6 dBm output | at least 10% | 11.5% | 10.4%, fast_hot | met, extracted stages |
+| S21 at 40 GHz | at least 8 dB | 12.2 dB | 11.1 dB, fast_hot | met, extracted |
+| S11 at 40 GHz | at most -6 dB | -13.5 dB | -11.2 dB, fast_cold | met, extracted |
+| least mu, 1 to 100 GHz | above 1 | 1.10 | 1.09, fast_cold | met, extracted |
+| least mu of the driver side of mid | above 1 | 1.08 | 1.07, fast_cold | met, extracted |
+| least mu of the output side of mid | above 1 | 1.05 | 1.04, fast_cold | met, extracted |
+| gain compression at 6 dBm output | at most 1 dB | 0.39 dB | 0.88 dB, slow_hot | met, extracted |
+| PAE at 6 dBm output | at least 10% | 11.5% | 10.4%, fast_hot | met, extracted |
 | output collector peak at the largest drive | reported | 1.81 V | 1.98 V, fast_cold | reported |
-| least output unit base current at the largest drive | positive | 16.9 uA | 5.5 uA, fast_cold | met, extracted stages |
-| bias settling after a 10 ns or 100 us supply ramp | at most 1 us | 0.31 us | 0.39 us, fast_hot, 10 ns | met |
-| quiescent current after calibration | within 8% | | 5.3%, fast_hot sample 3 | met on 50 samples |
-| quiescent current before calibration | reported | | 31.3% | reported |
-| quiescent current after a 100 us ramp, rst_n 1 us after it | within 8% | 1.0% | | met, tt only |
-| quiescent DC power | at most 48 mW | 27.0 mW | | met |
-| whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.1 dB | 11.1 dB, fast_hot | met, extracted stages |
-| driver y21 magnitude over its critical transconductance | at least 1 | 2.89 | 2.43, slow_hot | met, extracted stages |
-| output stage y21 magnitude over its critical transconductance | at least 1 | 4.39 | 3.50, slow_hot | met, extracted stages |
-| S21 at 40 GHz, model against transistors | within 1 dB | 0.08 dB | 0.28 dB, slow_hot | met, model |
-| OP1dB at 40 GHz | at least 8 dBm, stretch | 8.35 dBm | 5.97 dBm, slow_hot | missed at the slow corners, model |
-| PAE at OP1dB | at least 15%, stretch | 19.2% | 12.2%, slow_hot | missed at slow_hot, model |
+| least output unit base current at the largest drive | positive | 17.0 uA | 5.6 uA, fast_cold | met, extracted |
+| bias settling after a 10 ns or 100 us supply ramp | at most 1 us | 0.38 us | 0.51 us, slow_cold, 10 ns | met |
+| quiescent current after calibration | within 8% | | 3.85%, slow_hot sample 4 | met on 50 samples |
+| quiescent current before calibration | reported | | 59.6%, slow_hot sample 3 | reported, read in a transient |
+| quiescent current after a 100 us ramp, rst_n 1 us after it | within 8% | 1.4% | | met, tt only |
+| quiescent DC power | at most 48 mW | 27.3 mW | | met |
+| whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.1 dB | 11.1 dB, fast_hot | met, extracted |
+| driver y21 magnitude over its critical transconductance | at least 1 | 2.89 | 2.43, slow_hot | met, extracted |
+| output stage y21 magnitude over its critical transconductance | at least 1 | 4.39 | 3.50, slow_hot | met, extracted |
+| comparator trip above 250 times iref | -2.7 to 4.3% | | -1.24 to 2.91%, 50 samples | met, extracted |
+| standby current with tx_en low | at most 10 uA | 0.66 uA | 3.55 uA, fast_hot | met, extracted |
+| turn-on time to 1 dB of the final gain | at most 100 ns | 30.8 ns | 40.8 ns, slow_cold | met, extracted |
+| turn-off time to 20 dB below the on gain | at most 20 ns | 2.8 ns | 4.8 ns, slow_hot | met, extracted |
+| gain after ten tx_en toggles | within 0.1 dB | 0.0004 dB | 0.0099 dB, fast_hot | met, extracted |
+| held code over the toggles | unchanged | 0 | 0 | met, extracted |
+| S21 at 40 GHz, model against transistors | within 1 dB | 0.08 dB | 0.27 dB, slow_hot | met, model |
+| PAE at OP1dB, model against transistors | within 1 point | 0.01 | 0.58, slow_cold | met, model |
+| OP1dB at 40 GHz | at least 8 dBm, stretch | 8.36 dBm | 5.97 dBm, slow_hot | missed at the slow corners, model |
+| PAE at OP1dB | at least 15%, stretch | 17.3% | 11.5%, slow_hot | missed at the slow corners, model |
 | failed checks of the controller's testbench | 0 | 0 | | met, RTL |
 | unknown outputs after reset | 0 | 0 | | met, RTL |
 | violations of the routed controller | 0 | 0 | | met, routed |
-| worst slack, slow and fast Liberty corners | at least 0 | | 0.349 ns, 0.116 ns | met, routed |
+| worst slack, slow and fast Liberty corners | at least 0 | | 0.350 ns, 0.117 ns | met, routed |
+
+The five drawn blocks' own rows, from the same run:
+
+| Configuration | Row | Limit | Range over its corners |
+|---|---|---|---|
+| bias_ref | reference leg over pin current | within 1.5% | -0.46 to 0.29%, 30 samples |
+| cal_dac | worst differential nonlinearity | at most 0.5 LSB | 0.05 to 0.12 LSB, 30 samples |
+| iq_comparator | trip above 250 times iref | -2.7 to 4.3% | -1.04 to 3.08%, 30 samples |
+| nerf_driver | array over mirror current | 17.0 to 19.4 | 17.65 to 18.44 |
+| nerf_output | array over mirror current | a band at each corner | 20.40 (tt), 19.15 (slow_hot), 21.43 (fast_cold) |
 
 The calibration target is 250 times the current that enters iref, 12.5 mA, since the output stage
 grew to ten units for compression at the slow corners. The driver and output stage compress by
 0.34 dB and 0.66 dB of their own at slow_hot. The load-mismatch sweep (doc/ruggedness.md, extracted
-stages) and the crossings of the specification's ranges (doc/crossings.md) are recorded outside CI.
+stages) and the crossings of the specification's ranges (doc/crossings.md) are recorded outside CI,
+from earlier commits that each record names, and were not rerun with the calibration blocks drawn or
+the transmit enable in place.
+
+Planted faults, each a patch applied to a copy:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/output_cf_size.patch | output stage's Cf drawn at the size of Ci | s21_40ghz, every corner |
+| tests/faults/stabiliser_dc_path.patch | input stabiliser tied to rf_in, outside the DC block | port_dc_in, every corner |
+| tests/faults/early_decision.patch | each bit decided one clock early | logic_bench |
+| tests/faults/collector_via.patch | no Via1 under the collector stacks, every collector open | LVS of nerf_driver and nerf_output |
+| tests/faults/dac_unit_gate.patch | one unit of bit 3 on bit 2's gate line | LVS of cal_dac |
+| tests/faults/reference_extra_section.patch | a tenth Rr section in the comparator's schematic | LVS of iq_comparator |
 
 ## Stage model
 
@@ -176,8 +208,12 @@ behind a transconductance delay. The divider of Ci and Cpi scales each coefficie
 (Ci/(Ci+Cpi))^k as seen from the stage input, as in section III.F of the NeRF paper. The command
 bench `model` fits every parameter at each corner from the stages' own runs (their 3-port Y from 10
 to 70 GHz and a 40 GHz drive of each side of the amplifier), places both models in the top's own
-network and compares S21 at 40 GHz with the transistor amplifier of the same run. It prints
-s21_error_db, op1db_dbm and pae_op1db_pct with the fitted parameters. The model amplifier's
+network and compares S21 at 40 GHz with the transistor amplifier of the same run. An envelope node
+holds the mean of v^2 before the cubic is clamped, and a DC collector current on its amplitude, fitted
+with both coefficients at least zero, carries the rise of the supply current with drive. The bench
+also drives the transistor amplifier 1.5 dB either side of the model's drive for its OP1dB, and
+compares the PAE there. It prints s21_error_db, op1db_dbm, pae_op1db_pct and pae_error_pts with the
+fitted parameters. The model amplifier's
 transient takes under half a second, so `make sweeps` runs the long sweeps on it. The fit and the
 model netlist are in gemq/stagemodel.py, with tests in tests/test_stagemodel.py. The datasheet lists
 the fitted parameters and the agreement at each corner.

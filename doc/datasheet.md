@@ -58,7 +58,7 @@ controller's RTL (rtl/cal_sar.sv), a Verilog-A model of one stage (model/nerf_st
 - rst_n must be held low for at least 1 us after vcc_drv, vcc_out and vdd have reached their final
   levels and iref its 50 uA. Nothing in the IP ties the reset to the supplies, and a search that
   starts before the bias has settled holds a wrong code until the next reset. Every bias current is
-  within 1% of its final value at most 0.39 us after a 10 ns ramp (fast_hot).
+  within 1% of its final value at most 0.51 us after a 10 ns ramp (slow_cold).
 - RF drive must be off from the release of rst_n until cal_done rises. The controller trims the DC
   current that it sees, and drive lifts that current. An available drive of -24.9 dBm (tt and
   slow_cold, the lowest) raises it by 1%.
@@ -71,42 +71,51 @@ controller's RTL (rtl/cal_sar.sv), a Verilog-A model of one stage (model/nerf_st
 
 Over the five corners of the specification: tt (1.2 V, 27 C), slow_cold and slow_hot (ss MOS,
 worst-case resistors, capacitors and HBTs, 1.14 V, -40 C and 85 C), fast_cold and fast_hot (ff,
-best case, 1.26 V). Typ is tt. Figures marked "extracted" simulate both NeRF stages from their
-capacitance-only extraction and the rest of the circuit from its schematic, with the controller
-running in d_cosim. Unless noted, they come from `signoff run signoff/gemqbandamp.toml`, run by
-.ci/run on a clean clone of commit c72c656, which ended in SIGNOFF PASS.
+best case, 1.26 V). Typ is tt. Figures marked "extracted" simulate every drawn block from its
+capacitance-only extraction (the two NeRF stages, bias_ref, cal_dac and iq_comparator), and the
+inductors, the top and the bench's logic cells from their netlists, with the controller running in
+d_cosim. Unless noted, they come from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a
+clean clone of commit 30995ab, which ended in SIGNOFF PASS.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
-| Gain S21 | 40 GHz, after calibration | 11.1 | 12.1 | 12.8 | dB | at least 8 | extracted |
-| Input match S11 | 40 GHz | -13.7 | -13.4 | -11.2 | dB | at most -6 | extracted |
+| Gain S21 | 40 GHz, after calibration | 11.1 | 12.2 | 12.8 | dB | at least 8 | extracted |
+| Input match S11 | 40 GHz | -13.7 | -13.5 | -11.2 | dB | at most -6 | extracted |
 | Least mu-factor | 1 to 100 GHz | 1.09 | 1.10 | 1.12 | | above 1 | extracted |
-| Gain compression | 6 dBm output, 40 GHz | 0.21 | 0.40 | 0.88 | dB | at most 1 | extracted |
+| Gain compression | 6 dBm output, 40 GHz | 0.21 | 0.39 | 0.88 | dB | at most 1 | extracted |
 | PAE | 6 dBm output, all supplies | 10.4 | 11.5 | 12.7 | % | at least 10 | extracted |
-| OP1dB | 40 GHz | 5.97 | 8.35 | 10.13 | dBm | at least 8, stretch | model |
-| PAE at OP1dB | 40 GHz | 12.2 | 19.2 | 25.8 | % | at least 15, stretch | model |
-| Saturated output power | 40 GHz, +16 dBm available | 9.24 | 11.08 | 12.73 | dBm | | model, `make sweeps` |
-| OP1dB across the band | 37 to 47 GHz | 3.88 | 6.05 to 8.97 | 10.49 | dBm | | model, `make sweeps` |
+| OP1dB | 40 GHz | 5.97 | 8.36 | 10.13 | dBm | at least 8, stretch | model |
+| PAE at OP1dB | 40 GHz | 11.5 | 17.3 | 21.9 | % | at least 15, stretch | model |
+| Saturated output power | 40 GHz, +16 dBm available | SAT_MIN | SAT_TYP | SAT_MAX | dBm | | model, `make sweeps` |
+| OP1dB across the band | 37 to 47 GHz | BAND_MIN | BAND_TYP | BAND_MAX | dBm | | model, `make sweeps` |
 | Output collector peak | +2 dBm available | 1.63 | 1.81 | 1.98 | V | reported | extracted |
-| Quiescent DC power | all supplies, after calibration | | 27.0 | | mW | at most 48 | extracted, tt only |
-| Quiescent current error after calibration | 10 mismatch samples a corner | 0.06 | | 5.3 | % | within 8 | extracted |
-| Quiescent current error before calibration | the same samples | 0.02 | | 31.3 | % | reported | extracted |
-| Bias settling | after a 10 ns or 100 us supply ramp | 0 | 0.31 | 0.39 | us | at most 1 | extracted |
+| Quiescent DC power | all supplies, after calibration | | 27.3 | | mW | at most 48 | extracted, tt only |
+| Quiescent current error after calibration | 10 mismatch samples a corner | 0.02 | | 3.85 | % | within 8 | extracted |
+| Quiescent current error before calibration | the same samples, 150 ns after the ramp | 0.55 | | 59.6 | % | reported | extracted |
+| Bias settling | after a 10 ns or 100 us supply ramp | 0 | 0.38 | 0.51 | us | at most 1 | extracted |
 | Gain after power-up and self-calibration | 40 GHz, -15 dBm available | 11.1 | 12.1 | 12.7 | dB | at least 8 | extracted |
-| Drive that lifts the quiescent current 1% | during the search | -24.9 | -24.9 | -22.8 | dBm | reported | extracted |
-| Model against transistors | S21 at 40 GHz | 0.08 | 0.08 | 0.28 | dB | at most 1 | model |
+| Drive that lifts the quiescent current 1% | during the search | -24.9 | -24.7 | -22.8 | dBm | reported | extracted |
+| Standby current | tx_en low, vcc_drv, vcc_out and vdd | 0.52 | 0.66 | 3.55 | uA | at most 10 | extracted |
+| Turn-on time | tx_en to gain within 1 dB of its final value | 20.8 | 30.8 | 40.8 | ns | at most 100 | extracted |
+| Turn-off time | tx_en to gain 20 dB below its on value | 1.8 | 2.8 | 4.8 | ns | at most 20 | extracted |
+| Gain change after ten tx_en toggles | 40 GHz, -15 dBm available | 0.0002 | 0.0004 | 0.0099 | dB | at most 0.1 | extracted |
+| Model against transistors | S21 at 40 GHz | 0.08 | 0.08 | 0.27 | dB | at most 1 | model |
+| Model against transistors | PAE at the model's OP1dB | 0.01 | 0.01 | 0.58 | points | at most 1 | model |
 
-The stretch goal on OP1dB is missed at both slow corners, where the model gives 6.69 dBm
-(slow_cold) and 5.97 dBm (slow_hot), and the one on PAE at slow_hot, with 12.2%. Stretch rows gate
-nothing. The
-saturated output power is the largest output of the model's sweep to +16 dBm available. It and the
-OP1dB across the band come from `make sweeps` on the same clean clone after its CI run, advanced to
-commit 8fe96c6, which changes only a plot's axis. OP1dB falls with frequency at every corner, from
-37 GHz to 47 GHz.
+The stretch goal on OP1dB is missed at both slow corners, where the model gives 6.70 dBm
+(slow_cold) and 5.97 dBm (slow_hot), and the one on PAE at both slow corners too, with 13.9% and
+11.5%. Stretch rows gate nothing. The saturated output power is the largest output of the model's
+sweep to +16 dBm available. It and the OP1dB across the band come from `make sweeps` on the same
+clean clone after its CI run. OP1dB falls with frequency at every corner, from 37 GHz to 47 GHz.
+
+Before calibration the current is read 150 ns after the supply ramp. Slow_hot sample 3 read 59.6%
+high there. In a rerun of that sample the output stage carried 12.4 mA from 140 to 200 ns and
+19.3 mA from 240 to 250 ns, so that reading is caught in a transient after the clock's first edge
+and overstates the spread from mismatch. The cause was not traced.
 
 The controller's figures come from the same run: its cocotb testbench and reset tests found no
 failure and no unknown output, and the routed block has no violation, with a worst slack of
-0.349 ns at the slow Liberty corner (1.08 V, 125 C) and 0.116 ns at the fast one (1.32 V, -40 C),
+0.350 ns at the slow Liberty corner (1.08 V, 125 C) and 0.117 ns at the fast one (1.32 V, -40 C),
 both with a 5% derate and the flow's OpenRCX extraction.
 
 ## Calibration
@@ -116,10 +125,11 @@ feed and compared with a reference leg that carries the current of iref through 
 same rppd unit. The fixed feed gives 67.5% of the target and the DAC adds 0 to 31 steps of 2.5%, a
 trim range of 67.5% to 145%.
 
-Before calibration the output-stage current spreads up to 31.3% from its target (fast_hot, sample
-8), since the mirror and the array carry independent area draws. After calibration every one of the
-50 samples lies within 5.3% (fast_hot, sample 3), against the specification's 8%. After a 100 us
-supply ramp with rst_n released 1 us after the ramp's end, the error is 1.0% at tt.
+Before calibration the output-stage current spreads up to 59.6% from its target (slow_hot, sample
+3, read in a transient as noted above), since the mirror and the array carry independent area
+draws. After calibration every one of the 50 samples lies within 3.85% (slow_hot, sample 4), against
+the specification's 8%. After a 100 us supply ramp with rst_n released 1 us after the ramp's end,
+the error is 1.4% at tt.
 
 ![Quiescent current before and after calibration](datasheet/calibration.png)
 
@@ -137,9 +147,38 @@ below 10 GHz therefore needs the low-frequency stability checked again.
 
 ## Start-up
 
-Every bias current settles within 1% of its final value at most 0.39 us (fast_hot) after a 10 ns
-supply ramp, and is there at the end of a 100 us ramp. The reset rule above keeps a margin of 2.6 over
+Every bias current settles within 1% of its final value at most 0.51 us (slow_cold) after a 10 ns
+supply ramp, and is there at the end of a 100 us ramp. The reset rule above keeps a margin of 2 over
 that figure. A release of rst_n while the supplies are still rising was not simulated.
+
+## Transmit enable
+
+Once cal_done is high, tx_en switches the bias of both stages off and on for burst operation, and
+the code found at power-up is held through every toggle. cal_sar passes tx_en to the bias blocks as
+bias_on (tx_en or not cal_done) without a register, so the bias stays on through the search whatever
+tx_en does. With bias_on low:
+
+- both mirror feeds are grounded and every leg of bias_ref on vdd and vcc_out stops,
+- the DAC's units lose their gate voltage with vbp,
+- the comparator's replica and inverters lose their header and cmp is held low.
+
+The host's iref keeps flowing through bias_ref's input diode, which is closed on itself, so the NMOS
+gate line keeps its level. At turn-on the start-up path drags vbp down until the unit current
+appears, and the stages reach their gain within 1 dB 21 to 41 ns after tx_en rises. The gain is read
+in 0.8 ns tone bursts at -15 dBm available, 20, 30, 40, 50, 60, 80, 100 and 120 ns after the edge,
+so the figures are the end of the first burst from which the gain stays in its band. Switched off,
+the amplifier's gain falls below -14.8 dB (tt) within 2 to 5 ns.
+
+| Figure | tt | Worst, corner | Limit |
+|---|---|---|---|
+| Standby current of vcc_drv, vcc_out and vdd, 1 us after tx_en falls | 0.66 uA | 3.55 uA, fast_hot | at most 10 uA |
+| Turn-on time | 30.8 ns | 40.8 ns, slow_cold | at most 100 ns |
+| Turn-off time | 2.8 ns | 4.8 ns, slow_hot | at most 20 ns |
+| Gain after ten toggles against the gain before them | 0.0004 dB | 0.0099 dB, fast_hot | at most 0.1 dB |
+| Change of the held code over the toggles | 0 | 0 | 0 |
+
+The standby figure leaves out iref, which stays the host's. The toggles are 100 ns low and 100 ns
+high. Each figure holds at every corner without mismatch; none was run on mismatch samples.
 
 ## Ruggedness
 
@@ -157,25 +196,32 @@ base-collector capacitance) and Co around a base resistance, Cpi and a collector
 i0 + gm1 v + gm2 v^2 + gm3 v^3 of the base-emitter voltage v behind a transconductance delay, with
 the series Lf and its 40 GHz loss (Q of 15) between the ports. Seen from the stage input through the
 Ci-Cpi divider, each coefficient is scaled by (Ci/(Ci+Cpi))^k, as in equation (11) of section III.F
-of the NeRF paper. Past the cubic's peak v is held, so the output saturates. It has no events and
-builds with OpenVAF (`make model`).
+of the NeRF paper. Past the cubic's peak v is held, so the output saturates. An envelope node holds
+the mean of v^2 before the clamp, over a 100 ps time constant, and a DC collector current
+dc1 A + dc2 A^2 on its amplitude A supplies the rise of the supply current that the held cubic
+leaves out. It has no events and builds with OpenVAF (`make model`).
 
 The bench `model` fits every parameter at each corner from the stages' own runs in the same run: the
 3-port Y of each drawn stage from 10 to 70 GHz with its terminals held at their resting voltages,
 and a 40 GHz drive of each stage's side of the amplifier from 50 ohm into 50 ohm. The linear fit
 weights frequencies near 40 GHz most. gm3 follows from the device current at the fundamental, left
-at the collector once the fitted network's currents are taken out, and gm2 from the rise of the DC
-collector current. The model amplifier is the top's own netlist with each stage and its Lf replaced
+at the collector once the fitted network's currents are taken out, gm2 from the rise of the DC
+collector current, and dc1 and dc2 (neither below zero) from what is left of that rise once gm2 v^2
+is clamped as in the model. The model amplifier is the top's own netlist with each stage and its Lf replaced
 by the model and the bias network by the sense resistance of the same run. Its DC power adds the bias
 network's own draw (1.7 mW at tt).
 
-| Corner | S21, transistors (dB) | S21, model (dB) | Error (dB) | OP1dB (dBm) | PAE at OP1dB (%) |
-|---|---|---|---|---|---|
-| tt | 12.14 | 12.06 | 0.08 | 8.35 | 19.2 |
-| slow_cold | 12.78 | 12.53 | 0.25 | 6.69 | 15.2 |
-| slow_hot | 11.29 | 11.01 | 0.28 | 5.97 | 12.2 |
-| fast_cold | 12.51 | 12.63 | 0.12 | 10.13 | 25.8 |
-| fast_hot | 11.13 | 11.21 | 0.08 | 9.66 | 21.9 |
+| Corner | S21, transistors (dB) | S21, model (dB) | Error (dB) | OP1dB (dBm) | PAE at OP1dB, model (%) | PAE there, transistors (%) |
+|---|---|---|---|---|---|---|
+| tt | 12.17 | 12.09 | 0.08 | 8.36 | 17.3 | 17.3 |
+| slow_cold | 12.78 | 12.53 | 0.24 | 6.70 | 13.9 | 14.4 |
+| slow_hot | 11.28 | 11.01 | 0.27 | 5.97 | 11.5 | 11.6 |
+| fast_cold | 12.54 | 12.66 | 0.12 | 10.13 | 21.9 | 21.5 |
+| fast_hot | 11.13 | 11.21 | 0.08 | 9.65 | 19.6 | 19.3 |
+
+The transistors' PAE comes from three 40 GHz drives of the transistor amplifier in the same run,
+1.5 dB either side of the model's drive for its OP1dB and at it, interpolated to the model's OP1dB
+output power.
 
 Fitted parameters at tt, with the drawn capacitors measured on lone copies in the same run:
 
@@ -184,37 +230,50 @@ Fitted parameters at tt, with the drawn capacitors measured on lone copies in th
 | Ci, fitted (drawn) | 307 (205) | 290 (184) | fF |
 | Cmu, fitted (Cf drawn) | 55.0 (36.0) | 49.4 (27.0) | fF |
 | Co, fitted (drawn) | 304 (302) | 426 (423) | fF |
-| Cpi | 126 | 145 | fF |
+| Cpi | 126 | 146 | fF |
 | Base resistance | 3.9 | 2.6 | ohm |
 | Transconductance delay | 0.61 | 0.61 | ps |
-| gm1 | 148 | 180 | mS |
-| gm2 | 261 | 87 | mA/V^2 |
-| gm3 | -498 | -518 | mA/V^3 |
-| gm1 and gm3 seen from the input | 105, -177 | 120, -153 | mS, mA/V^3 |
-| i0 | 8.68 | 12.37 | mA |
+| gm1 | 147 | 182 | mS |
+| gm2 | 260 | 85 | mA/V^2 |
+| gm3 | -496 | -531 | mA/V^3 |
+| gm1 and gm3 seen from the input | 105, -177 | 121, -157 | mS, mA/V^3 |
+| dc1, dc2 | 1.0, 0 | 10.8, 0 | mA/V, mA/V^2 |
+| i0 | 8.68 | 12.67 | mA |
 | Largest error of the Y fit at 40 GHz | 1.5 | 1.2 | % |
 
 Ci comes out 1.5 to 1.9 times its drawn value. It stands for the whole input network, with the
 stoppers, the ballasts and the array's distributed base. Co lands within 1% of its drawn value.
-Against the transistors at tt, the model's output power stays within 0.35 dB over the transistors'
-sweep (to +6 dBm available), and its OP1dB is 8.35 dBm against about 8.6 dBm interpolated from the
-transistors' drive sweep of `make sweeps`. Its DC power rises less with drive, so its PAE near OP1dB
-reads 1 to 2.5 points high (19.2% against about 17.8%).
+Without the DC term the model's PAE near OP1dB read 1 to 2.5 points above the transistors, because
+its DC current stopped rising once v was held at the cubic's peak. With it the two agree within
+0.6 points at every corner.
 
 ## Layout
 
-Both stages are drawn by layout/pa_core.py with the kit's npn13G2, cap_cmim and rppd PCells, and pass
-the kit's DRC and LVS in their own sign-off configurations. Inductors, stabilisers, choke dampers,
-DC blocks, Rs and the bias blocks lie outside the drawn core.
+Five blocks are drawn with the kit's PCells and pass the kit's DRC and LVS in their own sign-off
+configurations, each with one row on the block alone at tt, slow_hot and fast_cold: the two stages
+(layout/pa_core.py), bias_ref, cal_dac and iq_comparator (layout/bias_ref.py, layout/cal_dac.py,
+layout/iq_comparator.py). The inductors, stabilisers, choke dampers and DC blocks lie outside the
+drawn core. The matched devices of the calibration blocks are placed in common centroid with
+dummies: the iref copies and their cascodes in bias_ref, the DAC's 31 units from one unit cell,
+Rs and Rr as one interdigitated rppd array, and the comparator's input pair, top sources and mirror.
 
-| Cell | Size | Area |
-|---|---|---|
-| nerf_driver | 141 x 49 um | 6920 um2 |
-| nerf_output | 159 x 52 um | 8170 um2 |
+| Cell | Size | Area | Row of its own configuration | Worst over 10 samples at three corners |
+|---|---|---|---|---|
+| nerf_driver | 141 x 49 um | 6920 um2 | array over mirror current, 17.65 to 18.44 | no mismatch run |
+| nerf_output | 159 x 52 um | 8170 um2 | array over mirror current, within its band at each corner | no mismatch run |
+| bias_ref | 169 x 164 um | 27770 um2 | reference leg over pin current, within 1.5% | -0.46% |
+| cal_dac | 87 x 57 um | 4930 um2 | differential nonlinearity, at most 0.5 LSB | 0.12 LSB |
+| iq_comparator | 198 x 251 um | 49530 um2 | trip point above 250 times iref, -2.7 to 4.3% | 3.08% |
 
 ![nerf_driver](nerf_driver.png)
 
 ![nerf_output](nerf_output.png)
+
+![bias_ref](bias_ref.png)
+
+![cal_dac](cal_dac.png)
+
+![iq_comparator](iq_comparator.png)
 
 ## Curves
 
