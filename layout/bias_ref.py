@@ -1,11 +1,10 @@
-import json
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(__file__))
-from drawing import Drawing, LayoutError, snap, snapshot  # noqa: E402
+from drawing import Drawing, LayoutError, snap, save  # noqa: E402
 
 NAME = "bias_ref"
 OUTPUT_DIR = "build/layout"
@@ -358,14 +357,5 @@ def draw():
     return layout, d
 
 
-os.makedirs(OUTPUT_DIR, exist_ok=True)
 layout, drawing = draw()
-for cell in [c for c in layout.each_cell() if c.cell_index() != drawing.cell.cell_index()]:
-    if cell.is_top():
-        layout.delete_cell(cell.cell_index())
-gds = os.path.join(OUTPUT_DIR, f"{NAME}.gds")
-layout.write(gds)
-with open(os.path.join(OUTPUT_DIR, f"{NAME}.json"), "w") as record:
-    json.dump({"cell": NAME, "devices": drawing.devices}, record, indent=1)
-if globals().get("png"):
-    snapshot(gds, NAME, png, "layout/bias_ref.py")
+save(layout, drawing, OUTPUT_DIR, "layout/bias_ref.py", globals().get("png"))

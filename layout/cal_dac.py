@@ -1,11 +1,10 @@
-import json
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(__file__))
-from drawing import LAYERS, Drawing, LayoutError, snap, snapshot  # noqa: E402
+from drawing import LAYERS, Drawing, LayoutError, snap, save  # noqa: E402
 
 # SIZES (um)
 UNIT = {"w": 30, "l": 0.3, "ng": 5}
@@ -363,16 +362,7 @@ def draw_dac(layout):
     return d, array["dummies"]
 
 
-os.makedirs(OUTPUT_DIR, exist_ok=True)
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 drawing, dummies = draw_dac(layout)
-for cell in [c for c in layout.each_cell() if c.cell_index() != drawing.cell.cell_index()]:
-    if cell.is_top():
-        layout.delete_cell(cell.cell_index())
-gds = os.path.join(OUTPUT_DIR, "cal_dac.gds")
-layout.write(gds)
-with open(os.path.join(OUTPUT_DIR, "cal_dac.json"), "w") as record:
-    json.dump({"cell": "cal_dac", "devices": drawing.devices, "dummies": dummies}, record, indent=1)
-if globals().get("png"):
-    snapshot(gds, "cal_dac", png, "layout/cal_dac.py")  # noqa: F821
+save(layout, drawing, OUTPUT_DIR, "layout/cal_dac.py", globals().get("png"), dummies=dummies)

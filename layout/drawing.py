@@ -1,3 +1,4 @@
+import json
 import os
 import struct
 import zlib
@@ -168,4 +169,18 @@ def snapshot(gds, cell, folder, script):
     view.save_image(path, width, round(width * box.height() / box.width()))
     note_png(path, f"{cell} as drawn by {script} (make layout-png), not extracted")
 
+
+def save(layout, drawing, folder, script, png=None, **record):
+    """Write the drawing's cell alone as GDS with its device record, and its picture into png if given."""
+    os.makedirs(folder, exist_ok=True)
+    for cell in [c for c in layout.each_cell() if c.cell_index() != drawing.cell.cell_index()]:
+        if cell.is_top():
+            layout.delete_cell(cell.cell_index())
+    name = drawing.cell.name
+    gds = os.path.join(folder, f"{name}.gds")
+    layout.write(gds)
+    with open(os.path.join(folder, f"{name}.json"), "w") as file:
+        json.dump({"cell": name, "devices": drawing.devices, **record}, file, indent=1)
+    if png:
+        snapshot(gds, name, png, script)
 

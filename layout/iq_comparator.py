@@ -1,11 +1,10 @@
-import json
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(__file__))
-from drawing import LAYERS, Drawing, LayoutError, snap, snapshot  # noqa: E402
+from drawing import LAYERS, Drawing, LayoutError, snap, save  # noqa: E402
 
 NAME = "iq_comparator"
 OUTPUT_DIR = "build/layout"
@@ -484,16 +483,7 @@ def draw(layout):
     return d
 
 
-os.makedirs(OUTPUT_DIR, exist_ok=True)
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 drawing = draw(layout)
-for cell in [c for c in layout.each_cell() if c.cell_index() != drawing.cell.cell_index()]:
-    if cell.is_top():
-        layout.delete_cell(cell.cell_index())
-gds = os.path.join(OUTPUT_DIR, f"{NAME}.gds")
-layout.write(gds)
-with open(os.path.join(OUTPUT_DIR, f"{NAME}.json"), "w") as record:
-    json.dump({"cell": NAME, "devices": drawing.devices}, record, indent=1)
-if globals().get("png"):
-    snapshot(gds, NAME, png, "layout/iq_comparator.py")  # noqa: F821
+save(layout, drawing, OUTPUT_DIR, "layout/iq_comparator.py", globals().get("png"))

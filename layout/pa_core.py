@@ -1,11 +1,10 @@
-import json
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(__file__))
-from drawing import LAYERS, TM1_MIN, TM1_SPACE, Drawing, LayoutError, pins, plate, shifted, snap, snapshot  # noqa: E402
+from drawing import LAYERS, TM1_MIN, TM1_SPACE, Drawing, LayoutError, pins, plate, shifted, snap, save  # noqa: E402
 
 # SIZES (um)
 DRIVER_UNITS = 8
@@ -201,17 +200,8 @@ def draw_stage(layout, name, units, ci, cf, co, chain):
     return d
 
 
-os.makedirs(OUTPUT_DIR, exist_ok=True)
 for name, units, ci, cf, co, chain in STAGES:
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     drawing = draw_stage(layout, name, units, ci, cf, co, chain)
-    for cell in [c for c in layout.each_cell() if c.cell_index() != drawing.cell.cell_index()]:
-        if cell.is_top():
-            layout.delete_cell(cell.cell_index())
-    gds = os.path.join(OUTPUT_DIR, f"{name}.gds")
-    layout.write(gds)
-    with open(os.path.join(OUTPUT_DIR, f"{name}.json"), "w") as record:
-        json.dump({"cell": name, "devices": drawing.devices}, record, indent=1)
-    if globals().get("png"):
-        snapshot(gds, name, png, "layout/pa_core.py")
+    save(layout, drawing, OUTPUT_DIR, "layout/pa_core.py", globals().get("png"))
