@@ -112,11 +112,11 @@ that corner's Liberty loaded, the 5% early and late derate, and the flow's own O
 | Figure | Counts | Limit | Value |
 |---|---|---|---|
 | route_violations | the detailed router's last DRC count and the nets that check_antennas flags on the routed wires | 0 | 0 |
-| slack_slow_ns | worst setup, recovery, hold or removal slack at the slow corner | at least 0 | 0.349 ns |
-| slack_fast_ns | the same at the fast corner | at least 0 | 0.116 ns |
+| slack_slow_ns | worst setup, recovery, hold or removal slack at the slow corner | at least 0 | 0.350 ns |
+| slack_fast_ns | the same at the fast corner | at least 0 | 0.117 ns |
 
-The values come from the clean-clone sign-off run of the Results below, where the flow took 67 s on
-two threads from an empty build folder. Both corners are timed with the flow's one nominal RC
+The values come from the clean-clone sign-off run of the Results below, where the flow took 160 s on
+two threads from an empty build folder, beside the other benches. Both corners are timed with the flow's one nominal RC
 extraction, not with a maximum-RC and a minimum-RC one.
 
 | Port | Constraint |

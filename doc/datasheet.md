@@ -20,9 +20,9 @@ rf_in -||-+--[ nerf_driver ]----+-mid--+--[ nerf_output ]----+-||- rf_out
                                                cal_dac <-------------------------------+
 ```
 
-The IP is delivered as SPICE netlists (design/), the layout script of both stages (layout/), the
-controller's RTL (rtl/cal_sar.sv), a Verilog-A model of one stage (model/nerf_stage.va) and, from
-`make sweeps`, Touchstone files of the amplifier at each corner.
+The IP is delivered as SPICE netlists (design/), the layout scripts of its five drawn blocks
+(layout/), the controller's RTL (rtl/cal_sar.sv), a Verilog-A model of one stage
+(model/nerf_stage.va) and, from `make sweeps`, Touchstone files of the amplifier at each corner.
 
 ## Ports
 
@@ -86,8 +86,8 @@ clean clone of commit 30995ab, which ended in SIGNOFF PASS.
 | PAE | 6 dBm output, all supplies | 10.4 | 11.5 | 12.7 | % | at least 10 | extracted |
 | OP1dB | 40 GHz | 5.97 | 8.36 | 10.13 | dBm | at least 8, stretch | model |
 | PAE at OP1dB | 40 GHz | 11.5 | 17.3 | 21.9 | % | at least 15, stretch | model |
-| Saturated output power | 40 GHz, +16 dBm available | SAT_MIN | SAT_TYP | SAT_MAX | dBm | | model, `make sweeps` |
-| OP1dB across the band | 37 to 47 GHz | BAND_MIN | BAND_TYP | BAND_MAX | dBm | | model, `make sweeps` |
+| Saturated output power | 40 GHz, +16 dBm available | 9.24 | 11.07 | 12.72 | dBm | | model, `make sweeps` |
+| OP1dB across the band | 37 to 47 GHz | 3.88 | 6.07 to 8.98 | 10.48 | dBm | | model, `make sweeps` |
 | Output collector peak | +2 dBm available | 1.63 | 1.81 | 1.98 | V | reported | extracted |
 | Quiescent DC power | all supplies, after calibration | | 27.3 | | mW | at most 48 | extracted, tt only |
 | Quiescent current error after calibration | 10 mismatch samples a corner | 0.02 | | 3.85 | % | within 8 | extracted |
@@ -277,13 +277,13 @@ Rs and Rr as one interdigitated rppd array, and the comparator's input pair, top
 
 ## Curves
 
-The curves come from `make datasheet` on the same clean clone after its CI run, at commit 8fe96c6.
-It ran `make sweeps`
-(the model's sweeps, and the transistors' S-parameters and drive sweep at every corner) and drew the
-calibration spread from the CI run's values. The Touchstone files of the transistor amplifier from 1
+The curves come from `make datasheet` on the same clean clone of commit 30995ab after its CI run. It
+ran `make sweeps` (the model's sweeps, and the transistors' S-parameters and drive sweep at every
+corner, 12 minutes with five runs at a time) and drew the calibration spread from the CI run's
+values. The Touchstone files of the transistor amplifier from 1
 to 100 GHz, written by scikit-rf, and the sweeps' CSV stay under build/sweeps.
 
-S21 and S11 of the amplifier at the five corners, extracted stages, with the model at tt dashed:
+S21 and S11 of the amplifier at the five corners, extracted blocks, with the model at tt dashed:
 
 ![S-parameters](datasheet/sparameters.png)
 
