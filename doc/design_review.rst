@@ -241,12 +241,14 @@ run that covers it. Rows of the project's own configuration are named as in
        the gate cannot glitch, and the bias stays on through the search whatever tx_en does.
      - row logic_bench (test bias_enable), logic_reset; flow constraints on tx_en and bias_on.
    * - R30
-     - Magic extracts every finger as a device, which made each bench with a drawn calibration
-       block 3 to 4 times slower and the calibration rows alone longer than the CI budget.
+     - Magic extracts every finger as a device and leaves a net on every rppd body that only
+       capacitance holds, which made each bench with a drawn calibration block 3 to 40 times
+       slower and the calibration rows alone longer than the CI budget.
      - CI budget
-     - The models configuration simulates the extracted netlist with parallel fingers merged and
-       named after the schematic (gemq/fingers.py); each block's own configuration keeps Magic's.
-     - tests/test_fingers.py; signoff's pex and lvs checks on the merged netlists.
+     - Every configuration simulates the extracted netlist with parallel fingers merged and named
+       after the schematic and floating nets folded by the star-mesh transform
+       (gemq/extraction.py, make extract).
+     - tests/test_extraction.py; signoff's pex and lvs checks on the reduced netlists.
    * - R31
      - At 100 um2 a 3.6 sigma threshold difference between xn_in and xn_ref gave a reference copy
        1.77% off at fast_cold, above the 1.5% calibration budget.

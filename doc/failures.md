@@ -185,10 +185,13 @@ fast_hot, against the 10 uA aim.
 Magic extracts every MOS finger as a device of its own and keeps the shorted dummies. bias_ref went
 from 39 devices to 439 and cal_dac from 56 to 330, and the calibration bench took 3 to 4 times as
 long with either one drawn, which would have put the calibration rows alone past the CI budget.
-gemq/fingers.py merges the fingers that share all four nets and the length into one device named
-after its schematic device, and the models configuration simulates that netlist. Merged devices
-draw their mismatch over their whole area, as the schematic's do. The blocks' own configurations
-still simulate Magic's netlist as extracted.
+The comparator was worse, 10 to 40 times slower, because Magic also leaves a net on every rppd body
+that only wiring capacitance holds. gemq/extraction.py merges the fingers that share all four nets
+and the length into one device named after its schematic device, and removes each floating net by
+the star-mesh transform. Every configuration simulates that netlist, and signoff checks it against
+the schematic and Magic's capacitance. Merged devices draw their mismatch over their whole area, as
+the schematic's do. A calibration run with all three blocks drawn now takes 56 s against 39 s with
+their schematics.
 
 ## The reference copy missed its budget on one mismatch sample
 With xn_in and xn_ref at 100 um2 each, the drawn bias_ref copied the pin current into the reference
