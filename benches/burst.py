@@ -51,15 +51,9 @@ def deck(starts):
 
 
 def gains(data, starts):
-    t = data["time"]
     ends = np.array(starts) + BURST
-    measured = []
-    for start, end in zip(starts, ends):
-        window = (t >= start) & (t <= end)
-        source = rf.fundamental(t[window], data["v(rf_source)"][window], F0, PERIODS)
-        output = rf.fundamental(t[window], data["v(rf_out)"][window], F0, PERIODS)
-        measured.append(burst.available_gain_db(source, output))
-    return ends, np.array(measured)
+    _, measured = burst.window_gains(data["time"], data["v(rf_source)"], data["v(rf_out)"], F0, ends, PERIODS)
+    return ends, measured
 
 
 def edge(data, after):

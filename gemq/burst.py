@@ -3,29 +3,30 @@ import numpy as np
 from gemq import rf
 
 
-def gain_track(t, source, output, f0, start, stop, periods):
-    """Available gain in dB over consecutive windows of whole periods from start to stop.
+def window_gains(t, source, output, f0, ends, periods):
+    """Available gain in dB read over the last `periods` cycles of f0 before each of the given ends.
 
-    Returns the window ends and their gains. Each window holds exactly `periods` cycles of f0
-    ending at the last simulated point at or before its nominal end.
+    Each window ends at the last simulated point at or before its nominal end. Returns those
+    times and the gains.
     """
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < 2 or np.asarray(source).shape != t.shape or np.asarray(output).shape != t.shape:
         raise ValueError("t, source and output must be 1-D arrays of equal length")
     span = periods / f0
-    if not (t[0] <= start and stop <= t[-1] and stop - start >= span):
-        raise ValueError(f"window {start:.4g} s to {stop:.4g} s is not inside the record {t[0]:.4g} s to {t[-1]:.4g} s")
-    count = int((stop - start) / span + 1e-9)
-    ends, gains = [], []
-    for k in range(1, count + 1):
-        last = int(np.searchsorted(t, start + k * span, side="right"))
+    times, gains = [], []
+    for end in ends:
+        # the simulator's last point may fall a rounding error short of a window that ends the run
+        if not (t[0] + span <= end <= t[-1] + 1e-6 * span):
+            raise ValueError(f"a window of {span:.4g} s ending at {end:.4g} s is not inside the record "
+                             f"{t[0]:.4g} s to {t[-1]:.4g} s")
+        last = int(np.searchsorted(t, end, side="right"))
         first = max(int(np.searchsorted(t, t[last - 1] - span)) - 4, 0)
         window = slice(first, last)
         vs = rf.fundamental(t[window], source[window], f0, periods)
         vo = rf.fundamental(t[window], output[window], f0, periods)
-        ends.append(t[last - 1])
+        times.append(t[last - 1])
         gains.append(available_gain_db(vs, vo))
-    return np.array(ends), np.array(gains)
+    return np.array(times), np.array(gains)
 
 
 def available_gain_db(source, output):

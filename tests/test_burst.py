@@ -23,7 +23,9 @@ def record(tau_on=TAU_ON, tau_off=TAU_OFF, stop=60e-9):
 
 
 def track(data, start=5e-9, stop=59e-9):
-    return burst.gain_track(*data, F0, start, stop, 4)
+    """Consecutive windows of four cycles, 100 ps each, from start to stop."""
+    ends = start + 100e-12 * np.arange(1, int(round((stop - start) / 100e-12)) + 1)
+    return burst.window_gains(*data, F0, ends, 4)
 
 
 def test_gain_of_a_steady_tone():
@@ -79,13 +81,13 @@ def test_mean_gain_takes_its_span_only():
 def test_garbled_records_fail():
     t, source, output = record(stop=20e-9)
     with pytest.raises(ValueError):
-        burst.gain_track(t, source, np.where(t > 15e-9, np.nan, output), F0, 5e-9, 19e-9, 4)
+        burst.window_gains(t, source, np.where(t > 15e-9, np.nan, output), F0, [16e-9], 4)
     with pytest.raises(ValueError):
-        burst.gain_track(t, source, output, F0, 5e-9, 25e-9, 4)
+        burst.window_gains(t, source, output, F0, [25e-9], 4)
     with pytest.raises(ValueError):
-        burst.gain_track(t[::4], source[::4], output[::4], F0, 5e-9, 19e-9, 4)
+        burst.window_gains(t[::4], source[::4], output[::4], F0, [19e-9], 4)
     with pytest.raises(ValueError):
-        burst.gain_track(t, source, output[:-1], F0, 5e-9, 19e-9, 4)
+        burst.window_gains(t, source, output[:-1], F0, [19e-9], 4)
     with pytest.raises(ValueError):
         burst.settle_time(np.array([1.0]), np.array([0.0]), 2.0, 0.0, 1.0)
 
@@ -107,3 +109,11 @@ def test_available_gain_of_known_phasors():
         burst.available_gain_db(0.0, 1.0)
     with pytest.raises(ValueError):
         burst.available_gain_db(np.nan, 1.0)
+
+
+def test_sparse_windows_read_their_own_stretch():
+    ends, gains = burst.window_gains(*record(tau_on=0.1e-9), F0, [20e-9, 45e-9, 35e-9], 8)
+    assert ends == pytest.approx([20e-9, 45e-9, 35e-9], abs=1.5e-12)
+    assert gains[0] == pytest.approx(GAIN_DB, abs=0.01) and gains[2] == pytest.approx(GAIN_DB, abs=0.01)
+    # the window's middle lies 4.9 ns, 2.45 time constants, into the fall
+    assert gains[1] == pytest.approx(GAIN_DB - 20 * 2.45 / np.log(10), abs=0.2)
