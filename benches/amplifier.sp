@@ -1,4 +1,3 @@
-.include $ROOT/design/ind_q15.sp
 .include $ROOT/design/nerf_driver.sp
 .include $ROOT/design/nerf_output.sp
 .include $ROOT/design/bias_ref.sp

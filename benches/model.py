@@ -31,7 +31,7 @@ STAGES = {
 SIDES = """
 xfront rf_in mid_front vcc_drv bias_drv_stage 0 gemq_front
 xback mid_back rf_out vcc_s bias_out_stage 0 gemq_back
-xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vdd 0 gemq_bias
+xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vbp vdd 0 gemq_bias
 vfeed_drv bias_drv bias_drv_stage 0
 vfeed_out bias_out bias_out_stage 0
 """
@@ -84,7 +84,7 @@ def block_runs(held, rest):
 
     Lone copies of each stage's capacitors give the drawn values at the corner.
     """
-    lines = ["xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vdd 0 gemq_bias"]
+    lines = ["xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vbp vdd 0 gemq_bias"]
     sources = {}
     for key, stage in STAGES.items():
         terminals = [f"{key}_{label}" for label in ("in", "out", "col")]

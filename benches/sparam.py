@@ -14,7 +14,7 @@ rp2 p2 rf_out 1m
 SIDES = """
 xfront rf_in mid_front vcc_drv bias_drv 0 gemq_front
 xback mid_back rf_out vcc_s bias_out 0 gemq_back
-xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vdd 0 gemq_bias
+xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vbp vdd 0 gemq_bias
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 vp3 p3 0 dc 0 ac 1 portnum 3 z0 50

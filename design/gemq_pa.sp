@@ -5,7 +5,7 @@ xfront rf_in mid vcc_drv bias_drv vss gemq_front
 xback mid rf_out vcc_s bias_out vss gemq_back
 
 * BIAS AND CALIBRATION
-xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vdd vss gemq_bias
+xbias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vbp vdd vss gemq_bias
 
 * SUPPLY BYPASS
 * vcc_s gets no bypass of its own: Rs then damps Lc2 below 20 GHz
@@ -50,7 +50,7 @@ xwmid mid vss cparasitic c=4f
 xwout rf_out vss cparasitic c=10f
 .ends gemq_back
 
-.subckt gemq_bias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vdd vss
+.subckt gemq_bias iref code4 code3 code2 code1 code0 vcc_out vcc_s bias_drv bias_out cmp bias_on vbp vdd vss
 xref iref feed_drv feed_out ref_leg tail vbp bias_on vdd vss bias_ref
 rwfd feed_drv bias_drv 2                     ; estimated feed wire
 rwfo feed_out bias_out 2
