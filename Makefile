@@ -11,17 +11,25 @@ STAGES := nerf_driver nerf_output
 all: rtl synth model
 
 # LOGIC
-rtl: $(BUILD)/rtl/cal_sar_cosim.vvp
+rtl: $(BUILD)/rtl/cal_sar_cosim.vvp $(BUILD)/rtl/cal_pair_cosim.vvp
 
 $(BUILD)/rtl/cal_sar_cosim.vvp: rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 
-synth: $(BUILD)/rtl/cal_sar_synth.log
+$(BUILD)/rtl/cal_pair_cosim.vvp: rtl/cal_pair_cosim.sv rtl/cal_pair.sv rtl/cal_sar.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ rtl/cal_pair_cosim.sv rtl/cal_pair.sv rtl/cal_sar.sv
+
+synth: $(BUILD)/rtl/cal_sar_synth.log $(BUILD)/rtl/cal_pair_synth.log
 
 $(BUILD)/rtl/cal_sar_synth.log: rtl/cal_sar.sv
 	mkdir -p $(@D)
 	yosys -q -p "read_slang rtl/cal_sar.sv; synth -top cal_sar; check -assert; stat" -l $@
+
+$(BUILD)/rtl/cal_pair_synth.log: rtl/cal_pair.sv rtl/cal_sar.sv
+	mkdir -p $(@D)
+	yosys -q -p "read_slang rtl/cal_pair.sv rtl/cal_sar.sv; synth -top cal_pair; check -assert; stat" -l $@
 
 # STAGE MODEL
 model: $(BUILD)/model/nerf_stage.osdi
