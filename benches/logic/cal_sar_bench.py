@@ -7,7 +7,7 @@ from cocotb.types import Logic
 
 from loop import (BITS, CLOCK_NS, RESET_CODE, SAMPLE_CLOCK, SEARCH_BUDGET_NS, SEARCH_CLOCKS, SETTLE,
                   Checks, Comparator, code_of, distinct, done_of, expected_code, reference_search, reset,
-                  search, start_clock)
+                  search, start_clock, wander)
 
 SEED = 20250
 HOLD_CLOCKS = 2000
@@ -182,13 +182,6 @@ async def cmp_near_edge(dut):
 
 
 # TRANSMIT ENABLE
-async def wander(dut, rng, events):
-    """tx_en at random levels and times, near clock edges too."""
-    for _ in range(events):
-        await Timer(rng.randint(1, 3 * CLOCK_NS * 1000), unit="ps")
-        dut.tx_en.value = rng.randint(0, 1)
-
-
 @cocotb.test()
 async def bias_enable(dut):
     checks, comparator = await setup(dut)

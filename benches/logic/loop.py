@@ -1,5 +1,6 @@
 import cocotb
 from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import Logic
 
@@ -49,14 +50,23 @@ def known(value):
     return all(bit in "01" for bit in str(value))
 
 
-def code_of(dut):
-    value = dut.code.value
-    return value.to_unsigned() if known(value) else None
+def unsigned(signal):
+    value = signal.value
+    if not known(value):
+        return None
+    return int(value) if isinstance(value, Logic) else value.to_unsigned()
+
+
+def code_of(dut, name="code"):
+    return unsigned(getattr(dut, name))
 
 
 def done_of(dut):
-    value = dut.cal_done.value
-    return int(value) if known(value) else None
+    return unsigned(dut.cal_done)
+
+
+def outputs(dut):
+    return code_of(dut), done_of(dut)
 
 
 def reference_search(threshold, stale_bit=None, stale_answer=None):
@@ -82,12 +92,14 @@ def start_clock(dut):
 class Comparator:
     """cmp of the analog loop: high once the code reaches the threshold, after a settling delay."""
 
-    def __init__(self, dut, threshold, delay_ns=100):
-        self.dut = dut
+    def __init__(self, dut, threshold, delay_ns=100, code=None, cmp=None):
+        self.code = dut.code if code is None else code
+        self.cmp = dut.cmp if cmp is None else cmp
         self.threshold = threshold
         self.delay_ps = round(delay_ns * 1000)
         self.held_code = None  # a trial whose answer the bench drives itself
         self.held_answer = None  # shown for the held code until then, or the last answer if None
+        self.settling = []
         self.task = cocotb.start_soon(self._follow())
 
     def answer(self, code):
@@ -96,29 +108,34 @@ class Comparator:
         return Logic(int(code >= self.threshold))
 
     def retarget(self, threshold, delay_ns=100, held_code=None, held_answer=None):
+        # Answers still settling belong to the old target, and with a shorter new delay they would
+        # land after the new ones.
+        for task in self.settling:
+            task.cancel()
         self.threshold = threshold
         self.delay_ps = round(delay_ns * 1000)
         self.held_code = held_code
         self.held_answer = held_answer
-        self._react(code_of(self.dut))
+        self._react(unsigned(self.code))
 
     def stop(self):
         self.task.cancel()
 
     def _react(self, code):
+        self.settling = [task for task in self.settling if not task.done()]
         if code is None or code != self.held_code:
-            cocotb.start_soon(self._settle(lambda: self.answer(code)))
+            self.settling.append(cocotb.start_soon(self._settle(lambda: self.answer(code))))
         elif self.held_answer is not None:
-            cocotb.start_soon(self._settle(lambda: Logic(int(self.held_answer))))
+            self.settling.append(cocotb.start_soon(self._settle(lambda: Logic(int(self.held_answer)))))
 
     async def _follow(self):
         while True:
-            await self.dut.code.value_change
-            self._react(code_of(self.dut))
+            await self.code.value_change
+            self._react(unsigned(self.code))
 
     async def _settle(self, answer):
         await Timer(self.delay_ps, unit="ps")
-        self.dut.cmp.value = answer()
+        self.cmp.value = answer()
 
 
 async def reset(dut, clocks=RESET_CLOCKS):
@@ -131,21 +148,23 @@ async def reset(dut, clocks=RESET_CLOCKS):
     dut.rst_n.value = 1
 
 
-async def next_sample(dut):
+async def next_sample(dut, read=outputs):
     """The outputs just after the next rising edge."""
     await RisingEdge(dut.clk)
     await ReadOnly()
-    return code_of(dut), done_of(dut)
+    return read(dut)
 
 
-async def search(dut, limit=2 * SEARCH_CLOCKS, at_release=None, reset_clocks=RESET_CLOCKS):
-    """Release reset and follow the search; returns the clock of cal_done (or None) and the code after each clock."""
+async def search(dut, limit=2 * SEARCH_CLOCKS, at_release=None, reset_clocks=RESET_CLOCKS, read=outputs):
+    """Release reset and follow the search; returns the clock of cal_done (or None) and the code after each clock.
+
+    read gives the code, or any record of the outputs, and cal_done after a clock."""
     await reset(dut, reset_clocks)
     if at_release:
         at_release()
     codes = []
     for clock in range(1, limit + 1):
-        code, done = await next_sample(dut)
+        code, done = await next_sample(dut, read)
         codes.append(code)
         if done == 1:
             return clock, codes
@@ -159,3 +178,52 @@ def distinct(codes):
         if not out or out[-1] != code:
             out.append(code)
     return out
+
+
+async def wander(dut, rng, events):
+    """tx_en at random levels and times, near clock edges too."""
+    for _ in range(events):
+        await Timer(rng.randint(1, 3 * CLOCK_NS * 1000), unit="ps")
+        dut.tx_en.value = rng.randint(0, 1)
+
+
+# POWER-UP
+POWER_UP_HOLD_CLOCKS = 40  # sampled after cal_done
+
+
+def sample(dut, checks, names):
+    """Every output bit must be 0 or 1."""
+    now = get_sim_time("ns")
+    for name in names:
+        value = str(getattr(dut, name).value)
+        for position, bit in enumerate(value):
+            checks.expect(bit in "01", f"{name} is {value} at {now} ns (bit {len(value) - 1 - position})")
+
+
+async def sample_clocks(dut, checks, clocks, names):
+    for _ in range(clocks):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        sample(dut, checks, names)
+
+
+async def assert_reset(dut, checks, names):
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    await ReadOnly()
+    sample(dut, checks, names)
+
+
+async def search_with_loop(dut, checks, names, connect):
+    """Reset held with cmp unknown, then with cmp driven, then the search and the hold.
+
+    connect starts the comparator models."""
+    await sample_clocks(dut, checks, RESET_CLOCKS, names)
+
+    connect(dut)
+    await sample_clocks(dut, checks, RESET_CLOCKS, names)
+
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    dut.tx_en.value = 1
+    await sample_clocks(dut, checks, SEARCH_CLOCKS + POWER_UP_HOLD_CLOCKS, names)

@@ -228,3 +228,10 @@ schematic slip in a drawn block first shows as a mismatch with its layout, so th
 sits in the comparator's own configuration and LVS catches it. The project configuration's second
 circuit fault is in the top netlist, which stays a schematic: the input stabiliser tied to rf_in,
 outside the DC block, which port_dc_in catches.
+
+## The comparator model answered an old code in the pair bench
+The first cal_pair bench found code 10000 instead of 00000 on some branches, always right after that
+branch's comparator delay had dropped from 150 ns to 100 ns. The answer for the previous search's last
+code was still settling under the old delay, and it landed after the new answer for the reset code. A
+retarget of the model now cancels the answers still settling. cal_sar's bench only ever lengthened the
+delay, so its counts are unchanged, 135 failures under the planted fault among them.
