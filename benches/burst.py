@@ -8,14 +8,15 @@ PERIODS = 16
 EMF = rf.source_emf(-15)
 
 # TIMING (s)
-# Calibration ends near 1.35 us. Each tone burst lasts 32 cycles and is read over its last 16,
+# rst_n follows the datasheet's reset rule, 1 us after the supplies settle, and calibration ends
+# near 2.12 us. Each tone burst lasts 32 cycles and is read over its last 16,
 # after the ring of the matching network (about 120 ps) has died away. A burst costs about as
 # many time points as 3 us of the bias settling, so they are spaced 10 ns apart where the gain
 # crossed into its band on the first runs (20 to 40 ns) and sparsely elsewhere.
-RESET = 300e-9
-TX_LOW = 1.5e-6
-TX_ON = 2.0e-6
-TX_OFF = 2.35e-6
+RESET = 1.1e-6
+TX_LOW = 2.3e-6
+TX_ON = 2.8e-6
+TX_OFF = 3.15e-6
 BURST = 0.8e-9
 ON_DELAYS = [20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 80e-9, 100e-9, 120e-9, 200e-9, 300e-9]
 FINAL_DELAYS = ON_DELAYS[-2:]
@@ -44,7 +45,7 @@ def deck(starts):
     return (trim.body("benches/amplifier.sp", deck=False) + "\n" + trim.body("benches/harness.sp", deck=False)
             + f"\n.param trst={RESET:g}\n" + tx + bursts(starts)
             + "rsource rf_source rf_in 50\nrload rf_out 0 50\n.option method=gear\n"
-            + f".tran 0.2n {starts[-1] + BURST:.6g}\n"
+            + f".tran 0.2n {starts[-1] + BURST:.6g} 0 1n\n"
             + ".meas tran t_done when v(cal_done)='vdd/2' rise=1\n.meas tran cal_done_ns param='t_done*1e9'\n"
             + ".control\nset numdgt=12\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata burst.txt v(tx_pin) v(rf_source) v(rf_out)\n"
             + "quit\n.endc\n")

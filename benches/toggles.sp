@@ -2,9 +2,10 @@ toggles: gain before and after ten bias toggles by tx_en, with the calibrated co
 .include $ROOT/benches/amplifier.sp
 .include $ROOT/benches/harness.sp
 
-.param trst=300n
-.param trf1=1.45u
-.param ttog=1.5u
+* The datasheet's reset rule: rst_n low 1 us after the supplies settle at 100 ns.
+.param trst=1.1u
+.param trf1=2.25u
+.param ttog=2.3u
 .param tperiod=200n
 .param trf2={ttog+10*tperiod+200n}
 .param twin=1.2n
@@ -29,7 +30,7 @@ rtick1 tick 0 1k
 rtick2 tick2 0 1k
 
 .option method=gear
-.tran 0.2n {trf2+twin}
+.tran 0.2n {trf2+twin} 0 1n
 .meas tran t_done when v(cal_done)='vdd/2' rise=1
 .meas tran cal_done_ns param='t_done*1e9'
 .meas tran bit4_first find v(code4) at={trf1}

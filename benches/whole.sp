@@ -2,8 +2,9 @@ whole: power-up, self-calibration, then 40 GHz at -15 dBm available
 .include $ROOT/benches/amplifier.sp
 .include $ROOT/benches/harness.sp
 
-.param trst=300n
-.param trf=1.45u
+* The datasheet's reset rule: rst_n low 1 us after the supplies settle at 100 ns.
+.param trst=1.1u
+.param trf=2.25u
 
 * TRANSMIT ENABLE, high with the supplies
 vtx tx_source 0 pwl(0 0 100n {vdd})
@@ -19,7 +20,7 @@ rload rf_out 0 50
 vtick tick 0 pulse(0 1 {trf} 1p 1p 1p 4p)
 rtick tick 0 1k
 
-.tran 0.2n 1.4512u
+.tran 0.2n 2.2512u 0 1n
 .meas tran t_done when v(cal_done)='vdd/2' rise=1
 .meas tran cal_done_ns param='t_done*1e9'
 * Without quit, batch mode runs the analysis a second time, and the controller can't restart.
