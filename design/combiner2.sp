@@ -1,0 +1,20 @@
+.subckt combiner2 common a b vss
+
+* ARMS
+xla a common ind_q15 l=0.2n                ; j50 ohm at 40 GHz, the even mode's 100-to-50 ohm L-section of Q 1
+xlb b common ind_q15 l=0.2n
+
+* COMMON SHUNT
+xcc common vss cap_cmim w=6.95u l=6.95u    ; 74 fF, with the wire 78 fF, -j51 ohm at 40 GHz
+
+* ISOLATION
+* In the odd mode common is a virtual ground, so each arm is its inductor to ground. The series
+* capacitor resonates that out, where a plain resistor leaves the branches near 25 + j23 ohm.
+xri a iso vss rppd w=3.75u l=0.5u          ; 53 ohm, each branch sees about 50 ohm in the odd mode
+xci iso b cap_cmim w=6.95u l=6.95u         ; 74 fF, with the rppd the best odd-mode match at 40 GHz
+
+* WIRE LOADS
+xwc common vss cparasitic c=4f
+xwa a vss cparasitic c=4f
+xwb b vss cparasitic c=4f
+.ends combiner2
