@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 import trim
@@ -10,69 +12,92 @@ DRIVES = [-30, -20, -12, -8, -6, -4, -2, 0, 2]
 # The output stage's DC current may rise this much under drive while the controller searches.
 CAL_DRIVE_RISE = 0.01
 
-VECTORS = ["v(rf_source)", "v(rf_in)", "v(xpa.mid)", "v(rf_out)", "v(xpa.xback.col_out)",
-           "i(vcd)", "i(vco)", "i(vdd)", "i(l.xpa.xback.xlc2.l1)"]
-TOP = "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp bias_on gemq_pa"
 LOAD_50 = "rload rf_out 0 50\n"
-
-# OUTPUT ARRAY BALLASTS
-OUTPUT_STAGE = "xpa.xback.xout"
-LIBRARY = netlist.subckts_of_files([trim.ROOT / "design" / name for name in ("gemq_pa.sp", "nerf_output.sp")])
-BALLASTS = ballast.units(LIBRARY)
-SIZES = sorted({unit.params for unit in BALLASTS})
 # Each ballast size gets a lone rppd with this current in every deck, which gives its resistance at the run's corner.
 REFERENCE_AMPS = 10e-6
-DROPS = [f"drop_{unit.base}" for unit in BALLASTS]
-REFERENCES = [f"v(ballast_ref{index})" for index in range(len(SIZES))]
 
 
-def ballast_lines():
-    """The reference devices, and the drop across each ballast as a vector of its own."""
-    def node(net):
-        return netlist.flat_net(LIBRARY, TOP, OUTPUT_STAGE, net)
-
-    # A port of the stage, such as its bias feed, carries the name of the net outside it.
-    lines = [f"let drop_{unit.base} = v({node('bias')}) - v({node(unit.base)})" for unit in BALLASTS]
-    devices = [f"iballast_ref{index} 0 ballast_ref{index} {REFERENCE_AMPS:g}\n"
-               f"xballast_ref{index} ballast_ref{index} 0 0 rppd {size}\n" for index, size in enumerate(SIZES)]
-    return "".join(devices), "\n".join(lines) + "\n"
+@dataclass(frozen=True)
+class Amplifier:
+    top: str              # the deck's call of the top
+    files: tuple          # design files that define the top and its macros
+    stages: tuple         # (name, input node, output node) of each stage whose gain is read
+    collectors: tuple     # output collector nodes, for the peak
+    chokes: tuple         # current vectors of the output chokes, which sum to the output stages' DC current
+    arrays: tuple         # instance paths of the output arrays, whose unit base currents are read
 
 
-def drive(held, pin_dbm, load=LOAD_50, name=None):
+TWO_STAGE = Amplifier(
+    top="xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp bias_on gemq_pa",
+    files=("gemq_pa.sp", "nerf_output.sp"),
+    stages=(("driver", "rf_in", "xpa.mid"), ("output", "xpa.mid", "rf_out")),
+    collectors=("xpa.xback.col_out",),
+    chokes=("l.xpa.xback.xlc2.l1",),
+    arrays=("xpa.xback.xout",),
+)
+
+
+def ballast_lines(amplifier):
+    """Reference devices, and the drop across each output unit's ballast as a vector of its own."""
+    library = netlist.subckts_of_files([trim.ROOT / "design" / name for name in amplifier.files])
+    units = ballast.units(library)
+    sizes = sorted({unit.params for unit in units})
+    devices = "".join(f"iballast_ref{index} 0 ballast_ref{index} {REFERENCE_AMPS:g}\n"
+                      f"xballast_ref{index} ballast_ref{index} 0 0 rppd {size}\n" for index, size in enumerate(sizes))
+    drops = {}
+    for number, array in enumerate(amplifier.arrays):
+        def node(net):
+            return netlist.flat_net(library, amplifier.top, array, net)
+        # A port of the stage, such as its bias feed, carries the name of the net outside it.
+        for unit in units:
+            label = unit.base if len(amplifier.arrays) == 1 else f"{array}.{unit.base}"
+            drops[label] = (f"drop{number}_{unit.base}", f"v({node('bias')}) - v({node(unit.base)})", unit.params)
+    lets = "".join(f"let {vector} = {expression}\n" for vector, expression, _ in drops.values())
+    references = {size: f"v(ballast_ref{index})" for index, size in enumerate(sizes)}
+    return devices, lets, drops, references
+
+
+def drive(held, pin_dbm, load=LOAD_50, name=None, amplifier=TWO_STAGE):
     """One 40 GHz transient at the available drive, into load (SPICE lines at rf_out)."""
     emf = rf.source_emf(pin_dbm)
     name = name or f"drive_{pin_dbm:+.0f}dbm".replace("+", "p").replace("-", "m")
-    references, drops = ballast_lines()
+    devices, lets, drops, references = ballast_lines(amplifier)
+    nodes = ["rf_source", "rf_in", "rf_out"] + [node for _, *ends in amplifier.stages for node in ends]
+    nodes = [f"v({node})" for node in dict.fromkeys(nodes)]
+    collectors = [f"v({node})" for node in amplifier.collectors]
+    supplies = ["i(vcd)", "i(vco)", "i(vdd)"]
+    chokes = [f"i({choke})" for choke in amplifier.chokes]
+    vectors = nodes + collectors + supplies + chokes + [vector for vector, _, _ in drops.values()] + list(references.values())
     circuit = held + (
-        f"{TOP}\n"
+        f"{amplifier.top}\n"
         f"vrf rf_source 0 sin(0 {emf:.6g} {F0:g})\n"
         "rsource rf_source rf_in 50\n"
-        f"{load}{references}"
-        f".control\ntran 0.2p 1.5n 0 0.5p\n{drops}set wr_singlescale\nset wr_vecnames\n"
-        f"wrdata {name}.txt {' '.join(VECTORS + DROPS + REFERENCES)}\n.endc\n")
+        f"{load}{devices}"
+        f".control\ntran 0.2p 1.5n 0 0.5p\n{lets}set wr_singlescale\nset wr_vecnames\n"
+        f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n")
     trim.simulate(name, circuit)
-    data = spicedata.read_wrdata(trim.FOLDER / f"{name}.txt", VECTORS + DROPS + REFERENCES)
+    data = spicedata.read_wrdata(trim.FOLDER / f"{name}.txt", vectors)
     t = data["time"]
-    resistance = {size: ballast.resistance_ohm(data[reference], REFERENCE_AMPS)
-                  for size, reference in zip(SIZES, REFERENCES)}
-    base_currents = {unit.base: ballast.mean_current(t, data[f"drop_{unit.base}"], resistance[unit.params], F0, PERIODS)
-                     for unit in BALLASTS}
-    phasor = {node: rf.fundamental(t, data[node], F0, PERIODS) for node in VECTORS[:4]}
+    resistance = {size: ballast.resistance_ohm(data[vector], REFERENCE_AMPS) for size, vector in references.items()}
+    base_currents = {label: ballast.mean_current(t, data[vector], resistance[size], F0, PERIODS)
+                     for label, (vector, _, size) in drops.items()}
+    phasor = {node: rf.fundamental(t, data[node], F0, PERIODS) for node in nodes}
     # ngspice gives a source's current into its positive node, so a supply delivers -i.
-    supplies = [-rf.mean_over_periods(t, data[name], F0, PERIODS) for name in VECTORS[5:8]]
+    supply_amps = [-rf.mean_over_periods(t, data[vector], F0, PERIODS) for vector in supplies]
     window = t >= t[-1] - PERIODS / F0
-    return {
+    run = {
         "pin": rf.available_dbm(phasor["v(rf_source)"]),
         "pout": rf.power_dbm(phasor["v(rf_out)"]),
-        "driver_gain": 20 * np.log10(abs(phasor["v(xpa.mid)"] / phasor["v(rf_in)"])),
-        "output_gain": 20 * np.log10(abs(phasor["v(rf_out)"] / phasor["v(xpa.mid)"])),
-        "supplies": supplies,
-        "pdc": rf.dc_power_w(supplies, trim.VDD),
-        "iq": -rf.mean_over_periods(t, data["i(l.xpa.xback.xlc2.l1)"], F0, PERIODS),
-        "vce_peak": float(np.max(data["v(xpa.xback.col_out)"][window])),
+        "supplies": supply_amps,
+        "pdc": rf.dc_power_w(supply_amps, trim.VDD),
+        "iq": sum(-rf.mean_over_periods(t, data[choke], F0, PERIODS) for choke in chokes),
+        "vce_peak": max(float(np.max(data[node][window])) for node in collectors),
         "v_out": phasor["v(rf_out)"],
         "base_currents": base_currents,
     }
+    for stage, start, end in amplifier.stages:
+        run[f"{stage}_gain"] = 20 * np.log10(abs(phasor[f"v({end})"] / phasor[f"v({start})"]))
+    return run
 
 
 def at(pin, values, pin_target):
