@@ -121,3 +121,44 @@ def flat_net(library, top, path, net):
             return ".".join(names[:depth + 1] + [net])
         net = call.nodes[definition.ports.index(net)]
     return net
+
+
+def split(library, top, nets, side):
+    """The calls inside the top's call, one level down, with each of nets cut in two.
+
+    Calls named in side keep their end of a cut net as NET_a and every other call takes NET_b, so
+    a bench can place a port on each end. Ports of the top become the nets of the call as written
+    in the deck; inner nets keep their own names.
+    """
+    call = instance(top.strip().lower())
+    definition = library.get(call.model)
+    if definition is None:
+        raise ValueError(f"no subcircuit {call.model}")
+    if len(definition.ports) != len(call.nodes):
+        raise ValueError(f"{call.name} gives {len(call.nodes)} nodes to {call.model}, "
+                         f"which has {len(definition.ports)} ports")
+    if len(definition.body) != len(calls(definition)):
+        raise ValueError(f"{call.model} holds lines other than subcircuit calls")
+    inside = calls(definition)
+    nets = [net.lower() for net in nets]
+    side = {name.lower() for name in side}
+    names = {inner.name for inner in inside}
+    if not side or not side < names:
+        raise ValueError(f"side must name some but not all of {sorted(names)}")
+    for net in nets:
+        if net in definition.ports:
+            raise ValueError(f"{net} is a port of {call.model}; only inner nets can be cut")
+        ends = {inner.name in side for inner in inside if net in inner.nodes}
+        if ends != {True, False}:
+            raise ValueError(f"{net} does not join the two sides")
+
+    outside = dict(zip(definition.ports, call.nodes))
+    lines = []
+    for inner in inside:
+        nodes = []
+        for node in inner.nodes:
+            if node in nets:
+                node += "_a" if inner.name in side else "_b"
+            nodes.append(outside.get(node, node))
+        lines.append(" ".join([inner.name, *nodes, inner.model, *inner.params]))
+    return lines

@@ -89,6 +89,23 @@ def to_network(freq, s):
     return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), s=s, z0=50)
 
 
+
+def mode_reflections(s, first, second):
+    """Even- and odd-mode reflections of a pair of like ports (indices from 0) of an N-port.
+
+    Driven in phase or in antiphase, each port of the pair sees these against its own reference.
+    """
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[1] != s.shape[2] or s.shape[0] == 0:
+        raise ValueError(f"S-parameters must have shape (F, N, N), not {s.shape}")
+    if first == second or not (0 <= first < s.shape[1] and 0 <= second < s.shape[1]):
+        raise ValueError(f"ports {first} and {second} are not two ports of a {s.shape[1]}-port")
+    if not np.all(np.isfinite(s)):
+        raise ValueError("S-parameters hold NaN or infinity")
+    self_terms = s[:, first, first] + s[:, second, second]
+    cross_terms = s[:, first, second] + s[:, second, first]
+    return (self_terms + cross_terms) / 2, (self_terms - cross_terms) / 2
+
 # The count covers the sampled band only. Below the first and above the last
 # frequency the curve is closed by straight chords, so turns made there are
 # missed, and it cannot show that either one-port is stable on its own.

@@ -134,3 +134,42 @@ def test_loop_check_refuses_what_it_cannot_count():
         sparam.loop_check(FREQ[:3], [1.0, 0.5, 0.5], [1.0, 0.5, 0.5])
     with pytest.raises(ValueError):
         sparam.loop_check(FREQ, np.full(FREQ.size, 0.3), np.full(FREQ.size - 1, 0.2))
+
+
+def series_resistor(ohms, z0=50.0):
+    """S of a resistor in series between two ports, three frequencies."""
+    s11 = ohms / (ohms + 2 * z0)
+    s21 = 2 * z0 / (ohms + 2 * z0)
+    return np.tile(np.array([[s11, s21], [s21, s11]], dtype=complex), (3, 1, 1))
+
+
+def test_mode_reflections_of_a_series_resistor():
+    # In antiphase the resistor's middle is a virtual ground, so each port sees half of it; in
+    # phase no current flows, an open.
+    even, odd = sparam.mode_reflections(series_resistor(30.0), 0, 1)
+    assert np.allclose(even, 1.0)
+    assert np.allclose(odd, (15 - 50) / (15 + 50))
+
+
+def test_mode_reflections_pick_their_pair():
+    s = np.zeros((2, 4, 4), dtype=complex)
+    s[:, 2:, 2:] = series_resistor(200.0)[:2]
+    even, odd = sparam.mode_reflections(s, 2, 3)
+    assert np.allclose(odd, (100 - 50) / (100 + 50))
+    assert np.allclose(even, 1.0)
+    assert np.allclose(sparam.mode_reflections(s, 3, 2)[1], odd)
+    assert np.allclose(sparam.mode_reflections(s, 0, 1), 0)
+
+
+def test_mode_reflections_refuse_bad_input():
+    s = series_resistor(30.0)
+    for first, second in ((0, 0), (0, 2), (-1, 1)):
+        with pytest.raises(ValueError):
+            sparam.mode_reflections(s, first, second)
+    with pytest.raises(ValueError):
+        sparam.mode_reflections(s[:, :, :1], 0, 1)
+    with pytest.raises(ValueError):
+        sparam.mode_reflections(s[:0], 0, 1)
+    s[1, 0, 1] = np.nan
+    with pytest.raises(ValueError):
+        sparam.mode_reflections(s, 0, 1)
