@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 STAGES := nerf_driver nerf_output
 
-.PHONY: all setup rtl synth model logic flow layout extract layout-png test signoff main check crossings ruggedness sweeps datasheet clean
+.PHONY: all setup rtl synth model logic flow layout extract layout-png test signoff main main-hp check crossings ruggedness sweeps datasheet clean
 
 all: rtl synth model
 
@@ -128,6 +128,9 @@ signoff: all layout extract
 
 main: setup all layout extract
 	signoff sim signoff/gemqbandamp.toml whole --corner tt
+
+main-hp: setup all layout extract
+	signoff sim signoff/gemqbandamp_hp.toml whole --corner tt
 
 check: signoff test
 

@@ -25,7 +25,7 @@ rload rf_out 0 50
 * drift across that window, the second half against the first, in percent of the target
 .meas tran ilc_uncal_early avg i(l.xpa.xback.xlc2.l1) from=1.0u to=1.05u
 .meas tran ilc_uncal_late avg i(l.xpa.xback.xlc2.l1) from=1.05u to=1.1u
-.meas tran iq_uncal_drift_pct param='(ilc_uncal_early-ilc_uncal_late)/(250*ipin_uncal)*100'
+.meas tran iq_uncal_drift_pct param='abs(ilc_uncal_early-ilc_uncal_late)/(250*ipin_uncal)*100'
 
 * CALIBRATED, after the search
 .meas tran t_done when v(cal_done)='vdd/2' rise=1

@@ -1,10 +1,11 @@
-combiner: combiner2 between three 50 ohm ports, common node at port 1 and the branches at ports 2 and 3
+combiner: the combiner with its arms between three 50 ohm ports, common node at port 1 and the branches at ports 2 and 3
 .include $ROOT/design/combiner2.sp
+.include $ROOT/design/gemq_pa_hp.sp
 
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 vp3 p3 0 dc 0 ac 1 portnum 3 z0 50
-xcomb p1 p2 p3 0 combiner2
+xcomb p1 p2 p3 0 gemq_combiner
 
 .control
 sp lin 81 36g 44g

@@ -10,7 +10,9 @@ FOLDER = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
-COSIM = "build/rtl/cal_sar_cosim.vvp"
+COSIMS = ["build/rtl/cal_sar_cosim.vvp", "build/rtl/cal_pair_cosim.vvp"]
+# the tops, which no configuration lists as cells
+TOPS = {"gemq_pa", "gemq_pa_hp"}
 
 # ngspice's own complaints that void a run
 FAULTS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
@@ -24,7 +26,7 @@ def body(path, deck=True):
     for line in text[1:] if deck else text:
         line = line.replace("$ROOT", str(ROOT))
         include = re.match(r"\.include\s+(\S+)", line, re.I)
-        if include and Path(include[1]).parent == ROOT / "design" and Path(include[1]).stem != "gemq_pa":
+        if include and Path(include[1]).parent == ROOT / "design" and Path(include[1]).stem not in TOPS:
             continue
         if include and Path(include[1]).parent == ROOT / "benches":
             lines += body(Path(include[1]).relative_to(ROOT), deck=False).split("\n")
@@ -33,16 +35,20 @@ def body(path, deck=True):
             lines.append(line)
     text = "\n".join(lines)
     # ngspice lowers the case of a path in sim_args, so the controller is linked into the run folder.
-    return text.replace(f"{ROOT}/{COSIM}", "./cal_sar_cosim.vvp")
+    for cosim in COSIMS:
+        text = text.replace(f"{ROOT}/{cosim}", f"./{Path(cosim).name}")
+    return text
 
 
 def simulate(name, text):
     """Run one deck in the run folder; any fault of ngspice stops the bench."""
-    link = FOLDER / "cal_sar_cosim.vvp"
-    if not link.exists():
-        if not (ROOT / COSIM).exists():
-            raise SystemExit(f"{COSIM} is missing: run make rtl")
-        link.symlink_to(ROOT / COSIM)
+    for cosim in COSIMS:
+        link = FOLDER / Path(cosim).name
+        if link.name not in text or link.exists():
+            continue
+        if not (ROOT / cosim).exists():
+            raise SystemExit(f"{cosim} is missing: run make rtl")
+        link.symlink_to(ROOT / cosim)
     deck = FOLDER / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {HEADER}\n.include {NETLIST}\n{text}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, capture_output=True, text=True)
@@ -56,7 +62,7 @@ def calibrate():
     """The controller's search on the transistors; returns the held code and the log's figures."""
     log = simulate("calibration", body("benches/calibration.sp"))
     figures = spicedata.pick(log, ["code_found", "cal_done_ns", "iq_error_pct"])
-    if not 0 < figures["cal_done_ns"] < 1.5e3:
+    if not 0 < figures["cal_done_ns"] < 2.25e3:
         raise SystemExit(f"cal_done never rose: {figures['cal_done_ns']}")
     return int(figures["code_found"]), figures
 
@@ -65,3 +71,20 @@ def held(code):
     """The amplifier at DC levels with the code held on the controller's output cells."""
     bits = "".join(f".param code{bit}={(code >> bit) & 1}\n" for bit in range(5))
     return f".include {ROOT}/design/gemq_pa.sp\n" + bits + body("benches/held.sp", deck=False)
+
+
+def calibrate_pair():
+    """Both branches' searches on the transistors; returns the two held codes and the log's figures."""
+    log = simulate("calibration", body("benches/calibration_hp.sp"))
+    figures = spicedata.pick(log, ["code_found_a", "code_found_b", "cal_done_ns", "iq_error_pct"])
+    if not 0 < figures["cal_done_ns"] < 2.25e3:
+        raise SystemExit(f"cal_done never rose: {figures['cal_done_ns']}")
+    return (int(figures["code_found_a"]), int(figures["code_found_b"])), figures
+
+
+def held_pair(codes):
+    """The variant at DC levels with each branch's code held on the controller's output cells."""
+    bits = "".join(f".param code_{branch}{bit}={(code >> bit) & 1}\n"
+                   for branch, code in zip("ab", codes) for bit in range(5))
+    tops = "".join(f".include {ROOT}/design/{top}.sp\n" for top in ("gemq_pa", "gemq_pa_hp"))
+    return tops + bits + body("benches/held_hp.sp", deck=False)

@@ -23,6 +23,7 @@ rtick tick 0 1k
 .tran 0.2n 2.2512u 0 1n
 .meas tran t_done when v(cal_done)='vdd/2' rise=1
 .meas tran cal_done_ns param='t_done*1e9'
+.meas tran window_end param='trf+1.2n'
 * Without quit, batch mode runs the analysis a second time, and the controller can't restart.
 .control
 run

@@ -1,8 +1,7 @@
 .subckt combiner2 common a b vss
 
-* ARMS
-xla a common ind_q15 l=0.2n                ; j50 ohm at 40 GHz, the even mode's 100-to-50 ohm L-section of Q 1
-xlb b common ind_q15 l=0.2n
+* The two arms, 0.2 nH each from a and b to common, are lumped inductors outside the cell, in
+* gemq_combiner, as Lf sits outside the stages.
 
 * COMMON SHUNT
 xcc common vss cap_cmim w=6.95u l=6.95u    ; 74 fF, with the wire 78 fF, -j51 ohm at 40 GHz
