@@ -26,6 +26,7 @@ rp4 p4 rf_out 1m
 """
 
 SWEEP = "sp lin 199 1g 100g"
+BAND = (37e9, 43e9)
 
 
 def analyse(name, circuit, ports):
@@ -45,6 +46,9 @@ def main():
     mu = sparam.mu_factor(s)
     mu_min, mu_min_frequency = sparam.worst(freq, mu)
     s40 = sparam.at_frequency(freq, s, 40e9)
+    s21_db = 20 * np.log10(abs(s[:, 1, 0]))
+    _, peak_frequency = sparam.peak(freq, s21_db)
+    band_min, _ = sparam.band_worst(freq, s21_db, *BAND)
 
     freq_sides, sides = analyse("sides", held + SIDES, 4)
     front, back = sides[:, :2, :2], sides[:, 2:, 2:]
@@ -58,6 +62,8 @@ def main():
         "s11_40g_db": 20 * np.log10(abs(s40[0, 0])),
         "s22_40g_db": 20 * np.log10(abs(s40[1, 1])),
         "s12_40g_db": 20 * np.log10(abs(s40[0, 1])),
+        "s21_peak_ghz": peak_frequency / 1e9,
+        "s21_band_min_db": band_min,
         "mu_min": mu_min,
         "mu_min_ghz": mu_min_frequency / 1e9,
         "mu_1g": sparam.at_frequency(freq, mu, 1e9),

@@ -83,6 +83,47 @@ def at_frequency(freq, x, f):
     return value.item() if np.ndim(value) == 0 else value
 
 
+def _finite_curve(freq, values):
+    values = _real_vector(values, "values")
+    freq = _frequencies(freq, values.size)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values hold NaN or infinity")
+    return freq, values
+
+
+def peak(freq, values):
+    """(largest value, its frequency), from a parabola through the largest sample and its neighbours.
+
+    A largest value on the first or last sample is refused, since the curve may
+    still rise outside the sweep.
+    """
+    freq, values = _finite_curve(freq, values)
+    index = int(np.argmax(values))
+    if index == 0 or index == values.size - 1:
+        raise ValueError(f"the largest value lies on the sweep's edge at {freq[index]:.6g} Hz")
+
+    # The largest sample lies above both neighbours, so the parabola opens downwards.
+    x = freq[index - 1:index + 2] - freq[index]
+    a, b, c = np.polyfit(x, values[index - 1:index + 2], 2)
+    return float(c - b * b / (4 * a)), float(freq[index] - b / (2 * a))
+
+
+def band_worst(freq, values, low, high):
+    """(smallest value, its frequency) from low to high, both ends included and interpolated."""
+    freq, values = _finite_curve(freq, values)
+    if not (np.isfinite(low) and np.isfinite(high)) or low >= high:
+        raise ValueError(f"band {low:.6g} to {high:.6g} Hz is empty")
+    if low < freq[0] or high > freq[-1]:
+        raise ValueError(f"band {low:.6g} to {high:.6g} Hz is outside {freq[0]:.6g} to {freq[-1]:.6g} Hz")
+
+    inside = (freq > low) & (freq < high)
+    band_freq = np.concatenate([[low], freq[inside], [high]])
+    band_values = np.concatenate([[at_frequency(freq, values, low)], values[inside],
+                                  [at_frequency(freq, values, high)]])
+    index = int(np.argmin(band_values))
+    return float(band_values[index]), float(band_freq[index])
+
+
 def to_network(freq, s):
     s = _two_port(s)
     freq = _frequencies(freq, s.shape[0])

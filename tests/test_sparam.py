@@ -86,6 +86,77 @@ def test_at_frequency():
             sparam.at_frequency(freq, x, outside)
 
 
+# PEAK AND BAND
+
+GRID = np.arange(1e9, 100.25e9, 0.5e9)
+
+
+def resonance_db(freq, centre, q=4.0):
+    detune = freq / centre - centre / freq
+    return 12.0 - 10 * np.log10(1 + (q * detune) ** 2)
+
+
+def test_peak_between_samples():
+    # 41.3 GHz lies 0.2 GHz below the largest sample at 41.5 GHz
+    value, frequency = sparam.peak(GRID, resonance_db(GRID, 41.3e9))
+    assert frequency == pytest.approx(41.3e9, abs=20e6)
+    assert value == pytest.approx(12.0, abs=0.01)
+    _, frequency = sparam.peak(GRID, resonance_db(GRID, 38.65e9))
+    assert frequency == pytest.approx(38.65e9, abs=20e6)
+
+
+def test_peak_of_parabola_on_uneven_grid():
+    freq = np.array([30e9, 38e9, 39e9, 41e9, 50e9])
+    value, frequency = sparam.peak(freq, 5.0 - ((freq - 39.6e9) / 1e9) ** 2)
+    assert frequency == pytest.approx(39.6e9, rel=1e-9)
+    assert value == pytest.approx(5.0)
+
+
+def test_peak_refuses_edges_and_bad_input():
+    with pytest.raises(ValueError):
+        sparam.peak(GRID, GRID / 1e9)
+    with pytest.raises(ValueError):
+        sparam.peak(GRID, -GRID / 1e9)
+    with pytest.raises(ValueError):
+        sparam.peak([], [])
+    with pytest.raises(ValueError):
+        sparam.peak([1e9, 2e9, 3e9], [1.0, np.nan, 1.0])
+    with pytest.raises(ValueError):
+        sparam.peak([1e9, 2e9, 3e9], [1.0, 2.0])
+
+
+def test_band_worst_takes_either_end():
+    rising = GRID / 1e9
+    assert sparam.band_worst(GRID, rising, 37e9, 43e9) == pytest.approx((37.0, 37e9))
+    assert sparam.band_worst(GRID, -rising, 37e9, 43e9) == pytest.approx((-43.0, 43e9))
+
+
+def test_band_worst_interpolates_ends_and_finds_dips():
+    rising = GRID / 1e9
+    assert sparam.band_worst(GRID, rising, 37.2e9, 42.9e9) == pytest.approx((37.2, 37.2e9))
+    assert sparam.band_worst(GRID, -rising, 37.2e9, 42.9e9) == pytest.approx((-42.9, 42.9e9))
+    dip = np.where(GRID == 39.5e9, 3.0, 9.0)
+    assert sparam.band_worst(GRID, dip, 37e9, 43e9) == (3.0, 39.5e9)
+    # the dip lies outside the band
+    assert sparam.band_worst(GRID, dip, 40e9, 43e9) == (9.0, 40e9)
+
+
+def test_band_worst_refuses_bad_band_and_values():
+    values = resonance_db(GRID, 40e9)
+    with pytest.raises(ValueError):
+        sparam.band_worst(GRID, values, 0.5e9, 43e9)
+    with pytest.raises(ValueError):
+        sparam.band_worst(GRID, values, 37e9, 101e9)
+    with pytest.raises(ValueError):
+        sparam.band_worst(GRID, values, 43e9, 37e9)
+    with pytest.raises(ValueError):
+        sparam.band_worst(GRID, values, np.nan, 43e9)
+    with pytest.raises(ValueError):
+        sparam.band_worst(GRID, np.where(GRID == 60e9, np.nan, values), 37e9, 43e9)
+    with pytest.raises(ValueError):
+        sparam.band_worst([], [], 37e9, 43e9)
+
+
 def test_to_network():
     freq = np.array([10e9, 40e9])
     s = two_port([0.1, 0.2], [0.01, 0.02], [3.0, 2.0j], [0.3, 0.4])
