@@ -17,7 +17,7 @@ xbpv vdd vss cap_cmim w=58u l=58u
 .subckt gemq_front rf_in mid vcc_drv bias_drv vss
 xcbi rf_in n_in cap_cmim w=36.5u l=36.5u     ; 2 pF DC block, so no DC reaches the source
 xdrv n_in mid col_drv bias_drv vss nerf_driver
-xlf1 n_in mid ind_q15 l=0.27n                ; tunes Ci || Co || Cmu of the driver to 40 GHz
+xlf1 n_in mid ind_q15 l=0.36n                ; driver peaks near 38 GHz at tt, below the output stage, to centre the band
 * The chokes' cold ends see no bypass of their own. 5 ohm here and 2 ohm beside Rs damp each
 * choke with Cmu below 10 GHz, where either side of mid alone had mu down to 0.94 at fast_cold.
 xrd1 vcc_drv drv_cold vss rppd w=40u l=0.5u  ; 5 ohm, 50 mV of the driver's ample headroom
@@ -26,7 +26,7 @@ xlc1 col_drv drv_cold ind_q15 l=0.6n          ; choke, 10 ohm of loss
 * STABILISER
 * Shunt loss below 15 GHz. Each stage's collector choke and Cmu give it a negative input
 * conductance near 9 GHz, where the Lf path is nearly lossless.
-xrsi n_in sti vss rppd w=2.7u l=0.5u         ; 74 ohm
+xrsi n_in sti vss rppd w=4u l=0.5u           ; 50 ohm, less loss at 40 GHz and more below 15 GHz than 74 ohm
 xlsi sti vss ind_q15 l=0.5n
 
 * WIRE LOADS
@@ -36,13 +36,13 @@ xwmid mid vss cparasitic c=4f
 
 .subckt gemq_back mid rf_out vcc_s bias_out vss
 xout mid n_out col_out bias_out vss nerf_output
-xlf2 mid n_out ind_q15 l=0.26n                ; tuned below 40 GHz with Co, see the output stage
+xlf2 mid n_out ind_q15 l=0.24n                ; output stage peaks near 45 GHz at tt, so Cpi's rise under drive tunes it in
 xrd2 vcc_s out_cold vss rppd w=100u l=0.5u   ; 2 ohm
 xlc2 col_out out_cold ind_q15 l=0.28n         ; small choke, 4.7 ohm, resonates the collector and its wiring
 xcbo n_out rf_out cap_cmim w=36.5u l=36.5u   ; 2 pF DC block towards the load
 
 * STABILISER
-xrsm mid stm vss rppd w=2.7u l=0.5u
+xrsm mid stm vss rppd w=3.3u l=0.5u         ; 60 ohm loads the driver less at 40 GHz, 50 ohm left the output side's mu at 1.02
 xlsm stm vss ind_q15 l=0.5n
 
 * WIRE LOADS
