@@ -228,3 +228,26 @@ schematic slip in a drawn block first shows as a mismatch with its layout, so th
 sits in the comparator's own configuration and LVS catches it. The project configuration's second
 circuit fault is in the top netlist, which stays a schematic: the input stabiliser tied to rf_in,
 outside the DC block, which port_dc_in catches.
+
+## The band sat above 40 GHz
+S-parameters of the extracted amplifier peaked at 43.2 GHz at tt and at 45.0 to 45.5 GHz at the fast
+corners, so S21 from 37 to 43 GHz fell to 8.8 dB at fast_hot, against the 9 dB of s21_band_min.
+Lf1 and Lf2 move the band, and the chokes, the dampers and the DC blocks barely do. Every attempt
+below ran the sparam decks and the compression sweep with each corner's calibrated code held, on the
+extracted stages.
+
+- **Attempt 1, both stages moved down together.** Lf1 0.31 nH with Lf2 0.28 nH put the peak at
+  41.2 GHz at tt, but at 39.2 GHz at slow_hot, and the compression at 6 dBm output there reached
+  1.06 dB (Lf1 0.33 nH with Lf2 0.26 nH gave 1.00 dB). Below 40 GHz the rise of Cpi with drive tunes
+  the amplifier further away instead of onto 40 GHz.
+- **Attempt 2, the output stage further above the band.** With Lf1 at 0.35 nH, Lf2 of 0.20 nH left the
+  output side's own mu at 0.967 at 40.5 GHz at tt and 0.930 at 44 GHz at fast_hot, and 0.22 nH left it
+  at 1.004 at fast_hot.
+- **Attempt 3, the driver alone moved down.** Lf1 0.39 nH with Lf2 0.24 nH put the peak at 41.0 GHz
+  at tt, but S21 at 43 GHz at slow_hot fell to 8.98 dB, and Lf1 0.37 nH gave 0.99 dB of compression at
+  slow_hot.
+
+The stages are now staggered (Lf1 0.36 nH, Lf2 0.24 nH), and the stabilisers are 50 ohm at the input
+and 60 ohm at mid, which lifts S21 by about 0.3 dB at slow_hot. The peak is at 41.7 GHz at tt, S21
+from 37 to 43 GHz is at least 9.8 dB at every corner, and the compression at slow_hot is 0.94 dB.
+A stabiliser of 50 ohm at mid as well left the output side's mu at 1.02 near 39 GHz at fast_hot.
