@@ -232,7 +232,7 @@ outside the DC block, which port_dc_in catches.
 ## The band sat above 40 GHz
 S-parameters of the extracted amplifier peaked at 43.2 GHz at tt and at 45.0 to 45.5 GHz at the fast
 corners, so S21 from 37 to 43 GHz fell to 8.8 dB at fast_hot, against the 9 dB of s21_band_min.
-Lf1 and Lf2 move the band, and the chokes, the dampers and the DC blocks barely do. Every attempt
+Lf1 and Lf2 move the band, and the chokes and the DC blocks barely do. Every attempt
 below ran the sparam decks and the compression sweep with each corner's calibrated code held, on the
 extracted stages.
 
