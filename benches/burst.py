@@ -40,7 +40,7 @@ def bursts(starts):
 
 
 def deck(starts):
-    tx = (f"vtx tx_source 0 pwl(0 0 100n {{vdd}} {TX_LOW:g} {{vdd}} {TX_LOW + 50e-12:g} 0 {TX_ON:g} 0 "
+    tx = (f"vtx tx_source 0 pwl(0 0 120n 0 120.05n {{vdd}} {TX_LOW:g} {{vdd}} {TX_LOW + 50e-12:g} 0 {TX_ON:g} 0 "
           f"{TX_ON + 50e-12:g} {{vdd}} {TX_OFF:g} {{vdd}} {TX_OFF + 50e-12:g} 0)\nrtx tx_source tx_pin 50\n")
     return (trim.body("benches/amplifier.sp", deck=False) + "\n" + trim.body("benches/harness.sp", deck=False)
             + f"\n.param trst={RESET:g}\n" + tx + bursts(starts)

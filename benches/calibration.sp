@@ -5,8 +5,8 @@ calibration: power-up, reset, SAR search and hold of the output-stage bias
 * The datasheet's reset rule: rst_n stays low 1 us after the supplies settle at 100 ns, and the
 * search ends near 2.12 us.
 .param trst=1.1u
-* TRANSMIT ENABLE, high with the supplies
-vtx tx_source 0 pwl(0 0 100n {vdd})
+* TRANSMIT ENABLE, high 20 ns after the supplies settle
+vtx tx_source 0 pwl(0 0 120n 0 120.05n {vdd})
 rtx tx_source tx_pin 50
 
 rsource rf_in 0 50

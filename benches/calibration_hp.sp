@@ -4,8 +4,8 @@ calibration_hp: power-up, reset, both branches' SAR searches at once, and the he
 
 * The datasheet's reset rule: rst_n stays low 1 us after the supplies settle at 100 ns.
 .param trst=1.1u
-* TRANSMIT ENABLE, high with the supplies
-vtx tx_source 0 pwl(0 0 100n {vdd})
+* TRANSMIT ENABLE, high 20 ns after the supplies settle
+vtx tx_source 0 pwl(0 0 120n 0 120.05n {vdd})
 rtx tx_source tx_pin 50
 
 rsource rf_in 0 50

@@ -7,7 +7,7 @@ standby: supply current with tx_en low after calibration
 .param toff=2.3u
 
 * TRANSMIT ENABLE, low once calibration is done
-vtx tx_source 0 pwl(0 0 100n {vdd} {toff} {vdd} {toff+50p} 0)
+vtx tx_source 0 pwl(0 0 120n 0 120.05n {vdd} {toff} {vdd} {toff+50p} 0)
 rtx tx_source tx_pin 50
 rsource rf_in 0 50
 rload rf_out 0 50

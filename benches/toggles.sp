@@ -10,8 +10,10 @@ toggles: gain before and after ten bias toggles by tx_en, with the calibrated co
 .param trf2={ttog+10*tperiod+200n}
 .param twin=1.2n
 
-* TRANSMIT ENABLE, ten toggles after calibration, each 100 ns low and 100 ns high
-vtx tx_source 0 pulse({vdd} 0 {ttog} 50p 50p {tperiod/2} {tperiod} 10)
+* TRANSMIT ENABLE, high 20 ns after the supplies settle, then ten toggles after calibration, each
+* 100 ns low and 100 ns high
+vtx tx_source tx_toggle pwl(0 0 120n 0 120.05n {vdd})
+vtx_toggle tx_toggle 0 pulse(0 {-vdd} {ttog} 50p 50p {tperiod/2} {tperiod} 10)
 rtx tx_source tx_pin 50
 
 * RF SOURCE AND LOAD

@@ -6,8 +6,8 @@ whole: power-up, self-calibration, then 40 GHz at -15 dBm available
 .param trst=1.1u
 .param trf=2.25u
 
-* TRANSMIT ENABLE, high with the supplies
-vtx tx_source 0 pwl(0 0 100n {vdd})
+* TRANSMIT ENABLE, high 20 ns after the supplies settle
+vtx tx_source 0 pwl(0 0 120n 0 120.05n {vdd})
 rtx tx_source tx_pin 50
 
 * RF SOURCE AND LOAD
