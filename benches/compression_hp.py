@@ -37,6 +37,11 @@ def main():
         "op1db_dbm": rf.op1db(pin, pout),
     }
     for label, target in TARGETS_DBM.items():
+        # 10.5 dBm is the typical corner's aim; a slow corner may saturate below it, and then its
+        # figures are left out, so that only a row that asks for them there fails.
+        if pout.max() < target:
+            print(f"# output reaches only {pout.max():.2f} dBm, below {target} dBm")
+            continue
         comp, pin_target = rf.compression_at_pout(pin, pout, target)
         pdc = compression.at(pin, [run["pdc"] for run in runs], pin_target)
         figures[f"gain_comp_{label}_db"] = comp

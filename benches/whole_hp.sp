@@ -8,8 +8,8 @@ whole_hp: power-up, both branches' self-calibration, 40 GHz at -20 dBm available
 .param toff=2.3u
 .param ton=3.3u
 
-* TRANSMIT ENABLE, high with the supplies, low after the RF window and high again after 1 us
-vtx tx_source 0 pwl(0 0 100n {vdd} {toff} {vdd} {toff+50p} 0 {ton} 0 {ton+50p} {vdd})
+* TRANSMIT ENABLE, high 20 ns after the supplies settle, low after the RF window and high again after 1 us
+vtx tx_source 0 pwl(0 0 120n 0 120.05n {vdd} {toff} {vdd} {toff+50p} 0 {ton} 0 {ton+50p} {vdd})
 rtx tx_source tx_pin 50
 
 * RF SOURCE AND LOAD
@@ -29,7 +29,7 @@ rtick tick 0 1k
 * as their current falls to zero.
 .option method=gear
 .save v(rf_source) v(rf_out) v(cal_done) i(vcd) i(vco) i(vdd)
-.save i(l.xpa.xpre.xfront.xlc1.l1) i(l.xpa.xbranch_a.xback.xlc2.l1) i(l.xpa.xbranch_b.xback.xlc2.l1)
+.save i(l.xpa.xpre.xlc.l1) i(l.xpa.xbranch_a.xback.xlc2.l1) i(l.xpa.xbranch_b.xback.xlc2.l1)
 .tran 0.2n 3.6u 0 1n
 .meas tran t_done when v(cal_done)='vdd/2' rise=1
 .meas tran cal_done_ns param='t_done*1e9'
@@ -48,7 +48,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata whole.txt v(rf_source) v(rf_out)
-wrdata turn_on.txt i(l.xpa.xpre.xfront.xlc1.l1) i(l.xpa.xbranch_a.xback.xlc2.l1) i(l.xpa.xbranch_b.xback.xlc2.l1)
+wrdata turn_on.txt i(l.xpa.xpre.xlc.l1) i(l.xpa.xbranch_a.xback.xlc2.l1) i(l.xpa.xbranch_b.xback.xlc2.l1)
 quit
 .endc
 .end

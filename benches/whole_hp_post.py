@@ -6,7 +6,7 @@ from whole_post import gain_figures
 
 # The collector currents of the pre-driver and of both output stages after tx_en rises again.
 # Within 2% of its final current a stage's gain is within about 0.2 dB of its own.
-CURRENTS = ["i(l.xpa.xpre.xfront.xlc1.l1)", "i(l.xpa.xbranch_a.xback.xlc2.l1)", "i(l.xpa.xbranch_b.xback.xlc2.l1)"]
+CURRENTS = ["i(l.xpa.xpre.xlc.l1)", "i(l.xpa.xbranch_a.xback.xlc2.l1)", "i(l.xpa.xbranch_b.xback.xlc2.l1)"]
 BAND = 0.02
 
 folder = Path(os.environ["SIGNOFF_DIR"])

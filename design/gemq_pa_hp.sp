@@ -24,13 +24,30 @@ xbpv_a vdd vss cap_cmim w=58u l=58u
 xbpv_b vdd vss cap_cmim w=58u l=58u
 .ends gemq_pa_hp
 
+* The driver's cell and network, but for Lf and an input inductor. The two-stage amplifier tunes its
+* driver near 38 GHz, where the rise of Cpi under drive pulls the gain down at 40 GHz; the pre-driver
+* has no output stage to make up for that, so it is tuned above 40 GHz, where Cpi tunes it in.
 .subckt gemq_pre rf_in rf_out vcc_drv vbp bias_on vdd vss
-xfront rf_in rf_out vcc_drv bias vss gemq_front
+xlin rf_in n_block ind_q15 l=0.05n           ; j13 ohm, with Lf sets S11 below -12 dB at tt, slow_hot and fast_cold
+xcbi n_block n_in cap_cmim w=36.5u l=36.5u   ; 2 pF DC block
+xdrv n_in rf_out col vbias vss nerf_driver
+xlf n_in rf_out ind_q15 l=0.3n               ; 0.06 nH below the driver's, so its own peak sits above 40 GHz
+xrd vcc_drv cold vss rppd w=40u l=0.5u       ; 5 ohm choke damper, as in the driver
+xlc col cold ind_q15 l=0.6n
+
+* FEED from branch a's vbp
 xfeed vbp bias_on feed vdd vss pre_feed
-rwf feed bias 2                              ; estimated feed wire
-* The splitter's input sees the pre-driver as mid sees the driver, so mid's stabiliser sits here too.
-xrs rf_out st vss rppd w=2.7u l=0.5u         ; 74 ohm
+rwf feed vbias 2                             ; estimated feed wire
+
+* STABILISERS, as at the driver's input and at mid
+xrsi n_in sti vss rppd w=4u l=0.5u           ; 50 ohm
+xlsi sti vss ind_q15 l=0.5n
+xrs rf_out st vss rppd w=3.3u l=0.5u         ; 60 ohm
 xls st vss ind_q15 l=0.5n
+
+* WIRE LOADS
+xwin rf_in vss cparasitic c=10f
+xwout rf_out vss cparasitic c=4f
 .ends gemq_pre
 
 * The two-stage amplifier's RF path and bias, with vbp brought out

@@ -1,10 +1,10 @@
 .subckt pre_feed vbp on feed vdd vss
 
 * FEED
-* The bias_ref unit (6 um by 0.3 um a finger, five fingers) on a branch's vbp. Sixteen units,
-* half the driver's feed, give the pre-driver about 4.4 mA: it only has to deliver about 0 dBm
-* into the splitter, and a full feed costs a point of PAE at 10.5 dBm.
-xp_feed feed vbp vdd vdd sg13_lv_pmos w=480u l=0.3u ng=80 ad=139.2p as=139.2p pd=969.28u ps=969.28u ; 16 units
+* The bias_ref unit (6 um by 0.3 um a finger, five fingers) on a branch's vbp, 32 of them as in
+* the driver's feed. Half the feed saves 5 mW but leaves the pre-driver near its critical
+* transconductance at slow_hot, where the variant's S21 fell to 12.6 dB.
+xp_feed feed vbp vdd vdd sg13_lv_pmos w=960u l=0.3u ng=160 ad=278.4p as=278.4p pd=1938.56u ps=1938.56u ; 32 units
 
 * TRANSMIT ENABLE
 * vbp rises to vdd in standby, which stops xp_feed; the feed is grounded as well, so that its
