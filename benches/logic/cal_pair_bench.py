@@ -7,7 +7,8 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 from loop import (BITS, CLOCK_NS, SEARCH_BUDGET_NS, SEARCH_CLOCKS, SETTLE, Checks, Comparator, code_of,
-                  distinct, done_of, expected_code, reference_search, search, start_clock, unsigned, wander)
+                  distinct, done_of, expected_code, reference_search, search, start_clock, unsigned, wander,
+                  watch_bias)
 
 SEED = 20260
 SWEEP = (0, 1, 8, 15, 16, 17, 24, 31, 32)  # every ordered pair, equal ones too
@@ -138,15 +139,6 @@ async def pair_done_waits_for_both(dut):
 
 
 # TRANSMIT ENABLE
-async def watch_bias(dut, checks, label):
-    """bias_on high until both branches are done, checked at every change of it, glitches included."""
-    while True:
-        searching = not (unsigned(dut.branch_a.cal_done) == 1 and unsigned(dut.branch_b.cal_done) == 1)
-        checks.expect(str(dut.bias_on.value) == "1" or not searching,
-                      f"{label}: bias_on {dut.bias_on.value} at {get_sim_time('ps')} ps before both searches ended")
-        await dut.bias_on.value_change
-
-
 @cocotb.test()
 async def pair_bias_enable(dut):
     checks, comparators = await setup(dut)
@@ -158,7 +150,7 @@ async def pair_bias_enable(dut):
 
         # The bias stays on through reset and the search, whatever tx_en does.
         noise = cocotb.start_soon(wander(dut, rng, 10**6))
-        watch = cocotb.start_soon(watch_bias(dut, checks, label))
+        watch = cocotb.start_soon(watch_bias(dut, checks, label, (dut.branch_a.cal_done, dut.branch_b.cal_done)))
         clock, samples = await search(dut, read=read)
         watch.cancel()
         noise.cancel()

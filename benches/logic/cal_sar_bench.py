@@ -7,7 +7,7 @@ from cocotb.types import Logic
 
 from loop import (BITS, CLOCK_NS, RESET_CODE, SAMPLE_CLOCK, SEARCH_BUDGET_NS, SEARCH_CLOCKS, SETTLE,
                   Checks, Comparator, code_of, distinct, done_of, expected_code, reference_search, reset,
-                  search, start_clock, wander)
+                  search, start_clock, wander, watch_bias)
 
 SEED = 20250
 HOLD_CLOCKS = 2000
@@ -193,7 +193,9 @@ async def bias_enable(dut):
         # The bias stays on through reset and the search, whatever tx_en does.
         dut.tx_en.value = 0
         noise = cocotb.start_soon(wander(dut, rng, 10**6))
+        watch = cocotb.start_soon(watch_bias(dut, checks, f"threshold {threshold}", (dut.cal_done,)))
         clock, codes = await search(dut)
+        watch.cancel()
         noise.cancel()
         found = codes[-1]
         checks.expect(clock is not None and found == expected_code(threshold),

@@ -2,7 +2,7 @@ import cocotb
 from cocotb.triggers import RisingEdge, Timer
 from cocotb.types import Logic
 
-from loop import RESET_CLOCKS, Checks, Comparator, assert_reset, search_with_loop, start_clock
+from loop import RESET_CLOCKS, Checks, Comparator, assert_reset, power_up_unknown, search_with_loop, start_clock
 
 THRESHOLD = 13
 OUTPUTS = ("code", "cal_done", "bias_on")
@@ -16,18 +16,7 @@ def connect(dut):
 # POWER-UP WITH EVERY INPUT UNKNOWN
 @cocotb.test()
 async def reset_from_unknown_inputs(dut):
-    checks = Checks(dut._log)
-    for signal in (dut.clk, dut.rst_n, dut.cmp, dut.tx_en):
-        signal.value = Logic("X")
-    await Timer(50, unit="ns")
-
-    # The reset must act before any clock edge.
-    await assert_reset(dut, checks, OUTPUTS)
-    await Timer(50, unit="ns")
-    start_clock(dut)
-    await search_with_loop(dut, checks, OUTPUTS, connect)
-
-    checks.finish()
+    await power_up_unknown(dut, (dut.clk, dut.rst_n, dut.cmp, dut.tx_en), OUTPUTS, connect)
 
 
 # POWER-UP WITH THE CLOCK RUNNING

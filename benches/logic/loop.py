@@ -187,6 +187,15 @@ async def wander(dut, rng, events):
         dut.tx_en.value = rng.randint(0, 1)
 
 
+async def watch_bias(dut, checks, label, flags):
+    """bias_on high until every cal_done flag is set, checked at every change of it, glitches included."""
+    while True:
+        searching = not all(unsigned(flag) == 1 for flag in flags)
+        checks.expect(str(dut.bias_on.value) == "1" or not searching,
+                      f"{label}: bias_on {dut.bias_on.value} at {get_sim_time('ps')} ps before the search ended")
+        await dut.bias_on.value_change
+
+
 # POWER-UP
 POWER_UP_HOLD_CLOCKS = 40  # sampled after cal_done
 
@@ -227,3 +236,17 @@ async def search_with_loop(dut, checks, names, connect):
     dut.rst_n.value = 1
     dut.tx_en.value = 1
     await sample_clocks(dut, checks, SEARCH_CLOCKS + POWER_UP_HOLD_CLOCKS, names)
+
+
+async def power_up_unknown(dut, inputs, names, connect):
+    """Every input unknown at power-up, the reset asserted before any clock edge, then the search."""
+    checks = Checks(dut._log)
+    for signal in inputs:
+        signal.value = Logic("X")
+    await Timer(50, unit="ns")
+
+    await assert_reset(dut, checks, names)
+    await Timer(50, unit="ns")
+    start_clock(dut)
+    await search_with_loop(dut, checks, names, connect)
+    checks.finish()
