@@ -57,7 +57,7 @@ xrs7 b7 bs7 vss rppd w=4.6u l=0.5u
 xq7 col bs7 vss vss npn13G2 Nx=2
 
 * OUTPUT
-xco col rf_out cap_cmim w=14.14u l=14.14u ; Co = 300 fF, with Lf1 tunes the driver's gain peak just above 40 GHz
+xco col rf_out cap_cmim w=14.14u l=14.14u ; Co = 300 fF, with Lf1 puts the driver's own gain peak near 38 GHz
 
 * MIRROR
 * 1/16 of the array's emitters, 0.5 mA of feed gives 8.8 mA at tt. The mirror's base is fed

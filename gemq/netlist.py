@@ -89,6 +89,17 @@ def calls(subckt):
     return [instance(line) for line in subckt.body if line.startswith("x")]
 
 
+def _definition(library, call):
+    """The subcircuit that a call names, which must take as many nodes as the call gives."""
+    definition = library.get(call.model)
+    if definition is None:
+        raise ValueError(f"no subcircuit {call.model}")
+    if len(definition.ports) != len(call.nodes):
+        raise ValueError(f"{call.name} gives {len(call.nodes)} nodes to {call.model}, "
+                         f"which has {len(definition.ports)} ports")
+    return definition
+
+
 def flat_net(library, top, path, net):
     """ngspice's name of a net inside the instance path, where a port takes the name of the net outside it.
 
@@ -111,12 +122,7 @@ def flat_net(library, top, path, net):
     net = net.lower()
     for depth in range(len(levels) - 1, -1, -1):
         call = levels[depth]
-        definition = library.get(call.model)
-        if definition is None:
-            raise ValueError(f"no subcircuit {call.model}")
-        if len(definition.ports) != len(call.nodes):
-            raise ValueError(f"{call.name} gives {len(call.nodes)} nodes to {call.model}, "
-                             f"which has {len(definition.ports)} ports")
+        definition = _definition(library, call)
         if net not in definition.ports:
             return ".".join(names[:depth + 1] + [net])
         net = call.nodes[definition.ports.index(net)]
@@ -131,12 +137,7 @@ def split(library, top, nets, side):
     in the deck; inner nets keep their own names.
     """
     call = instance(top.strip().lower())
-    definition = library.get(call.model)
-    if definition is None:
-        raise ValueError(f"no subcircuit {call.model}")
-    if len(definition.ports) != len(call.nodes):
-        raise ValueError(f"{call.name} gives {len(call.nodes)} nodes to {call.model}, "
-                         f"which has {len(definition.ports)} ports")
+    definition = _definition(library, call)
     if len(definition.body) != len(calls(definition)):
         raise ValueError(f"{call.model} holds lines other than subcircuit calls")
     inside = calls(definition)

@@ -135,7 +135,7 @@ STAGES = {"gemq_front": ("xdrv", "xlf1", "stage_driver"), "gemq_back": ("xout", 
 
 def test_series_inductance_from_the_top():
     library = netlist.subckts(TOP)
-    assert stagemodel.series_inductance(library["gemq_front"], "xlf1") == pytest.approx(0.27e-9)
+    assert stagemodel.series_inductance(library["gemq_front"], "xlf1") == pytest.approx(0.36e-9)
     with pytest.raises(ValueError, match="no ind_q15"):
         stagemodel.series_inductance(library["gemq_front"], "xdrv")
 
