@@ -5,9 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it. A s
 plan added C1 to C4. The first landing, a whole amplifier on transistors, was reviewed in turn, which
 added R11 to R20. The stage model, the controller's testbench and its flow were reviewed as they
 landed, which added R21 to R25. The transmit enable, the drawn calibration blocks and the model's
-DC rise added R26 to R34. Each finding keeps its failing case, its severity, the fix taken and the test or
-run that covers it. Rows of the project's own configuration are named as in
-``signoff/gemqbandamp.toml``; "pending" means the covering part is listed in ``signoff/pending``.
+DC rise added R26 to R34. A review of the drawn amplifier and of the high-power variant's plan added
+R35 to R40. Each finding keeps its failing case, its severity, the fix taken and the test or run that
+covers it. Rows of the project's own configurations are named as in ``signoff/gemqbandamp.toml`` and,
+for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering part is listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -276,4 +278,51 @@ run that covers it. Rows of the project's own configuration are named as in
      - The comparator's schematic fault is caught by LVS in its own configuration, and the project
        configuration's circuit fault sits in the top netlist, which stays a schematic.
      - faults reference_extra_section (lvs) and stabiliser_dc_path (port_dc_in).
-
+   * - R35
+     - The calibration bench read the uncalibrated current 150 to 200 ns after the supply ramp and
+       released rst_n at 300 ns, against the datasheet's rule of 1 us. At slow_hot sample 3 it read
+       59.6% inside the start-up transient, and the search started inside it.
+     - reported spread misread
+     - Every bench that calibrates (calibration, whole, standby, toggles, burst and the trim benches)
+       releases rst_n 1 us after the supplies settle. The uncalibrated current is read over the last
+       100 ns before the release, and the change between the window's halves is printed.
+     - rows iq_uncalibrated and iq_uncal_drift (10 samples, five corners), iq_calibrated; the
+       variant's rows of the same names.
+   * - R36
+     - The extracted amplifier peaked at 43.2 GHz at tt and near 45 GHz at the fast corners, so S21
+       from 37 to 43 GHz fell to 8.8 dB at fast_hot.
+     - band off centre
+     - Lf1 0.36 nH and Lf2 0.24 nH stagger the stages, and the stabilisers are 50 and 60 ohm. The tt
+       peak is held near 41.7 GHz, because a lower one pushes the compression at slow_hot past 1 dB
+       (doc/stage_sizing.md, doc/failures.md).
+     - rows s21_peak_frequency (tt) and s21_band_min (five corners); every locked row.
+   * - R37
+     - In the lumped two-way combiner a plain isolation resistor leaves each branch port near
+       25 + j23 ohm in the odd mode: -13.6 dB return loss and 12.9 dB isolation at 40 GHz.
+     - combiner aims missed
+     - combiner2 joins the branch ports by 53 ohm of rppd in series with 74 fF of cap_cmim, which
+       resonates each 0.2 nH arm in the odd mode.
+     - combiner bench, rows combiner_loss, combiner_isolation, combiner_return_common and
+       combiner_return_branch at five corners; rows odd_loop_gain and odd_loop_encirclements on the
+       real splitter and combiner; fault isolation_no_cap.
+   * - R38
+     - With a full gemq_front as pre-driver the variant's PAE at 10.5 dBm output is about 13.1%.
+     - PAE aim at risk
+     - The pre-driver is a gemq_front on pre_feed, 16 units of the bias unit, half the driver's feed
+       (about 4.4 mA), since it only delivers about 0 dBm.
+     - rows pae_10p5dbm (tt) and compression_10p5dbm (tt), compression_8dbm (tt, slow_hot, fast_hot).
+   * - R39
+     - Separate enables for the branches leave the pre-driver unbiased with branch a off, or burn
+       branch b's 27 mW with no drive.
+     - mode fault
+     - One bias_on from cal_pair serves both branches and the pre-driver, whose feed hangs on branch
+       a's vbp. One branch alone is a later mode.
+     - rows standby_current and bias_turn_on of the variant; pair_logic_bench (test pair_bias_enable).
+   * - R40
+     - Every transistor run of the variant carries two calibration chains and a third stage, and the
+       two-stage amplifier's rows repeated on it would take CI to about an hour.
+     - CI budget
+     - S-parameter and combiner rows at five corners; drive rows at tt, slow_hot and fast_hot;
+       calibration on three samples at tt, slow_hot and fast_cold; whole at tt and fast_hot; KLU for
+       the variant's runs.
+     - the clean-clone .ci/run and the time of each bench, in the README.

@@ -258,3 +258,54 @@ The stages are now staggered (Lf1 0.36 nH, Lf2 0.24 nH), and the stabilisers are
 and 60 ohm at mid, which lifts S21 by about 0.3 dB at slow_hot. The peak is at 41.7 GHz at tt, S21
 from 37 to 43 GHz is at least 9.8 dB at every corner, and the compression at slow_hot is 0.94 dB.
 A stabiliser of 50 ohm at mid as well left the output side's mu at 1.02 near 39 GHz at fast_hot.
+
+## The extracted kit buffer made Icarus step back in time
+With the controller's input and output cells taken from the kit buffer's drawn layout instead of its
+schematic, the calibration bench at slow_hot reported a time reversal in Icarus in 8 of 10 runs, and
+such a report voids the run. d_cosim runs the controller at each input event before ngspice has
+accepted the step, and ngspice then rejected that step: at the clock's first edge, which met the end
+of the supply ramp at 100 ns, and at the last decision. More Newton iterations (itl4) and 5 fF on
+the bridge inputs did not help. Three changes made all 50 calibration runs of the two-stage amplifier
+and all 10 of the variant run clean:
+
+- the input bridge passes each input 200 ps after its crossing, once the buffer's edge is over,
+- tx_en rises 20 ns after the supplies settle instead of ramping with them (the variant's run at
+  fast_cold stepped back at its crossing at 51 ns),
+- the clock starts 300 ns before the release, after the bias has started (with the clock from 150 ns
+  every tt run stepped back at its first edge, inside the start-up transient).
+
+## The settled wait before the reset release
+Following the datasheet's reset rule adds 0.8 us to every calibration transient. At ngspice's
+default step limit (0.2 ns, the print step) that cost 34 s a run at tt. A 1 ns limit gives the same
+figures to five digits, because every clock and code edge is a breakpoint, and the run takes no
+longer than the early release did.
+
+## The variant's S21 at slow_hot with a half-fed pre-driver
+The first pre-driver was a gemq_front on 16 feed units, half the driver's current, to save 5 mW
+at 10.5 dBm output. Its gm margin left the variant at 12.6 dB at slow_hot against the 15 dB aim
+(16.1 dB at tt). With 24 units the PAE at 10.5 dBm output was 13.4% and with 32 units 13.1%, and
+S21 at slow_hot rose to 14.9 dB with 32. The pre-driver now runs on 32 units.
+
+## The pre-driver compressed when tuned like the driver
+With the driver's own network (Lf 0.36 nH, peak near 38 GHz) the pre-driver compressed by 0.33 to
+0.37 dB of its own at 10.5 dBm output, and the variant by 1.03 to 1.07 dB. The rise of Cpi under
+drive pulls a stage tuned below 40 GHz further away; in the two-stage amplifier the output stage,
+tuned high, makes up for its driver. The pre-driver has its own network around the same drawn
+cell, with Lf of 0.3 nH.
+
+## The variant's compression at 8 dBm output at slow_hot
+At slow_hot the variant compresses by 1.19 dB at 8 dBm output against the 1 dB aim. Each branch
+gives 0.85 dB of its own there, since the two-stage amplifier already reads 0.94 dB at 6 dBm
+output at that corner, and the pre-driver adds about 0.5 dB while it delivers about 0 dBm. Each
+attempt below ran the drive sweep at slow_hot with the calibrated codes.
+
+- **Attempt 1, the pre-driver on the driver's network.** Lf 0.36 nH with 32 feed units: the
+  pre-driver compressed 0.33 dB of its own at 10.5 dBm output at tt, and the variant 1.03 dB there.
+- **Attempt 2, the pre-driver tuned above 40 GHz.** Lf 0.3 nH: 1.19 dB at slow_hot, with the
+  pre-driver at 0.55 dB of its own; 0.97 dB at 10.5 dBm output at tt.
+- **Attempt 3, tuned further up.** Lf 0.27 nH gave 1.17 dB and 0.24 nH 1.14 dB at slow_hot, with the
+  pre-driver still near 0.5 dB, and 0.24 nH left S11 at -8.1 dB at fast_cold against the -10 dB aim.
+
+The tuning moved the pre-driver's own compression little. More current than its 32 feed units was
+not tried, because the PAE at 10.5 dBm output at tt is 13.1% with them against the 13% aim. The row
+stays open in signoff/pending with the design of attempt 2.
