@@ -12,7 +12,9 @@ EMF = rf.source_emf(-15)
 # near 2.12 us. Each tone burst lasts 32 cycles and is read over its last 16,
 # after the ring of the matching network (about 120 ps) has died away. A burst costs about as
 # many time points as 3 us of the bias settling, so they are spaced 10 ns apart where the gain
-# crossed into its band on the first runs (20 to 40 ns) and sparsely elsewhere.
+# crossed into its band on the first runs (20 to 40 ns) and sparsely elsewhere. The step limit's
+# corners are 2.5 ps apart: against corners 0.1 ps apart the bursts read 0.12 dB lower, every one
+# alike, with the same turn-on and turn-off times, in half the run time.
 RESET = 1.1e-6
 TX_LOW = 2.3e-6
 TX_ON = 2.8e-6
@@ -32,7 +34,7 @@ def bursts(starts):
     for k, start in enumerate(starts):
         lines += [f"vrf{k}_on {node} rf{k}_a sin(0 {EMF:.6g} {F0:g} {start:.6g})",
                   f"vrf{k}_off rf{k}_a rf{k}_b sin(0 {-EMF:.6g} {F0:g} {start + BURST:.6g})",
-                  f"vtick{k} tick{k} 0 pulse(0 1 {start:.6g} 2.4p 2.4p 0.1p 5p {round(BURST / 5e-12)})",
+                  f"vtick{k} tick{k} 0 pulse(0 1 {start:.6g} 2.5p 2.5p 0 5p {round(BURST / 5e-12)})",
                   f"rtick{k} tick{k} 0 1k"]
         node = f"rf{k}_b"
     lines.append(f"vrf_end {node} 0 0")

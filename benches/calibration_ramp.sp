@@ -3,7 +3,7 @@ calibration_ramp: calibration after a 100 us supply ramp, with rst_n released 1 
 
 .param tramp=100u
 .param trst={tramp+1u}
-.param tclk={trst-3u}
+.param tclk={trst-300n}
 .param tend={trst+1.2u}
 
 * SUPPLIES AND REFERENCE CURRENT, ramped together
@@ -15,8 +15,8 @@ rleak iref_source 0 100meg
 vipin iref_source iref 0
 
 * CLOCK AND RESET, 50 ohm and 50 ps edges
-* The clock starts 3 us ahead of the release to keep the run short. The code cells stay at
-* 00000 until its first edge, because d_cosim has no event before it, and then hold 10000.
+* The clock starts 300 ns ahead of the release, once the bias has started, as in the other
+* calibration benches.
 vclk clk_source 0 pulse(0 {vdd} {tclk} 50p 50p 9.95n 20n)
 rclk clk_source clk_pin 50
 vrst rst_source 0 pwl(0 0 {trst} 0 {trst+50p} {vdd})
@@ -31,9 +31,9 @@ rsource rf_in 0 50
 rload rf_out 0 50
 
 * STEP LIMIT
-* A corner every 0.2 ns from the clock's start gives the search the calibration bench's steps,
-* while the ramp runs at up to 10 ns.
-vtick tick 0 pulse(0 1 {tclk} 0.2n 0.2n 0.2n 0.8n)
+* A corner every 1 ns from the clock's start gives the search the calibration bench's 1 ns step
+* limit, while the ramp runs at up to 10 ns.
+vtick tick 0 pulse(0 1 {tclk} 1n 1n 0 2n)
 rtick tick 0 1k
 .tran 0.2n {tend} 0 10n
 
