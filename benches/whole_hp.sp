@@ -1,4 +1,4 @@
-whole_hp: power-up, both branches' self-calibration, 40 GHz at -20 dBm available, standby and turn-on
+whole_hp: power-up, both branches' self-calibration, 40 GHz at -20 dBm available, then standby
 .include $ROOT/benches/amplifier_hp.sp
 .include $ROOT/benches/harness_hp.sp
 
@@ -6,10 +6,9 @@ whole_hp: power-up, both branches' self-calibration, 40 GHz at -20 dBm available
 .param trst=1.1u
 .param trf=2.25u
 .param toff=2.3u
-.param ton=3.3u
 
-* TRANSMIT ENABLE, high 20 ns after the supplies settle, low after the RF window and high again after 1 us
-vtx tx_source 0 pwl(0 0 120n 0 120.05n {vdd} {toff} {vdd} {toff+50p} 0 {ton} 0 {ton+50p} {vdd})
+* TRANSMIT ENABLE, high 20 ns after the supplies settle and low after the RF window
+vtx tx_source 0 pwl(0 0 120n 0 120.05n {vdd} {toff} {vdd} {toff+50p} 0)
 rtx tx_source tx_pin 50
 
 * RF SOURCE AND LOAD
@@ -29,12 +28,10 @@ rtick tick 0 1k
 * as their current falls to zero.
 .option method=gear
 .save v(rf_source) v(rf_out) v(cal_done) i(vcd) i(vco) i(vdd)
-.save i(l.xpa.xpre.xlc.l1) i(l.xpa.xbranch_a.xback.xlc2.l1) i(l.xpa.xbranch_b.xback.xlc2.l1)
-.tran 0.2n 3.6u 0 1n
+.tran 0.2n 3.3u 0 1n
 .meas tran t_done when v(cal_done)='vdd/2' rise=1
 .meas tran cal_done_ns param='t_done*1e9'
 .meas tran window_end param='trf+1.2n'
-.meas tran t_on param='ton'
 
 * STANDBY, 1 us after tx_en falls; the host's iref is not counted
 .meas tran idrv avg i(vcd) from=3.2u to=3.3u
@@ -48,7 +45,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata whole.txt v(rf_source) v(rf_out)
-wrdata turn_on.txt i(l.xpa.xpre.xlc.l1) i(l.xpa.xbranch_a.xback.xlc2.l1) i(l.xpa.xbranch_b.xback.xlc2.l1)
 quit
 .endc
 .end

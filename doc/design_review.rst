@@ -317,7 +317,8 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
      - mode fault
      - One bias_on from cal_pair serves both branches and the pre-driver, whose feed hangs on branch
        a's vbp. One branch alone is a later mode.
-     - rows standby_current and bias_turn_on of the variant; pair_logic_bench (test pair_bias_enable).
+     - row standby_current of the variant; pair_logic_bench (test pair_bias_enable); the variant's
+       turn-on row is pending.
    * - R40
      - Every transistor run of the variant carries two calibration chains and a third stage, and the
        two-stage amplifier's rows repeated on it would take CI to about an hour.

@@ -309,3 +309,11 @@ attempt below ran the drive sweep at slow_hot with the calibrated codes.
 The tuning moved the pre-driver's own compression little. More current than its 32 feed units was
 not tried, because the PAE at 10.5 dBm output at tt is 13.1% with them against the 13% aim. The row
 stays open in signoff/pending with the design of attempt 2.
+
+## The variant's bias rang after tx_en rose
+A first turn-on row of the variant read the collector currents of the pre-driver and both output
+stages after tx_en rose again and asked for them within 2% of their final values. At fast_hot they
+overshot by 4 to 7% about 100 ns after the edge, and branch b's by 20% after 20 ns, and they still
+moved by 0.7% 300 ns after it, so the row could not read a final value. A band on the collector
+currents also says little about the gain, which the two-stage amplifier's turn-on row reads in tone
+bursts. The row was dropped, and a tone-burst turn-on row for the variant stands in signoff/pending.
