@@ -308,8 +308,10 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
    * - R38
      - With a full gemq_front as pre-driver the variant's PAE at 10.5 dBm output is about 13.1%.
      - PAE aim at risk
-     - The pre-driver is a gemq_front on pre_feed, 16 units of the bias unit, half the driver's feed
-       (about 4.4 mA), since it only delivers about 0 dBm.
+     - A half-fed pre-driver left S21 at 12.6 dB at slow_hot, so the pre-driver is the driver's drawn
+       cell on the full feed (32 units of pre_feed) with a network of its own tuned above 40 GHz. PAE
+       at 10.5 dBm output is 13.1% at tt; compression at 8 dBm at slow_hot is 1.19 dB, pending
+       (doc/failures.md).
      - rows pae_10p5dbm (tt) and compression_10p5dbm (tt), compression_8dbm (tt, slow_hot, fast_hot).
    * - R39
      - Separate enables for the branches leave the pre-driver unbiased with branch a off, or burn
@@ -325,5 +327,5 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
      - CI budget
      - S-parameter and combiner rows at five corners; drive rows at tt, slow_hot and fast_hot;
        calibration on three samples at tt, slow_hot and fast_cold; whole at tt and fast_hot; KLU for
-       the variant's runs.
+       the variant's runs; coarser step-limit corners in the burst, toggles and slow-ramp benches.
      - the clean-clone .ci/run and the time of each bench, in the README.
