@@ -9,6 +9,10 @@ collector current, sensed across Rs in the vcc_out feed, at 250 times the refere
 calibrated, tx_en turns the bias of both stages off and on for burst operation, in about 40 ns at
 worst and with under 4 uA drawn in standby, while the code holds.
 
+A second top, the high-power variant gemq_pa_hp, puts a pre-driver before two such amplifiers and
+joins them in an on-chip two-way combiner, with one calibration search for each branch. Its rows are
+aims of the project's own; the specification's limits bind the two-stage amplifier.
+
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating conditions, rules of
 use, electrical characteristics over the corners and the main curves.
 
@@ -38,6 +42,189 @@ rf_in -||-+--[ nerf_driver ]----+-mid--+--[ nerf_output ]----+-||- rf_out
 | gemq_pa | design/gemq_pa.sp | top: blocks, inductors, DC blocks, stabilisers, choke dampers, supply bypass |
 | cal_sar | rtl/cal_sar.sv | SAR search after reset, then hold; passes tx_en to the bias as bias_on once done; d_cosim under Icarus in the benches |
 | nerf_stage | model/nerf_stage.va | Verilog-A model of one stage for OpenVAF, fitted at each corner by the bench model |
+
+## Results
+
+Figures from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit
+83eeba5, at the five corners of the specification. signoff's own table marks every row as run on
+the configured netlists: the two NeRF stages, bias_ref, cal_dac and iq_comparator from their
+capacitance-only extraction, the inductor model as a model file, the top from its netlist, and the
+kit's sg13g2_buf_1, which the benches put between the controller and the analog pins, from the
+kit's netlist with its parasitic capacitance; the controller runs in d_cosim. The calibration rows
+hold for 10 mismatch samples at each corner. gemqbandamp and the five drawn blocks' own
+configurations ended in SIGNOFF PASS, with every row met and every planted fault caught; the
+high-power variant's configuration ended in SIGNOFF OPEN, with one aim on the pending list (see
+High-power variant). Only the rows marked "model" come from the Verilog-A model.
+
+| Figure | Limit | tt | Worst, corner | Status |
+|---|---|---|---|---|
+| S21 at 40 GHz | at least 8 dB | 12.9 dB | 11.2 dB, slow_hot | met, extracted |
+| S11 at 40 GHz | at most -6 dB | -13.0 dB | -8.7 dB, slow_hot | met, extracted |
+| least mu, 1 to 100 GHz | above 1 | 1.12 | 1.10, fast_cold | met, extracted |
+| least mu of the driver side of mid | above 1 | 1.07 | 1.04, fast_cold | met, extracted |
+| least mu of the output side of mid | above 1 | 1.05 | 1.04, fast_cold | met, extracted |
+| frequency of the largest S21 | 39 to 42 GHz, tt | 41.7 GHz | | met, extracted |
+| least S21 from 37 to 43 GHz | at least 9 dB | 11.0 dB | 9.8 dB, slow_hot | met, extracted |
+| gain compression at 6 dBm output | at most 1 dB | 0.45 dB | 0.94 dB, slow_hot | met, extracted |
+| PAE at 6 dBm output | at least 10% | 11.5% | 10.6%, fast_hot | met, extracted |
+| output collector peak at the largest drive | reported | 1.82 V | 2.00 V, fast_cold | reported |
+| least output unit base current at the largest drive | positive | 15.9 uA | 7.1 uA, fast_cold | met, extracted |
+| bias settling after a 10 ns or 100 us supply ramp | at most 1 us | 0.38 us | 0.51 us, slow_cold, 10 ns | met, extracted |
+| quiescent current after calibration | within 8% | | 4.69%, tt sample 8 | met on 50 samples, extracted |
+| quiescent current before calibration, settled | reported | | 33.1%, fast_hot sample 3 | reported on 50 samples |
+| drift of that current over its 100 ns window | at most 0.5% | | 0.024%, fast_hot sample 6 | met on 50 samples, extracted |
+| quiescent current after a 100 us ramp, rst_n 1 us after it | within 8% | 1.36% | | met, tt only, extracted |
+| quiescent DC power | at most 48 mW | 27.3 mW | | met, extracted |
+| whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.8 dB | 11.1 dB, slow_hot | met, extracted |
+| driver y21 magnitude over its critical transconductance | at least 1 | 2.89 | 2.43, slow_hot | met, extracted |
+| output stage y21 magnitude over its critical transconductance | at least 1 | 4.39 | 3.50, slow_hot | met, extracted |
+| comparator trip above 250 times iref | -2.7 to 4.3% | | -1.24 to 2.91%, 50 samples | met, extracted |
+| standby current with tx_en low | at most 10 uA | 0.67 uA | 3.56 uA, fast_hot | met, extracted |
+| turn-on time to 1 dB of the final gain | at most 100 ns | 30.8 ns | 40.8 ns, slow_cold | met, extracted |
+| turn-off time to 20 dB below the on gain | at most 20 ns | 2.8 ns | 4.8 ns, slow_hot | met, extracted |
+| gain after ten tx_en toggles | within 0.1 dB | 0.0008 dB | 0.012 dB, fast_hot | met, extracted |
+| held code over the toggles | unchanged | 0 | 0 | met, extracted |
+| S21 at 40 GHz, model against transistors | within 1 dB | 0.08 dB | 0.29 dB, slow_hot | met, model |
+| PAE at OP1dB, model against transistors | within 1 point | 0.14 | 0.66, fast_hot | met, model |
+| OP1dB at 40 GHz | at least 8 dBm, stretch | 8.23 dBm | 5.73 dBm, slow_hot | missed at the slow corners, model |
+| PAE at OP1dB | at least 15%, stretch | 17.2% | 10.9%, slow_hot | missed at the slow corners, model |
+| failed checks of the controller's testbench | 0 | 0 | | met, RTL |
+| unknown outputs after reset | 0 | 0 | | met, RTL |
+| violations of the routed controller | 0 | 0 | | met, routed |
+| worst slack, slow and fast Liberty corners | at least 0 | | 0.350 ns, 0.117 ns | met, routed |
+
+The band rows are the project's own: the largest S21 of the cascade, sampled every 0.5 GHz and
+interpolated, lies at 41.7 GHz at tt, and S21 stays at or above 9.8 dB from 37 to 43 GHz at every
+corner (slow_hot). The uncalibrated current is read over the 100 ns before rst_n rises, 1 us after
+the supplies settle as the datasheet's reset rule asks, so its spread is that of the mirror and the
+array alone.
+
+The five drawn blocks' own rows, from the same run:
+
+| Configuration | Row | Limit | Range over its corners |
+|---|---|---|---|
+| bias_ref | reference leg over pin current | within 1.5% | -0.46 to 0.29%, 30 samples |
+| cal_dac | worst differential nonlinearity | at most 0.5 LSB | 0.05 to 0.12 LSB, 30 samples |
+| iq_comparator | trip above 250 times iref | -2.7 to 4.3% | -1.04 to 3.08%, 30 samples |
+| nerf_driver | array over mirror current | 17.0 to 19.4 | 17.65 to 18.44 |
+| nerf_output | array over mirror current | a band at each corner | 20.40 (tt), 19.15 (slow_hot), 21.43 (fast_cold) |
+
+The calibration target is 250 times the current that enters iref, 12.5 mA, since the output stage
+grew to ten units for compression at the slow corners. The driver and output stage compress by
+0.33 dB and 0.64 dB of their own at slow_hot. The load-mismatch sweep (doc/ruggedness.md, extracted
+stages) and the crossings of the specification's ranges (doc/crossings.md) are recorded outside CI,
+from earlier commits that each record names, and were not rerun with the calibration blocks drawn,
+the transmit enable in place or the band moved to 40 GHz.
+
+Planted faults, each a patch applied to a copy, from the same run:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/output_cf_size.patch | output stage's Cf drawn at the size of Ci | s21_40ghz at four corners (2.72 dB at slow_hot); fast_cold reads 8.50 dB |
+| tests/faults/stabiliser_dc_path.patch | input stabiliser tied to rf_in, outside the DC block | port_dc_in, every corner |
+| tests/faults/early_decision.patch | each bit decided one clock early | logic_bench (135 failed checks) |
+| tests/faults/isolation_no_cap.patch | the combiner's isolation rppd without its series MIM | combiner_isolation of the variant, every corner (11.4 to 13.4 dB) |
+| tests/faults/collector_via.patch | no Via1 under the collector stacks, every collector open | LVS of nerf_driver and nerf_output |
+| tests/faults/dac_unit_gate.patch | one unit of bit 3 on bit 2's gate line | LVS of cal_dac |
+| tests/faults/reference_extra_section.patch | a tenth Rr section in the comparator's schematic | LVS of iq_comparator |
+
+## Commands
+
+Set up and run the main job, the whole-circuit bench at the typical corner:
+
+    make main
+
+Build everything, run `signoff run` on each configuration in signoff/, and run the tests:
+
+    make check
+
+Run the high-power variant's whole-circuit bench at the typical corner:
+
+    make main-hp
+
+## High-power variant
+
+gemq_pa_hp (design/gemq_pa_hp.sp) is a second top for more output power at the same supply. A
+pre-driver feeds a two-way splitter, each way drives one branch, and a two-way combiner joins the
+branches at rf_out. Each branch is the two-stage amplifier's RF path and bias, gemq_front then
+gemq_back with its own gemq_bias, unchanged, so each branch keeps its own reference pin,
+comparator and DAC and is calibrated to 250 times its own iref. cal_pair (rtl/cal_pair.sv) runs one
+cal_sar for each branch on one clock and reset, raises cal_done when both are done and drives one
+bias_on, tx_en or not both done, for both branches and the pre-driver.
+
+```
+                                   +--[ gemq_front ]--[ gemq_back ]--+  branch a
+rf_in --[ pre-driver ]--< splitter |   gemq_bias a (iref_a, cmp_a)   | combiner >-- rf_out
+         nerf_driver               +--[ gemq_front ]--[ gemq_back ]--+  branch b
+         pre_feed on vbp of a          gemq_bias b (iref_b, cmp_b)
+```
+
+| Block | File | Function |
+|---|---|---|
+| gemq_pa_hp | design/gemq_pa_hp.sp | top: pre-driver, splitter, two gemq_branch macros, combiner, supply bypass |
+| gemq_pre | design/gemq_pa_hp.sp | the drawn nerf_driver with a network of its own (Lf 0.3 nH, a 0.05 nH input inductor, the driver's stabilisers), fed by pre_feed |
+| pre_feed | design/pre_feed.sp | 32 PMOS feed units on branch a's vbp, grounded in standby, schematic |
+| combiner2 | design/combiner2.sp | the combiner's shunt MIM at the common node and its isolation element (53 ohm rppd in series with 74 fF), schematic |
+| gemq_combiner | design/gemq_pa_hp.sp | combiner2 with a 0.2 nH arm from each branch to the common node; reversed, the splitter |
+| cal_pair | rtl/cal_pair.sv | two cal_sar searches, one cal_done and one bias_on |
+
+The ports are those of gemq_pa but for iref_a and iref_b (50 uA each), code_a and code_b, cmp_a
+and cmp_b. vcc_drv feeds all three drivers and vcc_out both output stages, each through its own Rs.
+One enable serves the whole variant, since the pre-driver's feed hangs on branch a's vbp; running
+one branch alone is a mode that is not built.
+
+The arms of the combiner are Q 15 inductors outside combiner2, as Lf sits outside the drawn
+stages. In the even mode each arm and half the common shunt form a 100-to-50 ohm L-section; in the
+odd mode the common node is a virtual ground, and the isolation element's capacitor resonates each
+arm so that each branch port sees about 50 ohm. The pre-driver uses the driver's drawn cell with all
+32 feed units: on half the feed the variant's S21 fell to 12.6 dB at slow_hot. Its own Lf puts its
+peak above 40 GHz, where the rise of Cpi under drive tunes it in.
+
+The variant's rows are the project's own, in signoff/gemqbandamp_hp.toml, and the specification's
+locked rows still bind gemq_pa alone. Each transistor run of the variant carries two calibration
+chains and a third stage, so its S-parameter and combiner rows run at the five corners, its drive
+rows at tt, slow_hot and fast_hot, its calibration on three mismatch samples at tt, slow_hot and
+fast_cold, and its whole-circuit bench at tt and fast_hot. Its runs use ngspice's KLU solver,
+which halves them.
+
+Figures from `signoff run signoff/gemqbandamp_hp.toml` in the same clean-clone run of commit
+83eeba5. The drawn cells are simulated from their extraction, while pre_feed and combiner2 are not
+drawn yet and run as schematics with estimated wire loads, so signoff marks every transistor row
+"on the schematic". Both branches are calibrated by cal_pair in d_cosim before each RF figure is
+read. The configuration ended in SIGNOFF OPEN: every row is met but compression at 8 dBm at
+slow_hot, which stands in signoff/pending.
+
+| Figure | Aim | tt | Worst, corner | Status |
+|---|---|---|---|---|
+| S21 at 40 GHz | at least 15 dB | 18.0 dB | 15.0 dB, slow_hot | met, schematic |
+| S11 at 40 GHz | at most -10 dB | -13.0 dB | -12.1 dB, fast_cold | met, schematic |
+| least mu, 1 to 100 GHz | above 1 | 1.05 | 1.04, slow_hot | met, schematic |
+| odd-mode loop gain at phase zero, splitter and combiner branch nodes | below 1, no encirclement | 0.58 | 0.60, fast_cold | met, schematic |
+| loop gain between the pre-driver and the splitter | below 1, no encirclement | 0.44 | 0.46, slow_cold | met, schematic |
+| gain compression at 8 dBm output | at most 1 dB, tt, slow_hot, fast_hot | 0.49 dB | 1.19 dB, slow_hot | pending, schematic |
+| gain compression at 10.5 dBm output | at most 1 dB, tt | 0.99 dB | | met, schematic |
+| PAE at 10.5 dBm output | at least 13%, tt | 13.1% | | met, schematic |
+| output collector peak at the largest drive | reported | 1.88 V | 2.03 V, fast_hot | reported |
+| least output unit base current at the largest drive | positive | 10.1 uA | 7.8 uA, fast_hot | met, schematic |
+| each branch's quiescent current after calibration | within 8% | | 3.53%, slow_hot sample 3 | met on 9 samples, schematic |
+| each branch's quiescent current before calibration, settled | reported | | 34.1%, fast_cold sample 3 | reported on 9 samples |
+| drift of that current over its 100 ns window | at most 0.5% | | 0.017%, slow_hot sample 3 | met on 9 samples, schematic |
+| quiescent DC power | at most 75 mW, tt | 65.7 mW | | met, schematic |
+| whole variant, 40 GHz gain after power-up and calibration of both branches | at least 15 dB, tt | 17.7 dB | | met, schematic |
+| standby current with tx_en low | at most 20 uA | 0.90 uA | 7.0 uA, fast_hot | met, schematic |
+| combiner2 alone: loss at 40 GHz | at most 0.4 dB | 0.29 dB | 0.31 dB, slow_hot | met, schematic |
+| combiner2 alone: odd-mode rejection | at least 15 dB | 32.4 dB | 29.1 dB, slow_cold | met, schematic |
+| combiner2 alone: return loss of the common port | at most -15 dB | -30.4 dB | -23.0 dB, slow_hot | met, schematic |
+| combiner2 alone: worse return loss of the branch ports | at most -15 dB | -31.1 dB | -22.0 dB, fast_hot | met, schematic |
+| failed checks of cal_pair's testbench | 0 | 0 | | met, RTL |
+| unknown outputs of cal_pair after reset | 0 | 0 | | met, RTL |
+
+At slow_hot the pre-driver compresses about 0.5 dB of its own at 8 dBm output, and three recorded
+attempts on its network (doc/failures.md) brought the variant's compression there to 1.14 dB at
+best, against the 1 dB aim, and that one left S11 at -8.1 dB at fast_cold. The variant's turn-on time read in tone bursts, cal_pair's
+routed flow and the layouts of pre_feed and combiner2 are not built yet and stand in
+signoff/pending. The combiner rows simulate combiner2 with its arms, each port in 50 ohm, with the
+kit's MIM and rppd corners; the combiner has no supply, so vdd plays no part in them.
 
 ## Layout
 
@@ -115,7 +302,7 @@ that corner's Liberty loaded, the 5% early and late derate, and the flow's own O
 | slack_slow_ns | worst setup, recovery, hold or removal slack at the slow corner | at least 0 | 0.350 ns |
 | slack_fast_ns | the same at the fast corner | at least 0 | 0.117 ns |
 
-The values come from the clean-clone sign-off run of the Results below, where the flow took 160 s on
+The values come from the clean-clone sign-off run of the Results above, where the flow took 310 s on
 two threads from an empty build folder, beside the other benches. Both corners are timed with the flow's one nominal RC
 extraction, not with a maximum-RC and a minimum-RC one.
 
@@ -125,80 +312,6 @@ extraction, not with a maximum-RC and a minimum-RC one.
 | cmp, rst_n | 0 to 4 ns after the mean clock arrival at the registers, asynchronous, each into a two-stage synchroniser |
 | code, cal_done | 0 to 4 ns before the mean clock arrival, 10 fF load |
 | tx_en, bias_on | the same budgets; the path between them is one gate with no register |
-
-## Results
-
-Figures from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit
-30995ab, at the five corners of the specification. The two NeRF stages, bias_ref, cal_dac and
-iq_comparator are simulated from their capacitance-only extraction; the inductor model and the top
-are simulated from their netlists, and the controller runs in d_cosim. The calibration rows hold
-for 10 mismatch samples at each corner. All six configurations ended in SIGNOFF PASS: gemqbandamp
-with every row met and its three planted faults caught, and the five drawn blocks' own
-configurations with DRC clean, LVS matched, their rows met and the planted faults of cal_dac,
-iq_comparator and the stages caught. The whole of .ci/run took 29 minutes 47 seconds. Only the rows
-marked "model" come from the Verilog-A model.
-
-| Figure | Limit | tt | Worst, corner | Status |
-|---|---|---|---|---|
-| S21 at 40 GHz | at least 8 dB | 12.2 dB | 11.1 dB, fast_hot | met, extracted |
-| S11 at 40 GHz | at most -6 dB | -13.5 dB | -11.2 dB, fast_cold | met, extracted |
-| least mu, 1 to 100 GHz | above 1 | 1.10 | 1.09, fast_cold | met, extracted |
-| least mu of the driver side of mid | above 1 | 1.08 | 1.07, fast_cold | met, extracted |
-| least mu of the output side of mid | above 1 | 1.05 | 1.04, fast_cold | met, extracted |
-| gain compression at 6 dBm output | at most 1 dB | 0.39 dB | 0.88 dB, slow_hot | met, extracted |
-| PAE at 6 dBm output | at least 10% | 11.5% | 10.4%, fast_hot | met, extracted |
-| output collector peak at the largest drive | reported | 1.81 V | 1.98 V, fast_cold | reported |
-| least output unit base current at the largest drive | positive | 17.0 uA | 5.6 uA, fast_cold | met, extracted |
-| bias settling after a 10 ns or 100 us supply ramp | at most 1 us | 0.38 us | 0.51 us, slow_cold, 10 ns | met |
-| quiescent current after calibration | within 8% | | 3.85%, slow_hot sample 4 | met on 50 samples |
-| quiescent current before calibration | reported | | 59.6%, slow_hot sample 3 | reported, read in a transient |
-| quiescent current after a 100 us ramp, rst_n 1 us after it | within 8% | 1.4% | | met, tt only |
-| quiescent DC power | at most 48 mW | 27.3 mW | | met |
-| whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.1 dB | 11.1 dB, fast_hot | met, extracted |
-| driver y21 magnitude over its critical transconductance | at least 1 | 2.89 | 2.43, slow_hot | met, extracted |
-| output stage y21 magnitude over its critical transconductance | at least 1 | 4.39 | 3.50, slow_hot | met, extracted |
-| comparator trip above 250 times iref | -2.7 to 4.3% | | -1.24 to 2.91%, 50 samples | met, extracted |
-| standby current with tx_en low | at most 10 uA | 0.66 uA | 3.55 uA, fast_hot | met, extracted |
-| turn-on time to 1 dB of the final gain | at most 100 ns | 30.8 ns | 40.8 ns, slow_cold | met, extracted |
-| turn-off time to 20 dB below the on gain | at most 20 ns | 2.8 ns | 4.8 ns, slow_hot | met, extracted |
-| gain after ten tx_en toggles | within 0.1 dB | 0.0004 dB | 0.0099 dB, fast_hot | met, extracted |
-| held code over the toggles | unchanged | 0 | 0 | met, extracted |
-| S21 at 40 GHz, model against transistors | within 1 dB | 0.08 dB | 0.27 dB, slow_hot | met, model |
-| PAE at OP1dB, model against transistors | within 1 point | 0.01 | 0.58, slow_cold | met, model |
-| OP1dB at 40 GHz | at least 8 dBm, stretch | 8.36 dBm | 5.97 dBm, slow_hot | missed at the slow corners, model |
-| PAE at OP1dB | at least 15%, stretch | 17.3% | 11.5%, slow_hot | missed at the slow corners, model |
-| failed checks of the controller's testbench | 0 | 0 | | met, RTL |
-| unknown outputs after reset | 0 | 0 | | met, RTL |
-| violations of the routed controller | 0 | 0 | | met, routed |
-| worst slack, slow and fast Liberty corners | at least 0 | | 0.350 ns, 0.117 ns | met, routed |
-
-The five drawn blocks' own rows, from the same run:
-
-| Configuration | Row | Limit | Range over its corners |
-|---|---|---|---|
-| bias_ref | reference leg over pin current | within 1.5% | -0.46 to 0.29%, 30 samples |
-| cal_dac | worst differential nonlinearity | at most 0.5 LSB | 0.05 to 0.12 LSB, 30 samples |
-| iq_comparator | trip above 250 times iref | -2.7 to 4.3% | -1.04 to 3.08%, 30 samples |
-| nerf_driver | array over mirror current | 17.0 to 19.4 | 17.65 to 18.44 |
-| nerf_output | array over mirror current | a band at each corner | 20.40 (tt), 19.15 (slow_hot), 21.43 (fast_cold) |
-
-The calibration target is 250 times the current that enters iref, 12.5 mA, since the output stage
-grew to ten units for compression at the slow corners. The driver and output stage compress by
-0.34 dB and 0.66 dB of their own at slow_hot. The load-mismatch sweep (doc/ruggedness.md, extracted
-stages) and the crossings of the specification's ranges (doc/crossings.md) are recorded outside CI,
-from earlier commits that each record names, and were not rerun with the calibration blocks drawn or
-the transmit enable in place.
-
-Planted faults, each a patch applied to a copy:
-
-| Patch | Slip | Caught by |
-|---|---|---|
-| tests/faults/output_cf_size.patch | output stage's Cf drawn at the size of Ci | s21_40ghz, every corner |
-| tests/faults/stabiliser_dc_path.patch | input stabiliser tied to rf_in, outside the DC block | port_dc_in, every corner |
-| tests/faults/early_decision.patch | each bit decided one clock early | logic_bench |
-| tests/faults/collector_via.patch | no Via1 under the collector stacks, every collector open | LVS of nerf_driver and nerf_output |
-| tests/faults/dac_unit_gate.patch | one unit of bit 3 on bit 2's gate line | LVS of cal_dac |
-| tests/faults/reference_extra_section.patch | a tenth Rr section in the comparator's schematic | LVS of iq_comparator |
 
 ## Stage model
 
@@ -219,8 +332,9 @@ model netlist are in gemq/stagemodel.py, with tests in tests/test_stagemodel.py.
 the fitted parameters and the agreement at each corner.
 
 The planted fault tests/faults/output_cf_size.patch draws the output stage's Cf at the size of its
-Ci. The fault entry rebuilds the layout, and s21_40ghz catches it at every corner (3.8 to 7.97 dB
-against at least 8). In a trial run at tt the same patch moved the model's OP1dB from 8.35 to
+Ci. The fault entry rebuilds the layout, and s21_40ghz catches it at four corners (down to 2.72 dB
+at slow_hot against at least 8); at fast_cold, since the band was moved down to 40 GHz, it reads
+8.50 dB. In a trial run at tt the same patch moved the model's OP1dB from 8.35 to
 3.75 dBm, while the model still followed the transistors' S21 within 0.2 dB.
 
 ## Controller testbench
@@ -241,9 +355,22 @@ goes on after a failure. The two reset tests each start from power-up in a simul
 | reset_with_running_clock | the same with the clock running and rst_n, cmp and tx_en unknown before the reset |
 | bias_enable | bias_on high through reset and the search while tx_en moves at seeded random times (and the search still finds its code), then equal to tx_en within the time step of each of 200 toggles with the code and cal_done held, and high again once rst_n falls |
 
+The same bench runs rtl/cal_pair.sv, the high-power variant's controller, with one loop model for
+each branch, each with its own threshold and settling delay:
+
+| Test | Checks |
+|---|---|
+| pair_search_codes | both found codes and both orders of trial codes, for every ordered pair of the thresholds 0, 1, 8, 15, 16, 17, 24, 31 and 32 and every threshold with its complement to 32, with the 100 ns comparator on one branch and the 150 ns one on the other, both ways round |
+| pair_search_time | cal_done exactly 52 clocks after rst_n rises and within 1.1 us, with both branches' own cal_done high, for seven pairs of thresholds |
+| pair_done_waits_for_both | one branch's search held back inside its instance by 1, 5 or SETTLE clocks: the other branch done after 52 clocks, cal_done only with the later one, and bias_on high until then |
+| pair_bias_enable | bias_on high through reset and both searches while tx_en moves at seeded random times, then equal to tx_en within the time step of each of 200 toggles with both codes and cal_done held |
+| pair_reset_from_unknown_inputs | clk, rst_n, cmp_a, cmp_b and tx_en unknown at power-up: no X or Z on either code, cal_done or bias_on from the assertion of rst_n, through the search and after it |
+
 The specification gives about 1 us for the search, and we hold it to 1.1 us. The command bench
 logic prints failures (failed checks of the six testbench tests, row logic_bench) and
-unknown_after_reset (unknown output bits in the reset tests, row logic_reset). It exits non-zero
+unknown_after_reset (unknown output bits in the reset tests, row logic_reset), and for the pair
+pair_failures and pair_unknown_after_reset (rows pair_logic_bench and pair_logic_reset of the
+variant's configuration). It exits non-zero
 when the RTL does not compile, a simulation fails, or a results file is missing, garbled or holds
 other tests than expected. A test that stops on an error outside its own checks counts as garbled.
 
@@ -251,7 +378,9 @@ The planted fault tests/faults/early_decision.patch decides each bit one clock e
 sampled 140 ns after the code change. With the 100 ns comparator it still finds every code, so the
 150 ns comparator, the clock count and the sampling-edge checks are what catch it. In
 `signoff run --only faults` it gave failures = 135 (search_codes 60, search_time 6,
-reset_mid_search 24, cmp_near_edge 45) against 0 on the clean copy. The bench takes about 3 s.
+reset_mid_search 24, cmp_near_edge 45) against 0 on the clean copy. The bench, with the pair's
+tests, took 9 s in the two-stage configuration's run of the Results and 25 s in the variant's,
+each beside the other benches.
 
 ## Tools
 
@@ -262,15 +391,7 @@ last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means t
 on the list in signoff/pending. Python packages, cocotb and matplotlib among them, are in
 requirements.txt.
 
-## Commands
-
-Set up and run the main job, the whole-circuit bench at the typical corner:
-
-    make main
-
-Build everything, run `signoff run` on each configuration in signoff/, and run the tests:
-
-    make check
+## More commands
 
 Run the controller's cocotb testbench and reset tests alone, into build/logic:
 

@@ -58,7 +58,8 @@ The IP is delivered as SPICE netlists (design/), the layout scripts of its five 
 - rst_n must be held low for at least 1 us after vcc_drv, vcc_out and vdd have reached their final
   levels and iref its 50 uA. Nothing in the IP ties the reset to the supplies, and a search that
   starts before the bias has settled holds a wrong code until the next reset. Every bias current is
-  within 1% of its final value at most 0.51 us after a 10 ns ramp (slow_cold).
+  within 1% of its final value at most 0.51 us after a 10 ns ramp (slow_cold). Every bench that
+  calibrates follows this rule: the supplies and iref ramp over 100 ns and rst_n rises at 1.1 us.
 - RF drive must be off from the release of rst_n until cal_done rises. The controller trims the DC
   current that it sees, and drive lifts that current. An available drive of -24.9 dBm (tt and
   slow_cold, the lowest) raises it by 1%.
@@ -72,46 +73,50 @@ The IP is delivered as SPICE netlists (design/), the layout scripts of its five 
 Over the five corners of the specification: tt (1.2 V, 27 C), slow_cold and slow_hot (ss MOS,
 worst-case resistors, capacitors and HBTs, 1.14 V, -40 C and 85 C), fast_cold and fast_hot (ff,
 best case, 1.26 V). Typ is tt. Figures marked "extracted" simulate every drawn block from its
-capacitance-only extraction (the two NeRF stages, bias_ref, cal_dac and iq_comparator), and the
-inductors, the top and the bench's logic cells from their netlists, with the controller running in
-d_cosim. Unless noted, they come from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a
-clean clone of commit 30995ab, which ended in SIGNOFF PASS.
+capacitance-only extraction (the two NeRF stages, bias_ref, cal_dac and iq_comparator), the
+inductor model and the top from their netlists, and the benches' kit buffer cells from the kit's
+netlist with their parasitic capacitance, with the controller running in d_cosim; signoff's own
+table marks these rows as run on the configured netlists. Unless noted, they come from `signoff run
+signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit 83eeba5, which ended in SIGNOFF
+PASS.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
-| Gain S21 | 40 GHz, after calibration | 11.1 | 12.2 | 12.8 | dB | at least 8 | extracted |
-| Input match S11 | 40 GHz | -13.7 | -13.5 | -11.2 | dB | at most -6 | extracted |
-| Least mu-factor | 1 to 100 GHz | 1.09 | 1.10 | 1.12 | | above 1 | extracted |
-| Gain compression | 6 dBm output, 40 GHz | 0.21 | 0.39 | 0.88 | dB | at most 1 | extracted |
-| PAE | 6 dBm output, all supplies | 10.4 | 11.5 | 12.7 | % | at least 10 | extracted |
-| OP1dB | 40 GHz | 5.97 | 8.36 | 10.13 | dBm | at least 8, stretch | model |
-| PAE at OP1dB | 40 GHz | 11.5 | 17.3 | 21.9 | % | at least 15, stretch | model |
-| Saturated output power | 40 GHz, +16 dBm available | 9.24 | 11.07 | 12.72 | dBm | | model, `make sweeps` |
-| OP1dB across the band | 37 to 47 GHz | 3.88 | 6.07 to 8.98 | 10.48 | dBm | | model, `make sweeps` |
-| Output collector peak | +2 dBm available | 1.63 | 1.81 | 1.98 | V | reported | extracted |
+| Gain S21 | 40 GHz, after calibration | 11.2 | 12.9 | 13.8 | dB | at least 8 | extracted |
+| Least gain S21 over the band | 37 to 43 GHz | 9.8 | 11.0 | 11.7 | dB | at least 9, the project's | extracted |
+| Frequency of the largest S21 | | | 41.7 | | GHz | 39 to 42 at tt, the project's | extracted |
+| Input match S11 | 40 GHz | -23.1 | -13.0 | -8.7 | dB | at most -6 | extracted |
+| Least mu-factor | 1 to 100 GHz | 1.10 | 1.12 | 1.13 | | above 1 | extracted |
+| Gain compression | 6 dBm output, 40 GHz | 0.25 | 0.45 | 0.94 | dB | at most 1 | extracted |
+| PAE | 6 dBm output, all supplies | 10.6 | 11.5 | 12.7 | % | at least 10 | extracted |
+| OP1dB | 40 GHz | 5.73 | 8.23 | 9.94 | dBm | at least 8, stretch | model |
+| PAE at OP1dB | 40 GHz | 10.9 | 17.2 | 21.5 | % | at least 15, stretch | model |
+| Saturated output power | 40 GHz, +16 dBm available | 9.33 | 11.14 | 12.41 | dBm | | model, `make sweeps` |
+| OP1dB across the band | 37 to 47 GHz | 4.03 | 6.20 to 9.01 | 10.22 | dBm | | model, `make sweeps` |
+| Output collector peak | +2 dBm available | 1.63 | 1.82 | 2.00 | V | reported | extracted |
 | Quiescent DC power | all supplies, after calibration | | 27.3 | | mW | at most 48 | extracted, tt only |
-| Quiescent current error after calibration | 10 mismatch samples a corner | 0.02 | | 3.85 | % | within 8 | extracted |
-| Quiescent current error before calibration | the same samples, 150 ns after the ramp | 0.55 | | 59.6 | % | reported | extracted |
+| Quiescent current error after calibration | 10 mismatch samples a corner | 0.02 | | 4.69 | % | within 8 | extracted |
+| Quiescent current error before calibration | the same samples, settled, the 100 ns before rst_n rises | 0.02 | | 33.1 | % | reported | extracted |
+| Drift of that current over its window | the same samples | 0.001 | | 0.024 | % | at most 0.5, the project's | extracted |
 | Bias settling | after a 10 ns or 100 us supply ramp | 0 | 0.38 | 0.51 | us | at most 1 | extracted |
-| Gain after power-up and self-calibration | 40 GHz, -15 dBm available | 11.1 | 12.1 | 12.7 | dB | at least 8 | extracted |
-| Drive that lifts the quiescent current 1% | during the search | -24.9 | -24.7 | -22.8 | dBm | reported | extracted |
-| Standby current | tx_en low, vcc_drv, vcc_out and vdd | 0.52 | 0.66 | 3.55 | uA | at most 10 | extracted |
+| Gain after power-up and self-calibration | 40 GHz, -15 dBm available | 11.1 | 12.8 | 13.7 | dB | at least 8 | extracted |
+| Drive that lifts the quiescent current 1% | during the search | -25.4 | -25.3 | -24.1 | dBm | reported | extracted |
+| Standby current | tx_en low, vcc_drv, vcc_out and vdd | 0.55 | 0.67 | 3.56 | uA | at most 10 | extracted |
 | Turn-on time | tx_en to gain within 1 dB of its final value | 20.8 | 30.8 | 40.8 | ns | at most 100 | extracted |
 | Turn-off time | tx_en to gain 20 dB below its on value | 1.8 | 2.8 | 4.8 | ns | at most 20 | extracted |
-| Gain change after ten tx_en toggles | 40 GHz, -15 dBm available | 0.0002 | 0.0004 | 0.0099 | dB | at most 0.1 | extracted |
-| Model against transistors | S21 at 40 GHz | 0.08 | 0.08 | 0.27 | dB | at most 1 | model |
-| Model against transistors | PAE at the model's OP1dB | 0.01 | 0.01 | 0.58 | points | at most 1 | model |
+| Gain change after ten tx_en toggles | 40 GHz, -15 dBm available | 0.0003 | 0.0008 | 0.012 | dB | at most 0.1 | extracted |
+| Model against transistors | S21 at 40 GHz | 0.08 | 0.08 | 0.29 | dB | at most 1 | model |
+| Model against transistors | PAE at the model's OP1dB | 0.14 | 0.14 | 0.66 | points | at most 1 | model |
 
-The stretch goal on OP1dB is missed at both slow corners, where the model gives 6.70 dBm
-(slow_cold) and 5.97 dBm (slow_hot), and the one on PAE at both slow corners too, with 13.9% and
-11.5%. Stretch rows gate nothing. The saturated output power is the largest output of the model's
+The stretch goal on OP1dB is missed at both slow corners, where the model gives 6.47 dBm
+(slow_cold) and 5.73 dBm (slow_hot), and the one on PAE at both slow corners too, with 13.3% and
+10.9%. Stretch rows gate nothing. The saturated output power is the largest output of the model's
 sweep to +16 dBm available. It and the OP1dB across the band come from `make sweeps` on the same
 clean clone after its CI run. OP1dB falls with frequency at every corner, from 37 GHz to 47 GHz.
 
-Before calibration the current is read 150 ns after the supply ramp. Slow_hot sample 3 read 59.6%
-high there. In a rerun of that sample the output stage carried 12.4 mA from 140 to 200 ns and
-19.3 mA from 240 to 250 ns, so that reading is caught in a transient after the clock's first edge
-and overstates the spread from mismatch. The cause was not traced.
+Before calibration the current is read from 1.0 to 1.1 us, the last 100 ns before rst_n rises,
+where the bias has settled. The bench prints the change of that current between the two halves of
+the window as iq_uncal_drift.
 
 The controller's figures come from the same run: its cocotb testbench and reset tests found no
 failure and no unknown output, and the routed block has no violation, with a worst slack of
@@ -125,20 +130,21 @@ feed and compared with a reference leg that carries the current of iref through 
 same rppd unit. The fixed feed gives 67.5% of the target and the DAC adds 0 to 31 steps of 2.5%, a
 trim range of 67.5% to 145%.
 
-Before calibration the output-stage current spreads up to 59.6% from its target (slow_hot, sample
-3, read in a transient as noted above), since the mirror and the array carry independent area
-draws. After calibration every one of the 50 samples lies within 3.85% (slow_hot, sample 4), against
-the specification's 8%. After a 100 us supply ramp with rst_n released 1 us after the ramp's end,
-the error is 1.4% at tt.
+Before calibration the output-stage current, read settled in the 100 ns before rst_n rises,
+spreads up to 33.1% from its target (fast_hot, sample 3), since the mirror and the array carry
+independent area draws; it moves by at most 0.024% between the two halves of that window. After
+calibration every one of the 50 samples lies within 4.69% (tt, sample 8), against the
+specification's 8%. After a 100 us supply ramp with rst_n released 1 us after the ramp's end, the
+error is 1.36% at tt.
 
 ![Quiescent current before and after calibration](datasheet/calibration.png)
 
 ## Stability
 
-The least mu-factor between 1 and 100 GHz is 1.09 (fast_cold) for the amplifier, 1.07 for the
-driver's side of mid alone and 1.04 for the output stage's side, each between 50 ohm ports. The
-product of the two sides' reflections at mid stays at or below 0.45 where its phase is zero, with no
-encirclement of the critical point. R-L stabilisers at the input and at mid, base stoppers and the
+The least mu-factor between 1 and 100 GHz is 1.10 (fast_cold) for the amplifier, 1.04 for the
+driver's side of mid alone and 1.04 for the output stage's side, each between 50 ohm ports, all at
+fast_cold. The product of the two sides' reflections at mid stays at or below 0.41 (slow_cold) where
+its phase is zero, with no encirclement of the critical point. R-L stabilisers at the input and at mid, base stoppers and the
 dampers at the cold ends of the chokes hold mu above 1 below 15 GHz.
 
 The inductors are modelled with their 40 GHz series loss at every frequency. With the metal's DC
@@ -165,16 +171,17 @@ tx_en does. With bias_on low:
 The host's iref keeps flowing through bias_ref's input diode, which is closed on itself, so the NMOS
 gate line keeps its level. At turn-on the start-up path drags vbp down until the unit current
 appears, and the stages reach their gain within 1 dB 21 to 41 ns after tx_en rises. The gain is read
-in 0.8 ns tone bursts at -15 dBm available, 20, 30, 40, 50, 60, 80, 100 and 120 ns after the edge,
-so the figures are the end of the first burst from which the gain stays in its band. Switched off,
-the amplifier's gain falls below -14.8 dB (tt) within 2 to 5 ns.
+in 0.8 ns tone bursts at -15 dBm available, 20, 30, 40, 50, 60, 80, 100, 120, 200 and 300 ns after
+the edge, the last two giving the final gain, so the figures are the end of the first burst from
+which the gain stays in its band. Switched off, the amplifier's gain falls to -21.2 dB (tt) within
+2 to 5 ns.
 
 | Figure | tt | Worst, corner | Limit |
 |---|---|---|---|
-| Standby current of vcc_drv, vcc_out and vdd, 1 us after tx_en falls | 0.66 uA | 3.55 uA, fast_hot | at most 10 uA |
+| Standby current of vcc_drv, vcc_out and vdd, 1 us after tx_en falls | 0.67 uA | 3.56 uA, fast_hot | at most 10 uA |
 | Turn-on time | 30.8 ns | 40.8 ns, slow_cold | at most 100 ns |
 | Turn-off time | 2.8 ns | 4.8 ns, slow_hot | at most 20 ns |
-| Gain after ten toggles against the gain before them | 0.0004 dB | 0.0099 dB, fast_hot | at most 0.1 dB |
+| Gain after ten toggles against the gain before them | 0.0008 dB | 0.012 dB, fast_hot | at most 0.1 dB |
 | Change of the held code over the toggles | 0 | 0 | 0 |
 
 The standby figure leaves out iref, which stays the host's. The toggles are 100 ns low and 100 ns
@@ -213,11 +220,11 @@ network's own draw (1.7 mW at tt).
 
 | Corner | S21, transistors (dB) | S21, model (dB) | Error (dB) | OP1dB (dBm) | PAE at OP1dB, model (%) | PAE there, transistors (%) |
 |---|---|---|---|---|---|---|
-| tt | 12.17 | 12.09 | 0.08 | 8.36 | 17.3 | 17.3 |
-| slow_cold | 12.78 | 12.53 | 0.24 | 6.70 | 13.9 | 14.4 |
-| slow_hot | 11.28 | 11.01 | 0.27 | 5.97 | 11.5 | 11.6 |
-| fast_cold | 12.54 | 12.66 | 0.12 | 10.13 | 21.9 | 21.5 |
-| fast_hot | 11.13 | 11.21 | 0.08 | 9.65 | 19.6 | 19.3 |
+| tt | 12.87 | 12.79 | 0.08 | 8.23 | 17.2 | 17.1 |
+| slow_cold | 12.89 | 12.62 | 0.27 | 6.47 | 13.3 | 13.9 |
+| slow_hot | 11.17 | 10.88 | 0.29 | 5.73 | 10.9 | 11.1 |
+| fast_cold | 13.78 | 13.95 | 0.17 | 9.94 | 21.5 | 21.3 |
+| fast_hot | 12.23 | 12.35 | 0.12 | 9.69 | 20.3 | 19.7 |
 
 The transistors' PAE comes from three 40 GHz drives of the transistor amplifier in the same run,
 1.5 dB either side of the model's drive for its OP1dB and at it, interpolated to the model's OP1dB
@@ -230,14 +237,14 @@ Fitted parameters at tt, with the drawn capacitors measured on lone copies in th
 | Ci, fitted (drawn) | 307 (205) | 290 (184) | fF |
 | Cmu, fitted (Cf drawn) | 55.0 (36.0) | 49.4 (27.0) | fF |
 | Co, fitted (drawn) | 304 (302) | 426 (423) | fF |
-| Cpi | 126 | 146 | fF |
+| Cpi | 125 | 145 | fF |
 | Base resistance | 3.9 | 2.6 | ohm |
 | Transconductance delay | 0.61 | 0.61 | ps |
 | gm1 | 147 | 182 | mS |
-| gm2 | 260 | 85 | mA/V^2 |
-| gm3 | -496 | -531 | mA/V^3 |
-| gm1 and gm3 seen from the input | 105, -177 | 121, -157 | mS, mA/V^3 |
-| dc1, dc2 | 1.0, 0 | 10.8, 0 | mA/V, mA/V^2 |
+| gm2 | 245 | 87 | mA/V^2 |
+| gm3 | -514 | -514 | mA/V^3 |
+| gm1 and gm3 seen from the input | 104, -184 | 121, -152 | mS, mA/V^3 |
+| dc1, dc2 | 1.1, 0 | 10.8, 0 | mA/V, mA/V^2 |
 | i0 | 8.68 | 12.67 | mA |
 | Largest error of the Y fit at 40 GHz | 1.5 | 1.2 | % |
 
@@ -245,7 +252,7 @@ Ci comes out 1.5 to 1.9 times its drawn value. It stands for the whole input net
 stoppers, the ballasts and the array's distributed base. Co lands within 1% of its drawn value.
 Without the DC term the model's PAE near OP1dB read 1 to 2.5 points above the transistors, because
 its DC current stopped rising once v was held at the cubic's peak. With it the two agree within
-0.6 points at every corner.
+0.66 points at every corner (fast_hot).
 
 ## Layout
 
@@ -277,9 +284,9 @@ Rs and Rr as one interdigitated rppd array, and the comparator's input pair, top
 
 ## Curves
 
-The curves come from `make datasheet` on the same clean clone of commit 30995ab after its CI run. It
+The curves come from `make datasheet` on the same clean clone of commit 83eeba5 after its CI run. It
 ran `make sweeps` (the model's sweeps, and the transistors' S-parameters and drive sweep at every
-corner, 12 minutes with five runs at a time) and drew the calibration spread from the CI run's
+corner, 17 minutes with five runs at a time) and drew the calibration spread from the CI run's
 values. The Touchstone files of the transistor amplifier from 1
 to 100 GHz, written by scikit-rf, and the sweeps' CSV stay under build/sweeps.
 
@@ -295,3 +302,74 @@ Output power, gain and PAE at 40 GHz against available input power, transistors 
 OP1dB from the model across the band:
 
 ![OP1dB across the band](datasheet/op1db_band.png)
+
+## High-power variant
+
+gemq_pa_hp puts a pre-driver, a two-way splitter, two branches and a two-way combiner between rf_in
+and rf_out. Each branch is the two-stage amplifier's RF path with its own bias, DAC and comparator,
+calibrated at power-up to 250 times its own reference current by one of the two searches in
+cal_pair. The combiner joins the branches through a 0.2 nH arm each into a MIM shunt at rf_out, and
+an rppd in series with a MIM between the branch ports absorbs the odd mode. The splitter is the same
+network reversed. The pre-driver is the drawn driver cell with a network of its own, fed from
+branch a's bias.
+
+```
+                                   +--[ gemq_front ]--[ gemq_back ]--+  branch a
+rf_in --[ pre-driver ]--< splitter |   gemq_bias a (iref_a, cmp_a)   | combiner >-- rf_out
+         nerf_driver               +--[ gemq_front ]--[ gemq_back ]--+  branch b
+         pre_feed on vbp of a          gemq_bias b (iref_b, cmp_b)
+```
+
+### Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in, rf_out | inout | 50 ohm RF ports, DC blocked by 2 pF |
+| vcc_drv | supply | collector feed of the pre-driver and both drivers |
+| vcc_out | supply | collector feed of both output stages, each through its own Rs (3.6 ohm) |
+| vdd | supply | bias, DACs, comparators and controller |
+| vss | ground | substrate and emitters |
+| iref_a, iref_b | in | 50 uA sourced into each pin, one for each branch |
+| clk, rst_n, tx_en, cal_done | logic | as for gemq_pa; cal_done rises when both searches are done |
+| code_a, code_b, cmp_a, cmp_b, bias_on | internal | each branch's DAC code and comparator decision, and one bias enable from cal_pair |
+
+The rules of use of gemq_pa apply, with both reference currents present before rst_n is released.
+tx_en switches both branches and the pre-driver together.
+
+### Characteristics
+
+Aims of the project's own, from `signoff run signoff/gemqbandamp_hp.toml` in the same clean-clone
+run of commit 83eeba5, which ended in SIGNOFF OPEN with one aim pending. The drawn cells are
+simulated from their extraction, while pre_feed and combiner2 are not drawn yet and run as
+schematics, so every figure here is "on the schematic". Both branches are calibrated by cal_pair in
+d_cosim before each RF figure is read. Each transistor run of the variant costs about three of the
+two-stage amplifier's, so the rows run where the conditions say.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Aim |
+|---|---|---|---|---|---|---|
+| Gain S21 | 40 GHz, five corners | 15.0 | 18.0 | 18.9 | dB | at least 15 |
+| Input match S11 | 40 GHz, five corners | -13.8 | -13.0 | -12.1 | dB | at most -10 |
+| Least mu-factor | 1 to 100 GHz, five corners | 1.04 | 1.05 | 1.07 | | above 1 |
+| Odd-mode loop gain at phase zero | branch nodes of splitter and combiner, 1 to 100 GHz | 0.56 | 0.58 | 0.60 | | below 1, no encirclement |
+| Loop gain, pre-driver to splitter | 1 to 100 GHz | 0.42 | 0.44 | 0.46 | | below 1, no encirclement |
+| Gain compression | 8 dBm output; tt, slow_hot, fast_hot | 0.26 | 0.49 | 1.19 | dB | at most 1, pending at slow_hot |
+| Gain compression | 10.5 dBm output, tt | | 0.99 | | dB | at most 1 |
+| PAE | 10.5 dBm output, all supplies, tt | | 13.1 | | % | at least 13 |
+| Output collector peak | largest drive; tt, slow_hot, fast_hot | 1.57 | 1.88 | 2.03 | V | reported |
+| Least output unit base current | largest drive; tt, slow_hot, fast_hot | 7.8 | 10.1 | 10.1 | uA | positive |
+| Quiescent current error after calibration | each branch, 3 samples at tt, slow_hot and fast_cold | 0.28 | | 3.53 | % | within 8 |
+| Quiescent current error before calibration | the same, settled before rst_n rises | 3.3 | | 34.1 | % | reported |
+| Drift of that current over its window | the same | 0.002 | | 0.017 | % | at most 0.5 |
+| Quiescent DC power | all supplies, after calibration, tt | | 65.7 | | mW | at most 75 |
+| Gain after power-up and calibration of both branches | 40 GHz, tt | | 17.7 | | dB | at least 15 |
+| Standby current | tx_en low, tt and fast_hot | | 0.90 | 7.0 | uA | at most 20 |
+| combiner2: loss | 40 GHz, equal in-phase drive, five corners | 0.29 | 0.29 | 0.31 | dB | at most 0.4 |
+| combiner2: odd-mode rejection | 40 GHz, five corners | 29.1 | 32.4 | 36.7 | dB | at least 15 |
+| combiner2: return loss, common port | 40 GHz, five corners | -30.4 | -30.4 | -23.0 | dB | at most -15 |
+| combiner2: return loss, worse branch port | 40 GHz, five corners | -34.2 | -31.1 | -22.0 | dB | at most -15 |
+
+At slow_hot the variant compresses by 1.19 dB at 8 dBm output: each branch gives about 0.85 dB
+of its own there and the pre-driver about 0.5 dB. The aim stays open until the pre-driver is
+reworked. Its turn-on time read in tone bursts, cal_pair's routed flow and the layouts of pre_feed
+and combiner2 are not built yet. cal_pair's cocotb bench and reset test found no failure and no
+unknown output in the same run.
