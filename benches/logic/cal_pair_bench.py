@@ -7,8 +7,8 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 from loop import (BITS, CLOCK_NS, SEARCH_BUDGET_NS, SEARCH_CLOCKS, SETTLE, Checks, Comparator, code_of,
-                  distinct, done_of, expected_code, reference_search, search, start_clock, unsigned, wander,
-                  watch_bias)
+                  distinct, done_of, expected_code, reference_search, reset_restores_bias, search, start_clock,
+                  unsigned, wander, watch_bias)
 
 SEED = 20260
 SWEEP = (0, 1, 8, 15, 16, 17, 24, 31, 32)  # every ordered pair, equal ones too
@@ -170,14 +170,6 @@ async def pair_bias_enable(dut):
             checks.expect(codes == found and done == 1, f"{label}: codes {codes}, cal_done {done} after a toggle")
             await Timer(1, unit="ps")
 
-        # A reset turns the bias back on for the next search.
-        dut.tx_en.value = 0
-        await Timer(1, unit="ps")
-        checks.expect(str(dut.bias_on.value) == "0", f"{label}: bias_on {dut.bias_on.value} with tx_en low after cal_done")
-        dut.rst_n.value = 0
-        await Timer(100, unit="ps")
-        await ReadOnly()
-        checks.expect(str(dut.bias_on.value) == "1", f"{label}: bias_on {dut.bias_on.value} in reset with tx_en low")
-        await Timer(1, unit="ps")
+        await reset_restores_bias(dut, checks, label)
 
     checks.finish()

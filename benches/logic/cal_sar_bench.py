@@ -7,7 +7,7 @@ from cocotb.types import Logic
 
 from loop import (BITS, CLOCK_NS, RESET_CODE, SAMPLE_CLOCK, SEARCH_BUDGET_NS, SEARCH_CLOCKS, SETTLE,
                   Checks, Comparator, code_of, distinct, done_of, expected_code, reference_search, reset,
-                  search, start_clock, wander, watch_bias)
+                  reset_restores_bias, search, start_clock, wander, watch_bias)
 
 SEED = 20250
 HOLD_CLOCKS = 2000
@@ -212,13 +212,7 @@ async def bias_enable(dut):
             checks.expect(code == found and done == 1, f"threshold {threshold}: code {code}, cal_done {done} after a toggle")
             await Timer(1, unit="ps")
 
-        # A reset turns the bias back on for the next search.
-        dut.tx_en.value = 0
-        dut.rst_n.value = 0
-        await Timer(100, unit="ps")
-        await ReadOnly()
-        checks.expect(str(dut.bias_on.value) == "1", f"threshold {threshold}: bias_on {dut.bias_on.value} in reset with tx_en low")
-        await Timer(1, unit="ps")
+        await reset_restores_bias(dut, checks, f"threshold {threshold}")
 
     checks.finish()
 

@@ -196,6 +196,19 @@ async def watch_bias(dut, checks, label, flags):
         await dut.bias_on.value_change
 
 
+
+async def reset_restores_bias(dut, checks, label):
+    """After cal_done, tx_en low turns the bias off, and a reset turns it back on for the next search."""
+    dut.tx_en.value = 0
+    await Timer(1, unit="ps")
+    checks.expect(str(dut.bias_on.value) == "0", f"{label}: bias_on {dut.bias_on.value} with tx_en low after cal_done")
+    dut.rst_n.value = 0
+    await Timer(100, unit="ps")
+    await ReadOnly()
+    checks.expect(str(dut.bias_on.value) == "1", f"{label}: bias_on {dut.bias_on.value} in reset with tx_en low")
+    await Timer(1, unit="ps")
+
+
 # POWER-UP
 POWER_UP_HOLD_CLOCKS = 40  # sampled after cal_done
 

@@ -353,7 +353,7 @@ goes on after a failure. The two reset tests each start from power-up in a simul
 | cmp_near_edge | one answer landing 50, 20 or 5 ps before or after its sampling edge, or on it: no unknown code, and the decision taken on the sampling edge, SETTLE clocks after the code change |
 | reset_from_unknown_inputs | clk, rst_n, cmp and tx_en unknown at power-up: no X or Z on code, cal_done or bias_on at any sampled clock from the assertion of rst_n, through the search and 40 clocks after it, with tx_en driven high from the release |
 | reset_with_running_clock | the same with the clock running and rst_n, cmp and tx_en unknown before the reset |
-| bias_enable | bias_on high through reset and the search while tx_en moves at seeded random times (and the search still finds its code), then equal to tx_en within the time step of each of 200 toggles with the code and cal_done held, and high again once rst_n falls |
+| bias_enable | bias_on high through reset and the search while tx_en moves at seeded random times (and the search still finds its code), then equal to tx_en within the time step of each of 200 toggles with the code and cal_done held, low with tx_en low, and high again once rst_n falls |
 
 The same bench runs rtl/cal_pair.sv, the high-power variant's controller, with one loop model for
 each branch, each with its own threshold and settling delay:
@@ -363,7 +363,7 @@ each branch, each with its own threshold and settling delay:
 | pair_search_codes | both found codes and both orders of trial codes, for every ordered pair of the thresholds 0, 1, 8, 15, 16, 17, 24, 31 and 32 and every threshold with its complement to 32, with the 100 ns comparator on one branch and the 150 ns one on the other, both ways round |
 | pair_search_time | cal_done exactly 52 clocks after rst_n rises and within 1.1 us, with both branches' own cal_done high, for seven pairs of thresholds |
 | pair_done_waits_for_both | one branch's search held back inside its instance by 1, 5 or SETTLE clocks: the other branch done after 52 clocks, cal_done only with the later one, and bias_on high until then |
-| pair_bias_enable | bias_on high through reset and both searches while tx_en moves at seeded random times, then equal to tx_en within the time step of each of 200 toggles with both codes and cal_done held |
+| pair_bias_enable | bias_on high through reset and both searches while tx_en moves at seeded random times, then equal to tx_en within the time step of each of 200 toggles with both codes and cal_done held, low with tx_en low, and high again once rst_n falls |
 | pair_reset_from_unknown_inputs | clk, rst_n, cmp_a, cmp_b and tx_en unknown at power-up: no X or Z on either code, cal_done or bias_on from the assertion of rst_n, through the search and after it |
 
 The specification gives about 1 us for the search, and we hold it to 1.1 us. The command bench
