@@ -117,16 +117,10 @@ $(CROSSINGS)/%.log:
 
 # SIGN-OFF
 # The configurations run side by side, so the short ones fill the cores that the long one leaves idle.
-# Each gets the cores listed here, and the two-stage amplifier all of them: sixteen ngspice runs at
-# once on the eight cores took 2.7 times as long each as eight did, so the others are held to a few.
-SIGNOFF_CORES := gemqbandamp_hp=3 cal_dac=2 iq_comparator=2 bias_ref=1 nerf_driver=1 nerf_output=1
-
 signoff: all layout extract
 	@pids=""; \
 	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		cores=$$(for entry in $(SIGNOFF_CORES); do case $$entry in $$name=*) echo "-j $${entry#*=}";; esac; done); \
-		signoff run $$cores $$config > $(BUILD)/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+		signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).signoff.log; done; \
