@@ -319,10 +319,11 @@ currents also says little about the gain, which the two-stage amplifier's turn-o
 bursts. The row was dropped, and a tone-burst turn-on row for the variant stands in signoff/pending.
 
 ## CI time of the two configurations side by side
-The clean-clone .ci/run of 83eeba5 took 50 min 6 s against the 30-minute aim, with the machine's
-eight cores busy until the last few minutes: the two-stage amplifier's configuration alone keeps
-them busy for about 40 minutes, and its long single runs (a drive sweep or a model fit at one corner,
-14 to 19 minutes under that load) end it. Sixteen copies of one calibration run at once took 2.7
+The clean-clone .ci/run of 83eeba5 took 50 min 6 s against the 30-minute aim. The load average,
+sampled every 30 s and counted up to eight, adds up to about 22,300 core-seconds, 46 minutes of all
+eight cores, and the cores stayed busy until the last six minutes, when the long single runs of the
+two-stage amplifier (a drive sweep or a model fit at one corner, 14 to 19 minutes under that load)
+ended. Sixteen copies of one calibration run at once took 2.7
 times as long each as eight, so a second try held the variant to three cores and each short
 configuration to one or two, and moved the project's longest rows first. That run took 57 min
 29 s, and the controller's flow, slowed by the runs beside it, passed its 6-minute time-out. The
