@@ -115,7 +115,7 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
        Three attempts are in doc/failures.md. PAE at fast_hot fell from 13.0% to 10.4%.
      - row compression_6dbm at five corners on the extracted stages: 0.88 dB at slow_hot, the worst.
    * - R12
-     - The driver's |y21| was 1.04 times its critical transconductance at slow_hot, with nothing left
+     - The driver's ``|y21|`` was 1.04 times its critical transconductance at slow_hot, with nothing left
        for the layout's capacitance.
      - may block s21_40ghz extracted
      - Twice the units at 1.5 times the current; Ci/Cmu of 3.2.
@@ -328,4 +328,7 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
      - S-parameter and combiner rows at five corners; drive rows at tt, slow_hot and fast_hot;
        calibration on three samples at tt, slow_hot and fast_cold; whole at tt and fast_hot; KLU for
        the variant's runs; coarser step-limit corners in the burst, toggles and slow-ramp benches.
+       CI still takes 50 to 58 minutes (clean-clone runs of 83eeba5 and 6ec57aa): the load adds up
+       to 46 to 54 minutes of all eight cores, most of it the specification's own rows
+       (doc/failures.md). Over the aim.
      - the clean-clone .ci/run and the time of each bench, in the README.

@@ -50,7 +50,7 @@ Figures from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a clean c
 the configured netlists: the two NeRF stages, bias_ref, cal_dac and iq_comparator from their
 capacitance-only extraction, the inductor model as a model file, the top from its netlist, and the
 kit's sg13g2_buf_1, which the benches put between the controller and the analog pins, from the
-kit's netlist with its parasitic capacitance; the controller runs in d_cosim. The calibration rows
+capacitance-only extraction of the kit's own layout; the controller runs in d_cosim. The calibration rows
 hold for 10 mismatch samples at each corner. gemqbandamp and the five drawn blocks' own
 configurations ended in SIGNOFF PASS, with every row met and every planted fault caught; the
 high-power variant's configuration ended in SIGNOFF OPEN, with one aim on the pending list (see
@@ -142,6 +142,47 @@ Run the high-power variant's whole-circuit bench at the typical corner:
 
     make main-hp
 
+.ci/run on a clean clone of commit 6ec57aa, with an empty HOME, took 57 min 44 s on this machine's
+eight cores, over the project's aim of 30 minutes; every figure equalled that of the clean-clone run
+of 83eeba5 that the Results name, which took 50 min 6 s with the same benches. Sampled every 30 s and
+counted up to eight, the load average adds up to about 25,800 core-seconds in the 6ec57aa run and
+22,200 in the 83eeba5 run, 54 and 46 minutes of all eight cores, so no sharing of the cores brings it
+near 30 minutes (doc/failures.md): the specification's rows at five corners and 10 mismatch
+samples, with every calibration run following the reset rule, are most of it. signoff's spec check
+took 3261 s for gemqbandamp and 1566 s for the variant, side by side, and the planted faults 153 s
+and 4 s after them. Each bench of the 6ec57aa run, with all configurations side by side; a bench's
+runs share the cores, and its longest run is given with its corner:
+
+| Configuration | Bench | Runs | First start to last end | Longest run |
+|---|---|---|---|---|
+| gemqbandamp | calibration | 51 | 1373 s | 185 s (tt sample 1) |
+| gemqbandamp | compression | 5 | 1333 s | 1252 s (fast_hot) |
+| gemqbandamp | model | 5 | 1282 s | 1077 s (fast_hot) |
+| gemqbandamp | toggles | 5 | 600 s | 367 s (slow_cold) |
+| gemqbandamp | burst | 5 | 586 s | 493 s (slow_hot) |
+| gemqbandamp | startup | 10 | 569 s | 356 s (tt, ramp_us = 100) |
+| gemqbandamp | comparator | 55 | 369 s | 19 s (fast_cold sample 3) |
+| gemqbandamp | flow | 1 | 350 s | 350 s (tt) |
+| gemqbandamp | sparam | 5 | 312 s | 312 s (slow_hot) |
+| gemqbandamp | standby | 5 | 254 s | 174 s (slow_hot) |
+| gemqbandamp | whole | 5 | 243 s | 232 s (slow_cold) |
+| gemqbandamp | calibration_ramp | 1 | 196 s | 196 s (tt) |
+| gemqbandamp | logic | 1 | 14 s | 14 s (tt) |
+| gemqbandamp | port_dc | 5 | 8 s | 3 s (fast_hot) |
+| gemqbandamp | stage_gm | 5 | 6 s | 3 s (fast_hot) |
+| gemqbandamp | headroom | 5 | 4 s | 2 s (fast_hot) |
+| gemqbandamp_hp | compression | 3 | 1402 s | 1402 s (tt) |
+| gemqbandamp_hp | calibration | 10 | 648 s | 304 s (fast_cold sample 3) |
+| gemqbandamp_hp | whole | 2 | 524 s | 520 s (tt) |
+| gemqbandamp_hp | sparam | 5 | 476 s | 476 s (slow_cold) |
+| gemqbandamp_hp | logic | 1 | 27 s | 27 s (tt) |
+| gemqbandamp_hp | combiner | 5 | 4 s | 1 s (slow_hot) |
+| bias_ref | bias_ref | 30 | 13 s | 9 s (slow_hot sample 8) |
+| cal_dac | dac | 30 | 194 s | 94 s (tt sample 7) |
+| iq_comparator | comparator | 30 | 216 s | 96 s (tt sample 7) |
+| nerf_driver | driver_bias | 3 | 2 s | 2 s (slow_hot) |
+| nerf_output | output_bias | 3 | 1 s | 1 s (tt) |
+
 ## High-power variant
 
 gemq_pa_hp (design/gemq_pa_hp.sp) is a second top for more output power at the same supply. A
@@ -228,10 +269,11 @@ kit's MIM and rppd corners; the combiner has no supply, so vdd plays no part in 
 
 ## Layout
 
-Five of the six analog blocks are drawn; only the lumped inductor stays a model. Each drawn block has
-a configuration of its own in signoff/, where DRC and LVS run and one row holds the block alone at
-tt, slow_hot and fast_cold. Every row of the project's configuration simulates the drawn blocks from
-their capacitance-only extraction.
+Five of the two-stage amplifier's six analog blocks are drawn; only the lumped inductor stays a
+model. The high-power variant's two new leaves, pre_feed and combiner2, are not drawn yet. Each
+drawn block has a configuration of its own in signoff/, where DRC and LVS run and one row holds the
+block alone at tt, slow_hot and fast_cold. Every row of the project's configurations simulates the
+drawn blocks from their capacitance-only extraction.
 
 The two stages are drawn by layout/pa_core.py with the kit's npn13G2, cap_cmim and rppd PCells.
 Each array sits in one row with its mirror and the mirror's base ballast in the middle, Ci under the

@@ -74,8 +74,8 @@ Over the five corners of the specification: tt (1.2 V, 27 C), slow_cold and slow
 worst-case resistors, capacitors and HBTs, 1.14 V, -40 C and 85 C), fast_cold and fast_hot (ff,
 best case, 1.26 V). Typ is tt. Figures marked "extracted" simulate every drawn block from its
 capacitance-only extraction (the two NeRF stages, bias_ref, cal_dac and iq_comparator), the
-inductor model and the top from their netlists, and the benches' kit buffer cells from the kit's
-netlist with their parasitic capacitance, with the controller running in d_cosim; signoff's own
+inductor model and the top from their netlists, and the benches' kit buffer cells from the
+capacitance-only extraction of the kit's own layout, with the controller running in d_cosim; signoff's own
 table marks these rows as run on the configured netlists. Unless noted, they come from `signoff run
 signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit 83eeba5, which ended in SIGNOFF
 PASS.

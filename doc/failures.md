@@ -327,5 +327,7 @@ ended. Sixteen copies of one calibration run at once took 2.7
 times as long each as eight, so a second try held the variant to three cores and each short
 configuration to one or two, and moved the project's longest rows first. That run took 57 min
 29 s, and the controller's flow, slowed by the runs beside it, passed its 6-minute time-out. The
-cores are shared as before, the rows keep their order, and the flow's time-out is 15 minutes. Cutting
-the time further needs fewer runs than the specification's rows ask for, or cheaper ones.
+cores are shared as before, the rows keep their order, and the flow's time-out is 15 minutes. So set
+up, the clean-clone run of 6ec57aa took 57 min 44 s with the same figures, on a machine that was
+slower that hour (25,800 core-seconds), and the flow took 351 s in it. Cutting the time further
+needs fewer runs than the specification's rows ask for, or cheaper ones.
