@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 STAGES := nerf_driver nerf_output
 
-.PHONY: all setup rtl synth model logic flow layout extract layout-png test signoff main main-hp check crossings ruggedness sweeps datasheet clean
+.PHONY: all setup rtl synth model logic flow layout extract layout-png test signoff main main-hp check crossings ruggedness load-lines inductor-q sweeps datasheet clean
 
 all: rtl synth model
 
@@ -144,6 +144,22 @@ ruggedness: rtl layout extract
 		signoff sim signoff/gemqbandamp.toml ruggedness --corner $$corner -j 1 --out $(BUILD)/ruggedness/$$corner || status=1; \
 	done; \
 	PYTHONPATH=. $(PYTHON) benches/ruggedness.py --report $(BUILD)/ruggedness $(RUGGED_CORNERS) && exit $$status
+
+# LOAD LINES, outside CI
+# Each stage's collector current against its voltage over one cycle at 6 dBm output, at the corners
+# that bind compression and PAE.
+LOAD_LINE_CORNERS := slow_hot fast_hot
+
+load-lines: rtl layout extract
+	for corner in $(LOAD_LINE_CORNERS); do \
+		signoff sim signoff/gemqbandamp.toml load_lines --corner $$corner -j 1 --out $(BUILD)/load_lines/$$corner || exit 1; \
+	done
+	PYTHONPATH=. $(PYTHON) benches/load_lines.py --plot doc/load_lines.png \
+		$(LOAD_LINE_CORNERS:%=$(BUILD)/load_lines/%/spec/load_lines/%/load_lines.json)
+
+# The inductor model's Q from 1 to 100 GHz
+inductor-q:
+	$(PYTHON) benches/inductor_q.py --plot doc/inductor_q.png
 
 # SWEEPS, outside CI
 # The model's sweeps over power and frequency and the transistors' S-parameters, at each corner.

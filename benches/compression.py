@@ -4,9 +4,13 @@ import numpy as np
 
 import trim
 from gemq import ballast, netlist, rf, spicedata
+from gemq.sweep import Sweep
 
 F0 = 40e9
 PERIODS = 20
+# Transient length and step limit of each drive
+STOP = 1.0e-9
+STEP_LIMIT = 0.5e-12
 # Available input power, dBm. The lowest two set the small-signal gain and the calibration drive limit.
 DRIVES = [-30, -20, -12, -8, -6, -4, -2, 0, 2]
 # The output stage's DC current may rise this much under drive while the controller searches.
@@ -73,7 +77,7 @@ def drive(held, pin_dbm, load=LOAD_50, name=None, amplifier=TWO_STAGE):
         f"vrf rf_source 0 sin(0 {emf:.6g} {F0:g})\n"
         "rsource rf_source rf_in 50\n"
         f"{load}{devices}"
-        f".control\ntran 0.2p 1.5n 0 0.5p\n{lets}set wr_singlescale\nset wr_vecnames\n"
+        f".control\ntran 0.2p {STOP:g} 0 {STEP_LIMIT:g}\n{lets}set wr_singlescale\nset wr_vecnames\n"
         f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n")
     trim.simulate(name, circuit)
     data = spicedata.read_wrdata(trim.FOLDER / f"{name}.txt", vectors)
@@ -104,11 +108,25 @@ def at(pin, values, pin_target):
     return float(np.interp(pin_target, pin, values))
 
 
+def sweep_of(held, grid=DRIVES, amplifier=TWO_STAGE):
+    return Sweep(lambda level: drive(held, level, amplifier=amplifier), grid)
+
+
 def main():
-    code, _ = trim.calibrate()
+    code = trim.trim_search()
     held = trim.held(code)
-    runs = [drive(held, level) for level in DRIVES]
-    _, base_current_min = ballast.least(runs[int(np.argmax(DRIVES))]["base_currents"])
+
+    # Small-signal drives, the largest, the two that bracket 6 dBm output and the two that bracket the
+    # search's drive limit: the figures read only these, and the grid is that of a full sweep.
+    sweep = sweep_of(held)
+    for level in DRIVES[:2] + DRIVES[-1:]:
+        sweep.run(level)
+    gain_ss = float(np.mean([sweep.runs[level]["pout"] - sweep.runs[level]["pin"] for level in DRIVES[:2]]))
+    sweep.bracket(lambda run: run["pout"], 6.0, sweep.start_for(6.0, gain_ss))
+    iq_small = sweep.runs[DRIVES[0]]["iq"]
+    sweep.bracket(lambda run: run["iq"] / iq_small - 1, CAL_DRIVE_RISE)
+    runs = sweep.ordered()
+    _, base_current_min = ballast.least(runs[-1]["base_currents"])
     pin = np.array([run["pin"] for run in runs])
     pout = np.array([run["pout"] for run in runs])
 

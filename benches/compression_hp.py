@@ -22,12 +22,22 @@ VARIANT = compression.Amplifier(
 
 
 def main():
-    codes, _ = trim.calibrate_pair()
+    codes = trim.trim_search_pair()
     held = trim.held_pair(codes)
-    runs = [compression.drive(held, level, amplifier=VARIANT) for level in DRIVES]
+
+    # Small-signal drives, the largest, and the two that bracket each output aim within reach and OP1dB
+    sweep = compression.sweep_of(held, DRIVES, VARIANT)
+    for level in DRIVES[:2] + DRIVES[-1:]:
+        sweep.run(level)
+    gain_ss = float(np.mean([sweep.runs[level]["pout"] - sweep.runs[level]["pin"] for level in DRIVES[:2]]))
+    for target in TARGETS_DBM.values():
+        if sweep.runs[DRIVES[-1]]["pout"] >= target:
+            sweep.bracket(lambda run: run["pout"], target, sweep.start_for(target, gain_ss))
+    sweep.bracket(lambda run: gain_ss - run["pout"] + run["pin"], 1.0, len(DRIVES) - 2)
+    runs = sweep.ordered()
     pin = np.array([run["pin"] for run in runs])
     pout = np.array([run["pout"] for run in runs])
-    largest = runs[int(np.argmax(DRIVES))]
+    largest = runs[-1]
     _, base_current_min = ballast.least(largest["base_currents"])
 
     figures = {

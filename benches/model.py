@@ -143,7 +143,7 @@ def side_drive(held, pin_dbm):
         f"vsource_drv source_drv 0 sin(0 {rf.source_emf(pin_dbm):.6g} {F0:g})\nrsource_drv source_drv rf_in 50\n"
         f"vsource_out source_out 0 sin(0 {rf.source_emf(pin_dbm + OUTPUT_OFFSET):.6g} {F0:g})\nrsource_out source_out mid_back 50\n"
         "rload_drv mid_front 0 50\nrload_out rf_out 0 50\n"
-        f".control\ntran 0.2p 1.5n 0 0.5p\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n")
+        f".control\ntran 0.2p {compression.STOP:g} 0 {compression.STEP_LIMIT:g}\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {' '.join(vectors)}\n.endc\n")
     trim.simulate(name, circuit)
     data = spicedata.read_wrdata(trim.FOLDER / f"{name}.txt", vectors)
     t = data["time"]
@@ -252,7 +252,7 @@ def at_40g(freq, s, row, column):
 
 
 def main():
-    code, _ = trim.calibrate()
+    code = trim.trim_search()
     held = trim.held(code)
     stages, sense_ohm, overhead, report = fit(held)
 

@@ -39,7 +39,10 @@ def analyse(name, circuit, ports):
 
 
 def main():
+    # The controller's own search sets the code here, and the DC search that the drive benches use
+    # is held against it once at each corner.
     code, calibration = trim.calibrate()
+    code_trim = trim.trim_search()
     held = trim.held(code)
 
     freq, s = analyse("cascade", held + "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp bias_on gemq_pa\n" + PORTS, 2)
@@ -60,6 +63,8 @@ def main():
 
     figures = {
         "code_found": code,
+        "code_trim": code_trim,
+        "trim_code_difference": abs(code - code_trim),
         "s21_40g_db": 20 * np.log10(abs(s40[1, 0])),
         "s11_40g_db": 20 * np.log10(abs(s40[0, 0])),
         "s22_40g_db": 20 * np.log10(abs(s40[1, 1])),

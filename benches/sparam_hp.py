@@ -41,7 +41,10 @@ def loop_figures(prefix, freq, gamma_input_side, gamma_output_side):
 
 
 def main():
+    # The controllers' own searches set the codes here, and the DC search that the drive bench uses
+    # is held against them once at each corner.
     codes, calibration = trim.calibrate_pair()
+    codes_trim = trim.trim_search_pair()
     held = trim.held_pair(codes)
 
     freq, s = two_stage.analyse("cascade", held + TOP + "\n" + two_stage.PORTS, 2)
@@ -51,6 +54,9 @@ def main():
     figures = {
         "code_found_a": codes[0],
         "code_found_b": codes[1],
+        "code_trim_a": codes_trim[0],
+        "code_trim_b": codes_trim[1],
+        "trim_code_difference": max(abs(found - trimmed) for found, trimmed in zip(codes, codes_trim)),
         "s21_40g_db": 20 * np.log10(abs(s40[1, 0])),
         "s11_40g_db": 20 * np.log10(abs(s40[0, 0])),
         "s22_40g_db": 20 * np.log10(abs(s40[1, 1])),

@@ -3,7 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from gemq import spicedata
+from gemq import sar, spicedata
 
 ROOT = Path.cwd()
 FOLDER = Path(os.environ["SIGNOFF_DIR"])
@@ -88,3 +88,34 @@ def held_pair(codes):
                    for branch, code in zip("ab", codes) for bit in range(5))
     tops = "".join(f".include {ROOT}/design/{top}.sp\n" for top in ("gemq_pa", "gemq_pa_hp"))
     return tops + bits + body("benches/held_hp.sp", deck=False)
+
+
+# DC TRIM SEARCH
+# The drive benches take their code from the controller's search replayed at DC, in a deck whose
+# instances stand in the same order as in their own decks. The kit draws each instance's mismatch in
+# the order of the deck, so a code found in another deck, such as the calibration bench's, belongs to
+# another sample. The calibration rows keep the controller in d_cosim, and the sparam bench holds the
+# two codes against each other at every corner.
+
+def run_search(circuit, branches):
+    ports = "rsource rf_in 0 50\nrload rf_out 0 50\n"
+    control = "\n".join(sar.search_lines(branches, VDD))
+    log = simulate("trim", circuit + ports + ".control\n" + control + "\n.endc\n")
+    return sar.codes(spicedata.pick(log, sar.level_names(branches)), branches, VDD)
+
+
+def trim_search():
+    """The two-stage amplifier's code from the DC search."""
+    branches = {"": ([f"vh{bit}" for bit in range(sar.BITS)], "cmp_cell")}
+    top = "xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref code4 code3 code2 code1 code0 cmp bias_on gemq_pa\n"
+    return run_search(held(1 << (sar.BITS - 1)) + top, branches)[""]
+
+
+def trim_search_pair():
+    """Both branches' codes from the DC search, decided side by side as cal_pair does."""
+    branches = {branch: ([f"vh{branch}{bit}" for bit in range(sar.BITS)], f"cmp_{branch}_cell") for branch in "ab"}
+    top = ("xpa rf_in rf_out vcc_drv vcc_out vdd 0 iref_a iref_b code_a4 code_a3 code_a2 code_a1 code_a0 "
+           "code_b4 code_b3 code_b2 code_b1 code_b0 cmp_a cmp_b bias_on gemq_pa_hp\n")
+    reset_code = 1 << (sar.BITS - 1)
+    codes = run_search(held_pair((reset_code, reset_code)) + top, branches)
+    return codes["a"], codes["b"]
