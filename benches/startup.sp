@@ -3,6 +3,8 @@ startup: bias currents after a supply ramp of ramp_us, reset held and no clock
 
 .param tramp={ramp_us*1u}
 .param trecord=5u
+* A 10 ns step limit through a 100 us ramp took 10,000 steps where the bias only follows the supply.
+.param tstep_max={ramp_us > 1 ? 50e-9 : 10e-9}
 
 * SUPPLIES AND REFERENCE CURRENT, ramped together
 vcd vcc_drv 0 pwl(0 0 {tramp} {vdd})
@@ -37,7 +39,7 @@ rload rf_out 0 50
 * The default integration stopped with a too small timestep in a driver HBT at slow_hot
 * during the 10 ns ramp.
 .option method=gear reltol=1e-4
-.tran 1n {tramp+trecord} 0 10n
+.tran 1n {tramp+trecord} 0 {tstep_max}
 
 .control
 save v(vdd) v(code4) v(code3) v(code2) v(code1) v(code0)
