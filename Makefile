@@ -82,38 +82,49 @@ test: rtl layout
 	$(PYTHON) -m pytest -q tests
 
 # CROSSINGS
-# Outside CI. Each block's shortest bench at the supply crossings of two existing corners and at
-# the passive-against-transistor corners of crossings/gemqbandamp.toml, two runs at a time.
+# Outside CI. Each block's shortest bench of both tops at the supply crossings of two existing
+# corners and at the passive-against-transistor corners of crossings/TOP.toml, two runs at a time.
 CROSSINGS := $(BUILD)/crossings
-CROSSING_BENCHES := calibration sparam comparator headroom port_dc stage_gm
+CROSSING_TOPS := gemqbandamp gemqbandamp_hp
 CROSSING_CASES := slow_cold_1v26 fast_hot_1v14 slow_transistors_fast_passives \
 	fast_transistors_slow_passives_cold fast_transistors_slow_passives_hot
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach case,$(CROSSING_CASES),$(CROSSINGS)/$(bench).$(case).log))
+SUPPLY_CROSSINGS := slow_cold_1v26 fast_hot_1v14
 
-slow_cold_1v26 := signoff/gemqbandamp.toml --corner slow_cold --at vdd=1.26
-fast_hot_1v14 := signoff/gemqbandamp.toml --corner fast_hot --at vdd=1.14
-slow_transistors_fast_passives := crossings/gemqbandamp.toml --corner slow_transistors_fast_passives
-fast_transistors_slow_passives_cold := crossings/gemqbandamp.toml --corner fast_transistors_slow_passives_cold
-fast_transistors_slow_passives_hot := crossings/gemqbandamp.toml --corner fast_transistors_slow_passives_hot
+slow_cold_1v26 := --corner slow_cold --at vdd=1.26
+fast_hot_1v14 := --corner fast_hot --at vdd=1.14
+slow_transistors_fast_passives := --corner slow_transistors_fast_passives
+fast_transistors_slow_passives_cold := --corner fast_transistors_slow_passives_cold
+fast_transistors_slow_passives_hot := --corner fast_transistors_slow_passives_hot
 
+gemqbandamp_benches := calibration sparam comparator headroom port_dc stage_gm
 # Ten samples took 5.5 min a corner at tt, so the crossings draw four.
-calibration_options := --samples 4
+gemqbandamp.calibration := --samples 4
+
+# The variant's own blocks are the pre-driver, the splitter and the combiner. sparam holds the
+# pre-driver's gain and the stability of the combined branches, and combiner the passive pair.
+# The calibration of both branches draws two samples, one fewer than its rows. The drive bench is
+# the only one that reads the variant's large-signal rows (compression_8dbm, output_base_current),
+# and it is affordable: one calibration of the pair took 41 s and one 40 GHz transient about 26 s
+# at fast_cold, about 4 minutes for its seven drives. It goes first, to keep both cores busy.
+# whole is left out, because its gain row is held by sparam and its standby row is leakage.
+gemqbandamp_hp_benches := compression calibration sparam combiner
+gemqbandamp_hp.calibration := --samples 2
+
+crossing_runs = $(foreach bench,$($1_benches),$(foreach case,$(CROSSING_CASES),$(CROSSINGS)/$1.$(bench).$(case).log))
+crossing_config = $(if $(filter $3,$(SUPPLY_CROSSINGS)),signoff,crossings)/$1.toml
+crossing_command = signoff sim $(call crossing_config,$1,$2,$3) $2 $($3) $($1.$2) -j 1 --out $(CROSSINGS)/$1.$2.$3
+crossing_words = $(subst ., ,$*)
 
 crossings: all layout extract
 	rm -rf $(CROSSINGS)
-	$(MAKE) -j 2 $(CROSSING_RUNS)
-	$(PYTHON) crossings/collect.py $(CROSSINGS) doc/crossings.md $(CROSSING_RUNS)
-
-crossing_command = signoff sim $(firstword $($2)) $1 $(wordlist 2,9,$($2)) $($1_options) -j 1 --out $(CROSSINGS)/$1.$2
+	$(MAKE) -j 2 $(call crossing_runs,gemqbandamp_hp) $(call crossing_runs,gemqbandamp)
+	PYTHONPATH=. $(PYTHON) crossings/collect.py $(CROSSINGS) doc/crossings.md \
+		$(foreach top,$(CROSSING_TOPS),$(call crossing_runs,$(top)))
 
 # A failing run is recorded and the others go on, so the recipe never stops make.
 $(CROSSINGS)/%.log:
-	@mkdir -p $(@D)
-	@command="$(strip $(call crossing_command,$(basename $*),$(subst .,,$(suffix $*))))"; \
-	start=$$(date +%s); echo "$$command"; \
-	{ echo "command: $$command"; $$command 2>&1; status=$$?; \
-	  echo "exit: $$status"; echo "seconds: $$(( $$(date +%s) - start ))"; } > $@.part; \
-	mv $@.part $@
+	PYTHONPATH=. $(PYTHON) -m gemq.runrecord $@ \
+		$(call crossing_command,$(word 1,$(crossing_words)),$(word 2,$(crossing_words)),$(word 3,$(crossing_words)))
 
 # SIGN-OFF
 # The configurations run side by side, so the short ones fill the cores that the long one leaves idle.

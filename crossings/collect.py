@@ -5,7 +5,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+from gemq import runrecord
+
 GENERATOR = "crossings/collect.py"
+TOPS = {"gemqbandamp": "Two-stage amplifier", "gemqbandamp_hp": "High-power variant"}
 
 
 # RUN RECORDS
@@ -13,15 +16,22 @@ class Run:
     def __init__(self, log):
         self.log = Path(log)
         self.folder = self.log.with_suffix("")
-        self.bench, self.case = self.folder.name.split(".", 1)
-        lines = self.log.read_text().splitlines()
-        if len(lines) < 3 or not lines[0].startswith("command: "):
-            raise SystemExit(f"{self.log}: not a run record")
-        self.command = lines[0].removeprefix("command: ")
-        self.exit = int(field(lines, "exit", self.log))
-        self.seconds = int(field(lines, "seconds", self.log))
-        self.output = lines[1:-2]
-        self.config = shlex.split(self.command)[2]
+        parts = self.folder.name.split(".")
+        if len(parts) != 3 or parts[0] not in TOPS:
+            raise SystemExit(f"{self.log}: not named TOP.BENCH.CROSSING.log for a top of {', '.join(TOPS)}")
+        self.top, self.bench, self.case = parts
+        try:
+            record = runrecord.read(self.log)
+        except ValueError as failure:
+            raise SystemExit(str(failure)) from None
+        self.command, self.commit = record.command, record.commit
+        self.exit, self.seconds, self.cpu_seconds = record.exit, record.seconds, record.cpu_seconds
+        self.output = list(record.output)
+        words = shlex.split(self.command)
+        if words[:2] != ["signoff", "sim"] or len(words) < 4 or words[3] != self.bench:
+            raise SystemExit(f"{self.log}: not a signoff sim of {self.bench}")
+        self.config = words[2]
+        self.corner = words[words.index("--corner") + 1] if "--corner" in words else None
         self.figures, self.errors = printed_figures(self.bench, self.output)
         self.first_error = first_error(self.folder / "spec" / self.bench)
         self.basis = basis(self.output)
@@ -32,14 +42,7 @@ class Run:
             raise SystemExit(f"{self.log}: the run passed but left no rows")
 
     def failed(self):
-        return self.exit != 0 or bool(self.errors) or any(row["verdict"] == "failed" for row in self.rows)
-
-
-def field(lines, name, log):
-    for line in lines[-2:]:
-        if line.startswith(name + ": "):
-            return line.removeprefix(name + ": ")
-    raise SystemExit(f"{log}: no {name} line")
+        return self.exit != 0 or bool(self.errors) or any(row["verdict"] in ("missed", "failed") for row in self.rows)
 
 
 def printed_figures(bench, output):
@@ -60,7 +63,7 @@ def printed_figures(bench, output):
 
 
 def first_error(folder):
-    for log in sorted(folder.glob("*/run.log")):
+    for log in sorted(folder.glob("*/run.log")) + sorted(folder.glob("*/*.log")):
         lines = log.read_text(errors="replace").splitlines()
         for number, line in enumerate(lines):
             if line.startswith("Error"):
@@ -77,12 +80,25 @@ def basis(output):
     return "not reported"
 
 
+KIT_LIBRARIES = {"MOSlv": "mos", "RES": "res", "CAP": "cap", "HBT": "hbt"}
+
+
 def conditions(folder):
+    """Process, supply, temperature and kit corners, from a deck's title or a command's header."""
     decks = sorted(folder.glob("*/run.sp"))
-    if not decks:
+    if decks:
+        return decks[0].read_text().splitlines()[0].removeprefix("* run at ")
+    headers = sorted(folder.glob("*/header.spice"))
+    if not headers:
         return None
-    header = decks[0].read_text().splitlines()[0]
-    return header.removeprefix("* run at ")
+    text = headers[0].read_text()
+    corners = {kind: re.search(rf"corner{name}\.lib\s+{kind}_(\w+)", text) for name, kind in KIT_LIBRARIES.items()}
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    vdd = re.search(r"^\.param\s+vdd=(\S+)", text, re.M)
+    if not (all(corners.values()) and temp and vdd):
+        raise SystemExit(f"{headers[0]}: no process, supply or temperature")
+    return (f"{corners['mos'][1]}, {float(vdd[1]):g} V, {float(temp[1]):g} C, res {corners['res'][1]}, "
+            f"cap {corners['cap'][1]}, hbt {corners['hbt'][1]}")
 
 
 def table_rows(path):
@@ -106,7 +122,7 @@ def table_rows(path):
 
 def verdict(status):
     for word, result in (("met", "met"), ("missed", "missed"), ("measured", "reported")):
-        if status.startswith(word + " "):
+        if status == word or status.startswith(word + " "):
             return result
     return "failed"
 
@@ -118,21 +134,22 @@ def netlists(path):
         return {record["netlist"] for record in csv.DictReader(handle)}
 
 
-# ROW NAMES
-def row_names(config, seen=None):
+# ROWS OF A CONFIGURATION
+def row_specs(config, seen=None):
+    """Each row's name and sign-off corners (None for every corner), by its description."""
     seen = seen or set()
     if config in seen:
         return {}
     seen.add(config)
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
-    names = {}
+    specs = {}
     includes = data.get("include", [])
     for included in [includes] if isinstance(includes, str) else includes:
-        names.update(row_names(included, seen))
+        specs.update(row_specs(included, seen))
     for spec in data.get("spec", []):
-        names[spec.get("about", spec["name"])] = spec["name"]
-    return names
+        specs[spec.get("about", spec["name"])] = (spec["name"], spec.get("corners"))
+    return specs
 
 
 # DOCUMENT
@@ -147,24 +164,88 @@ def cell(row):
     return f"{value}, {row['verdict']}"
 
 
-def write(runs, cases, path):
-    names = row_names(runs[0].config)
-    benches = list(dict.fromkeys(run.bench for run in runs))
-    by_key = {(run.bench, run.case): run for run in runs}
+def held_at(corners, run):
+    if corners is None or run.corner in corners:
+        return ""
+    return f" (sign-off holds it at {', '.join(corners)} only)"
+
+
+def problems_of(run, specs):
+    found = []
+    where = f"{run.top} {run.bench} at {run.case}"
+    for row in run.rows:
+        name, corners = specs.get(row["about"], (row["about"], None))
+        if row["verdict"] == "missed":
+            found.append(f"- {where}: row {name} missed, {row['worst']} {row['unit']} against "
+                         f"{row['limit']}{held_at(corners, run)}.".replace("  ", " "))
+        elif row["verdict"] == "failed":
+            found.append(f"- {where}: row {name} {row['status']}{held_at(corners, run)}.")
+    for error in run.errors:
+        found.append(f"- {where}: the run failed with `{shorten(run.first_error or error)}`.")
+    if run.exit != 0 and not run.rows and not run.errors:
+        found.append(f"- {where}: signoff exited with {run.exit} and left no rows.")
+    if run.exit != 0 and run.rows and not any(row["verdict"] in ("missed", "failed") for row in run.rows):
+        found.append(f"- {where}: signoff exited with {run.exit} though every row it wrote was met.")
+    return found
+
+
+def bench_section(bench, bench_runs, specs):
+    lines = ["", f"### {bench}", ""]
+    bases = {run.basis for run in bench_runs}
+    netlist_kinds = set().union(*(run.netlists for run in bench_runs))
+    lines.append(f"Basis: {'; '.join(sorted(bases))} (netlists judged: {', '.join(sorted(netlist_kinds)) or 'none'}).")
+    lines += ["", "| Row | Limit | " + " | ".join(run.case for run in bench_runs) + " |",
+              "|---|---|" + "---|" * len(bench_runs)]
+    abouts = list(dict.fromkeys(row["about"] for run in bench_runs for row in run.rows))
+    for about in abouts:
+        entries = []
+        limit = ""
+        for run in bench_runs:
+            row = next((row for row in run.rows if row["about"] == about), None)
+            entries.append(cell(row) if row else "not run")
+            limit = limit or (row["limit"] if row else "")
+        lines.append(f"| {specs.get(about, (about, None))[0]} | {limit} | " + " | ".join(entries) + " |")
+
+    figures = list(dict.fromkeys(name for run in bench_runs for name in run.figures))
+    if figures:
+        lines += ["", "Figures printed by the nominal run of each crossing:", "",
+                  "| Figure | " + " | ".join(run.case for run in bench_runs) + " |",
+                  "|---|" + "---|" * len(bench_runs)]
+        for figure in figures:
+            lines.append(f"| {figure} | " + " | ".join(run.figures.get(figure, "") for run in bench_runs) + " |")
+
+    lines += ["", "| Crossing | Command | Commit | Wall time | CPU time | Exit |", "|---|---|---|---|---|---|"]
+    for run in bench_runs:
+        lines.append(f"| {run.case} | `{run.command}` | {run.commit} | {run.seconds} s | {run.cpu_seconds} s | {run.exit} |")
+    return lines
+
+
+def write(runs, path):
+    cases = list(dict.fromkeys(run.case for run in runs))
+    tops = [top for top in TOPS if any(run.top == top for run in runs)]
+    specs = {top: row_specs(next(run.config for run in runs if run.top == top)) for top in tops}
+    for run in runs:
+        # The crossing's own configuration includes the sign-off one, so both describe the same rows.
+        if row_specs(run.config) != specs[run.top]:
+            raise SystemExit(f"{run.log}: {run.config} holds other rows than the {run.top} runs before it")
+    commits = sorted({run.commit for run in runs})
     lines = [
         "# Crossings",
         "",
         f"This file is generated by {GENERATOR} from the runs of `make crossings`. Do not edit it by hand.",
         "",
         "Before the corners count as closed, each block's shortest bench is run once at the crossings that",
-        "the specification's ranges allow. These runs are made outside CI, one `signoff sim` a bench and",
-        "crossing, and every row below is judged by signoff against the specification's limit. The",
-        "supply crossings are corners of signoff/gemqbandamp.toml at the other end of the supply range.",
-        "The others are corners of crossings/gemqbandamp.toml, with the MOS and HBTs on one side of",
-        "typical and the resistors and capacitors on the other.",
+        "the specification's ranges allow, for the two-stage amplifier and for the high-power variant.",
+        "These runs are made outside CI, one `signoff sim` a bench and crossing, and every row below is",
+        "judged by signoff against its limit, including rows that sign-off holds at fewer corners. The",
+        "supply crossings are corners of the top's sign-off configuration at the other end of the supply",
+        "range. The others are corners of crossings/gemqbandamp.toml and crossings/gemqbandamp_hp.toml,",
+        "with the MOS and HBTs on one side of typical and the resistors and capacitors on the other.",
         "",
         "Where a row draws mismatch samples, its cell gives the worst sample and, in parentheses, the",
         "least and the greatest. The count is the row's own unless the command sets `--samples`.",
+        f"Every run was made on commit {' and '.join(commits)}, and each bench's table of runs gives its",
+        "command.",
         "",
         "| Crossing | Process, supply, temperature and kit corners |",
         "|---|---|",
@@ -173,54 +254,24 @@ def write(runs, cases, path):
         conditions_seen = {run.conditions for run in runs if run.case == case and run.conditions}
         lines.append(f"| {case} | {' / '.join(sorted(conditions_seen)) or 'no deck written'} |")
 
+    problems = [problem for run in runs for problem in problems_of(run, specs[run.top])]
     lines += ["", "## Misses and failures", ""]
-    problems = []
-    for run in runs:
-        for row in run.rows:
-            name = names.get(row["about"], row["about"])
-            if row["verdict"] == "missed":
-                problems.append(f"- {run.bench} at {run.case}: row {name} missed, {row['worst']} {row['unit']} against {row['limit']}.".replace("  ", " "))
-            elif row["verdict"] == "failed":
-                problems.append(f"- {run.bench} at {run.case}: row {name} {row['status']}.")
-        for error in run.errors:
-            problems.append(f"- {run.bench} at {run.case}: the run failed with `{shorten(run.first_error or error)}`.")
-        if run.exit != 0 and not run.rows and not run.errors:
-            problems.append(f"- {run.bench} at {run.case}: signoff exited with {run.exit} and left no rows.")
     lines += problems or ["Every row was met at every crossing."]
 
-    for bench in benches:
-        bench_runs = [by_key[bench, case] for case in cases if (bench, case) in by_key]
-        lines += ["", f"## {bench}", ""]
-        bases = {run.basis for run in bench_runs}
-        netlist_kinds = set().union(*(run.netlists for run in bench_runs))
-        lines.append(f"Basis: {'; '.join(sorted(bases))} (netlists judged: {', '.join(sorted(netlist_kinds)) or 'none'}).")
-        lines += ["", "| Row | Limit | " + " | ".join(run.case for run in bench_runs) + " |",
-                  "|---|---|" + "---|" * len(bench_runs)]
-        abouts = list(dict.fromkeys(row["about"] for run in bench_runs for row in run.rows))
-        for about in abouts:
-            entries = []
-            limit = ""
-            for run in bench_runs:
-                row = next((row for row in run.rows if row["about"] == about), None)
-                entries.append(cell(row) if row else "not run")
-                limit = limit or (row["limit"] if row else "")
-            lines.append(f"| {names.get(about, about)} | {limit} | " + " | ".join(entries) + " |")
+    for top in tops:
+        top_runs = [run for run in runs if run.top == top]
+        lines += ["", f"## {TOPS[top]} ({top})"]
+        by_key = {(run.bench, run.case): run for run in top_runs}
+        for bench in dict.fromkeys(run.bench for run in top_runs):
+            bench_runs = [by_key[bench, case] for case in cases if (bench, case) in by_key]
+            lines += bench_section(bench, bench_runs, specs[top])
 
-        figures = list(dict.fromkeys(name for run in bench_runs for name in run.figures))
-        if figures:
-            lines += ["", "Figures printed by the nominal run of each crossing:", "",
-                      "| Figure | " + " | ".join(run.case for run in bench_runs) + " |",
-                      "|---|" + "---|" * len(bench_runs)]
-            for figure in figures:
-                lines.append(f"| {figure} | " + " | ".join(run.figures.get(figure, "") for run in bench_runs) + " |")
-
-        lines += ["", "| Crossing | Command | Time | Exit |", "|---|---|---|---|"]
-        for run in bench_runs:
-            lines.append(f"| {run.case} | `{run.command}` | {run.seconds} s | {run.exit} |")
-
-    total = sum(run.seconds for run in runs)
-    lines += ["", "## Run time", "",
-              f"The {len(runs)} runs took {total} s of simulation in all, two at a time.", ""]
+    lines += ["", "## Run time", ""]
+    for top in tops:
+        top_runs = [run for run in runs if run.top == top]
+        lines.append(f"The {len(top_runs)} run{'s' if len(top_runs) != 1 else ''} of {top} took {sum(run.seconds for run in top_runs)} s of wall time "
+                     f"and {sum(run.cpu_seconds for run in top_runs)} s of CPU time, two runs at a time.")
+    lines.append("")
     Path(path).write_text("\n".join(lines))
     return problems
 
@@ -230,21 +281,21 @@ def shorten(text, length=160):
     return text if len(text) <= length else text[:length] + "..."
 
 
-def main():
-    if len(sys.argv) < 4:
+def main(argv):
+    if len(argv) < 3:
         raise SystemExit("usage: collect.py BUILD_FOLDER DOCUMENT RUN.log ...")
-    folder, document, logs = Path(sys.argv[1]), sys.argv[2], sys.argv[3:]
+    folder, document, logs = Path(argv[0]), argv[1], argv[2:]
     missing = [log for log in logs if not Path(log).exists()]
     if missing:
         raise SystemExit(f"no record of {len(missing)} runs, first {missing[0]}")
     runs = [Run(log) for log in logs]
     if any(run.folder.parent != folder for run in runs):
         raise SystemExit(f"a run record lies outside {folder}")
-    cases = list(dict.fromkeys(run.case for run in runs))
-    problems = write(runs, cases, document)
+    problems = write(runs, document)
     print("\n".join(problems) or "every row met")
     if problems or any(run.failed() for run in runs):
         sys.exit(1)
 
 
-main()
+if __name__ == "__main__":
+    main(sys.argv[1:])
