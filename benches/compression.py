@@ -92,6 +92,7 @@ def drive(held, pin_dbm, load=LOAD_50, name=None, amplifier=TWO_STAGE):
         "pdc": rf.dc_power_w(supply_amps, trim.VDD),
         "iq": sum(-rf.mean_over_periods(t, data[choke], F0, PERIODS) for choke in chokes),
         "vce_peak": max(float(np.max(data[node][window])) for node in collectors),
+        "vce_peaks": {node: float(np.max(data[f"v({node})"][window])) for node in amplifier.collectors},
         "v_out": phasor["v(rf_out)"],
         "base_currents": base_currents,
     }
