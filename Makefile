@@ -146,15 +146,25 @@ main-hp: setup all layout extract
 check: signoff test
 
 # RUGGEDNESS, outside CI
-# The bench runs two ngspice decks at a time, so signoff gets one core.
-RUGGED_CORNERS := tt fast_cold fast_hot
+# Each run holds two ngspice decks at a time, so the runs go one after another with one core for
+# signoff. The two-stage amplifier's earlier sweep found fast_cold the avalanche corner, with the
+# least base current and the highest collector peak, and tt inside both fast corners on either
+# figure. The variant is therefore swept at the two fast corners, and the note checks that tt
+# stays inside them in the two-stage amplifier's own sweep.
+RUGGEDNESS := $(BUILD)/ruggedness
+gemqbandamp_rugged_corners := tt fast_cold fast_hot
+gemqbandamp_hp_rugged_corners := fast_cold fast_hot
+RUGGED_RUNS := $(foreach top,gemqbandamp gemqbandamp_hp,$($(top)_rugged_corners:%=$(RUGGEDNESS)/$(top).%.log))
 
 ruggedness: rtl layout extract
-	status=0; \
-	for corner in $(RUGGED_CORNERS); do \
-		signoff sim signoff/gemqbandamp.toml ruggedness --corner $$corner -j 1 --out $(BUILD)/ruggedness/$$corner || status=1; \
-	done; \
-	PYTHONPATH=. $(PYTHON) benches/ruggedness.py --report $(BUILD)/ruggedness $(RUGGED_CORNERS) && exit $$status
+	rm -rf $(RUGGEDNESS)
+	$(MAKE) $(RUGGED_RUNS)
+	PYTHONPATH=. $(PYTHON) benches/ruggedness.py --report $(RUGGED_RUNS)
+
+# A failing run is recorded and the others go on, and the note lists it.
+$(RUGGEDNESS)/%.log:
+	PYTHONPATH=. $(PYTHON) -m gemq.runrecord $@ signoff sim signoff/$(basename $*).toml ruggedness \
+		--corner $(subst .,,$(suffix $*)) -j 1 --out $(RUGGEDNESS)/$*
 
 # SWEEPS, outside CI
 # The model's sweeps over power and frequency and the transistors' S-parameters, at each corner.
