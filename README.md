@@ -450,9 +450,10 @@ blocks into build/extracted, and render the pictures into doc/:
     make extract
     make layout-png
 
-Two longer runs stay outside CI and write their own records: each block's shortest bench at the
-crossings of the specification's ranges (doc/crossings.md), and the load-mismatch sweep at full
-drive (doc/ruggedness.md):
+Two longer runs stay outside CI and write their own records, each covering the two-stage
+amplifier and the high-power variant: each block's shortest bench at the crossings of the
+specification's ranges (doc/crossings.md), and the load-mismatch sweep at full drive
+(doc/ruggedness.md). Each figure there names the commit and command of its run:
 
     make crossings
     make ruggedness
