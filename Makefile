@@ -176,7 +176,7 @@ load-lines: rtl layout extract
 		signoff sim signoff/gemqbandamp.toml load_lines --corner $$corner -j 1 --out $(BUILD)/load_lines/$$corner || exit 1; \
 	done
 	PYTHONPATH=. $(PYTHON) benches/load_lines.py --plot doc/load_lines.png \
-		$(LOAD_LINE_CORNERS:%=$(BUILD)/load_lines/%/spec/load_lines/%/load_lines.json)
+		$(foreach corner,$(LOAD_LINE_CORNERS),$(BUILD)/load_lines/$(corner)/spec/load_lines/$(corner)/load_lines.json)
 
 # The inductor model's Q from 1 to 100 GHz
 inductor-q:

@@ -111,9 +111,9 @@ def bench(top):
     import trim
 
     if top == "gemqbandamp":
-        return compression.TWO_STAGE, max(compression.DRIVES), trim.calibrate, trim.held
+        return compression.TWO_STAGE, max(compression.DRIVES), trim.trim_search, trim.held
     import compression_hp
-    return compression_hp.VARIANT, max(compression_hp.DRIVES), trim.calibrate_pair, trim.held_pair
+    return compression_hp.VARIANT, max(compression_hp.DRIVES), trim.trim_search_pair, trim.held_pair
 
 
 def run_case(amplifier, held, pin_dbm, names, vswr, phase_deg):
@@ -143,7 +143,7 @@ def sweep(top):
               "vdd": trim.VDD, "temp": float(os.environ["SIGNOFF_TEMP"]), "basis": basis(),
               "pin_dbm": pin_dbm, "branches": list(names), "cases": []}
     try:
-        code, _ = calibrate()
+        code = calibrate()
         record["code"] = code
         held = hold(code)
         with ThreadPoolExecutor(WORKERS) as pool:
@@ -401,9 +401,9 @@ def report(logs, doc=DOC):
         "",
         "## Method",
         "",
-        "- The bench calibrates through the controller in d_cosim (cal_sar, or cal_pair for the variant), holds "
-        "the found codes and runs one 40 GHz transient for each load, 1.5 ns long, measured over its last "
-        "20 periods.",
+        "- The bench finds the codes by the controller's search replayed at DC (both branches side by side "
+        "for the variant), holds them and runs one 40 GHz transient for each load, 1 ns long, measured over "
+        "its last 20 periods.",
         "- Each load is placed at rf_out, behind the 2 pF DC block of the output stage (in the variant, behind "
         "the combiner and each branch's DC block). It is a resistor in series with an inductor or a capacitor, "
         "beside a 1 Mohm DC return, and presents the reflection below at 40 GHz, referred to 50 ohm at rf_out. "
