@@ -1,7 +1,8 @@
 // Bias calibration of the two amplifier branches, one search each.
 
 module cal_pair #(
-    parameter int SETTLE = 8  // clocks from a code change to the comparator sample
+    parameter int SETTLE = 8,  // clocks from a code change to the comparator sample
+    parameter int WAKE   = 32  // clocks from the reset release to the first trial
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,7 +21,7 @@ module cal_pair #(
     // BRANCH SEARCHES
     // tx_en is gated below, after both searches, so each instance gets a constant and its own
     // bias_on gate folds away in synthesis.
-    cal_sar #(.SETTLE(SETTLE)) branch_a (
+    cal_sar #(.SETTLE(SETTLE), .WAKE(WAKE)) branch_a (
         .clk      (clk),
         .rst_n    (rst_n),
         .cmp      (cmp_a),
@@ -30,7 +31,7 @@ module cal_pair #(
         .bias_on  ()
     );
 
-    cal_sar #(.SETTLE(SETTLE)) branch_b (
+    cal_sar #(.SETTLE(SETTLE), .WAKE(WAKE)) branch_b (
         .clk      (clk),
         .rst_n    (rst_n),
         .cmp      (cmp_b),

@@ -34,8 +34,8 @@ def test_search_finds_the_code_below_the_threshold(tmp_path, threshold_code, cod
     found = run_deck(tmp_path, "cal_sar_cosim", "cosim_smoke.sp", {"threshold_code": threshold_code},
                      ["code_found", "cal_done_ns"])
     assert found["code_found"] == code
-    # reset release at 203 ns, then 2 synchroniser clocks and 5 bits of 10 clocks at 20 ns
-    assert 203 + 51 * 20 < found["cal_done_ns"] < 203 + 53 * 20
+    # reset release at 203 ns, then 2 synchroniser clocks, 32 of the wait and 5 bits of 10 clocks at 20 ns
+    assert 203 + 83 * 20 < found["cal_done_ns"] < 203 + 85 * 20
 
 
 # CAL_PAIR
@@ -46,6 +46,6 @@ def test_pair_finds_each_branch_its_own_code(tmp_path, threshold_a, threshold_b,
                      {"threshold_a": threshold_a, "threshold_b": threshold_b},
                      ["code_a_found", "code_b_found", "cal_done_ns", "bias_off_ns"])
     assert (found["code_a_found"], found["code_b_found"]) == (code_a, code_b)
-    assert 203 + 51 * 20 < found["cal_done_ns"] < 203 + 53 * 20
+    assert 203 + 83 * 20 < found["cal_done_ns"] < 203 + 85 * 20
     # tx_en is held low, so bias_on falls with cal_done.
     assert abs(found["bias_off_ns"] - found["cal_done_ns"]) < 1

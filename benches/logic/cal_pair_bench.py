@@ -5,14 +5,17 @@ from itertools import product
 import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, Timer
+from cocotb.types import Logic
 
-from loop import (BITS, CLOCK_NS, SEARCH_BUDGET_NS, SEARCH_CLOCKS, SETTLE, Checks, Comparator, code_of,
-                  distinct, done_of, expected_code, reference_search, reset_restores_bias, search, start_clock,
-                  unsigned, wander, watch_bias)
+from loop import (BITS, CLOCK_NS, FIRST_DECISION_CLOCK, RESET_CODE, SAMPLE_CLOCK, SEARCH_BUDGET_NS, SEARCH_CLOCKS,
+                  SETTLE, WAKE, Checks, Comparator, answer_at, code_of, distinct, done_of, edge_ps, expected_code,
+                  reference_search, reset_restores_bias, search, start_clock, unsigned, wander, watch_bias)
 
 SEED = 20260
 SWEEP = (0, 1, 8, 15, 16, 17, 24, 31, 32)  # every ordered pair, equal ones too
 HOLD_BACK_CLOCKS = (1, 5, SETTLE)
+WAKE_PAIRS = ((10, 22), (22, 10), (16, 17), (0, 32))
+LATE_TIMES = 4  # per pair, inside the wait
 
 Sample = namedtuple("Sample", "code_a code_b done_a done_b bias_on")
 
@@ -134,6 +137,41 @@ async def pair_done_waits_for_both(dut):
         checks.expect(all(sample.bias_on == "1" for sample in samples[:-1]),
                       f"{label}: bias_on low with tx_en low before cal_done")
         check_codes(checks, label, thresholds, samples)
+
+    checks.finish()
+
+
+# WAIT AFTER THE RELEASE
+@cocotb.test()
+async def pair_wake_wait(dut):
+    checks, comparators = await setup(dut)
+    rng = random.Random(SEED + 1)
+
+    # Each branch's cmp gives the wrong answer for 10000 from the release until a time of its own,
+    # inside the wait or up to the first sampling edge, and neither search may see it.
+    last_ps = edge_ps(SAMPLE_CLOCK) - 50
+    for thresholds in WAKE_PAIRS:
+        times = [(rng.randint(1, edge_ps(2 + WAKE)), rng.randint(1, edge_ps(2 + WAKE))) for _ in range(LATE_TIMES)]
+        for delays_ps in times + [(last_ps, edge_ps(2 + WAKE)), (edge_ps(2 + WAKE), last_ps)]:
+            for comparator, threshold in zip(comparators, thresholds):
+                comparator.retarget(threshold, held_code=RESET_CODE)
+
+            def wake(delays_ps=delays_ps, thresholds=thresholds):
+                for cmp, delay_ps, threshold in zip((dut.cmp_a, dut.cmp_b), delays_ps, thresholds):
+                    truth = RESET_CODE >= threshold
+                    cmp.value = Logic(int(not truth))
+                    cocotb.start_soon(answer_at(cmp, delay_ps, truth))
+
+            clock, samples = await search(dut, at_release=wake, read=read)
+            label = f"thresholds {thresholds}, cmp wrong until {delays_ps} ps after the release"
+
+            checks.expect(clock == SEARCH_CLOCKS, f"{label}: cal_done after {clock} clocks, expected {SEARCH_CLOCKS}")
+            for branch in "ab":
+                codes = [getattr(sample, "code_" + branch) for sample in samples]
+                first = next((index + 1 for index, code in enumerate(codes) if code != RESET_CODE), None)
+                checks.expect(first == FIRST_DECISION_CLOCK,
+                              f"{label}: code_{branch} first changed after {first} clocks, expected {FIRST_DECISION_CLOCK}")
+            check_codes(checks, label, thresholds, samples)
 
     checks.finish()
 

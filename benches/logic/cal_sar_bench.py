@@ -5,15 +5,19 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import Logic
 
-from loop import (BITS, CLOCK_NS, RESET_CODE, SAMPLE_CLOCK, SEARCH_BUDGET_NS, SEARCH_CLOCKS, SETTLE,
-                  Checks, Comparator, code_of, distinct, done_of, expected_code, reference_search, reset,
-                  reset_restores_bias, search, start_clock, wander, watch_bias)
+from loop import (BITS, CLOCK_NS, FIRST_DECISION_CLOCK, RESET_CODE, SAMPLE_CLOCK, SEARCH_BUDGET_NS,
+                  SEARCH_CLOCKS, SETTLE, WAKE, Checks, Comparator, answer_at, code_of, distinct, done_of, edge_ps,
+                  expected_code, reference_search, reset, reset_restores_bias, search, start_clock, unsigned,
+                  wander, watch_bias)
 
 SEED = 20250
 HOLD_CLOCKS = 2000
 RESET_TRIALS = 24
 EDGE_OFFSETS_PS = (-50, -20, -5, 0, 5, 20, 50)
 EDGE_THRESHOLDS = 3  # per bit
+WAKE_THRESHOLDS = (0, 1, 10, 15, 16, 17, 22, 31, 32)
+LATE_THRESHOLDS = 8
+LATE_TIMES = 4  # per threshold, inside the wait
 
 
 async def setup(dut):
@@ -140,11 +144,6 @@ async def reset_mid_search(dut):
 
 
 # CMP NEAR THE SAMPLING EDGE
-async def answer_late(dut, delay_ps, answer):
-    await Timer(delay_ps, unit="ps")
-    dut.cmp.value = Logic(int(answer))
-
-
 @cocotb.test()
 async def cmp_near_edge(dut):
     checks, comparator = await setup(dut)
@@ -166,7 +165,7 @@ async def cmp_near_edge(dut):
                 comparator.retarget(threshold, held_code=held, held_answer=(not truth) if index == 0 else None)
                 delay_ps = CLOCK_NS * 1000 // 2 + (edge - 1) * CLOCK_NS * 1000 + offset
                 clock, codes = await search(
-                    dut, at_release=lambda delay_ps=delay_ps, truth=truth: cocotb.start_soon(answer_late(dut, delay_ps, truth)))
+                    dut, at_release=lambda delay_ps=delay_ps, truth=truth: cocotb.start_soon(answer_at(dut.cmp, delay_ps, truth)))
                 label = f"bit {bit}, threshold {threshold}, cmp {offset:+d} ps from its sampling edge"
 
                 checks.expect(None not in codes, f"{label}: unknown code in {codes}")
@@ -177,6 +176,63 @@ async def cmp_near_edge(dut):
                 if offset:
                     expected = found if offset < 0 else missed
                     checks.expect(codes[-1] == expected, f"{label}: found {codes[-1]}, expected {expected}")
+
+    checks.finish()
+
+
+# WAIT AFTER THE RELEASE
+def wait_record(dut):
+    return (code_of(dut), unsigned(dut.settle_count), str(dut.bias_on.value)), done_of(dut)
+
+
+@cocotb.test()
+async def wake_wait(dut):
+    checks, comparator = await setup(dut)
+
+    # Each search starts from standby: cal_done high with tx_en low, so the bias is off until rst_n falls.
+    dut.tx_en.value = 0
+    for threshold in WAKE_THRESHOLDS:
+        comparator.retarget(threshold)
+        clock, samples = await search(dut, read=wait_record)
+        codes = [code for code, _, _ in samples]
+        label = f"threshold {threshold}"
+
+        first = next((index + 1 for index, code in enumerate(codes) if code != RESET_CODE), None)
+        checks.expect(first == FIRST_DECISION_CLOCK,
+                      f"{label}: first code change after {first} clocks, expected {FIRST_DECISION_CLOCK}")
+        counts = [count for _, count, _ in samples[:2 + WAKE]]
+        checks.expect(counts == [0] * (2 + WAKE), f"{label}: settle count {counts} during the wait")
+        checks.expect(all(bias == "1" for _, _, bias in samples[:-1]), f"{label}: bias_on low before cal_done")
+        checks.expect(clock == SEARCH_CLOCKS and codes[-1] == expected_code(threshold),
+                      f"{label}: code {codes[-1]} after {clock} clocks")
+
+    checks.finish()
+
+
+@cocotb.test()
+async def late_comparator(dut):
+    checks, comparator = await setup(dut)
+    rng = random.Random(SEED + 4)
+
+    # cmp gives the wrong answer for 10000 from the release until a given time, as a comparator
+    # still waking from standby would. Inside the wait, or up to the first sampling edge, the
+    # search must not see it; just after that edge, bit 4 must be decided on it.
+    sample_ps = edge_ps(SAMPLE_CLOCK)
+    for threshold in rng.sample(range(2**BITS + 1), LATE_THRESHOLDS):
+        truth = RESET_CODE >= threshold
+        missed = reference_search(threshold, BITS - 1, not truth)[1]
+        inside = [rng.randint(1, edge_ps(2 + WAKE)) for _ in range(LATE_TIMES)] + [edge_ps(2 + WAKE), sample_ps - 50]
+        for delay_ps, expected in [(delay, expected_code(threshold)) for delay in inside] + [(sample_ps + 50, missed)]:
+            comparator.retarget(threshold, held_code=RESET_CODE)
+
+            def wake(delay_ps=delay_ps, truth=truth):
+                dut.cmp.value = Logic(int(not truth))
+                cocotb.start_soon(answer_at(dut.cmp, delay_ps, truth))
+
+            clock, codes = await search(dut, at_release=wake)
+            checks.expect(clock == SEARCH_CLOCKS and codes[-1] == expected,
+                          f"threshold {threshold}, cmp wrong until {delay_ps} ps after the release: "
+                          f"code {codes[-1]} after {clock} clocks, expected {expected}")
 
     checks.finish()
 

@@ -6,16 +6,18 @@ from cocotb.types import Logic
 
 CLOCK_NS = 20  # 50 MHz
 SETTLE = 8
+WAKE = 32
 BITS = 5
 RESET_CODE = 0b10000
 RESET_CLOCKS = 10
 
-# Two clocks of the reset synchroniser, then for every bit SETTLE clocks and two more
-# through the comparator synchroniser.
-SEARCH_CLOCKS = 2 + BITS * (SETTLE + 2)
-SAMPLE_CLOCK = 2 + SETTLE  # first sampling edge, in clocks after rst_n rises
+# Two clocks of the reset synchroniser and WAKE of the wait, then for every bit SETTLE clocks
+# and two more through the comparator synchroniser.
+SEARCH_CLOCKS = 2 + WAKE + BITS * (SETTLE + 2)
+SAMPLE_CLOCK = 2 + WAKE + SETTLE  # first sampling edge, in clocks after rst_n rises
+FIRST_DECISION_CLOCK = SAMPLE_CLOCK + 2
 
-SEARCH_BUDGET_NS = 1100  # about 1 us, with 10% over it
+SEARCH_BUDGET_NS = 1850  # 1.68 us, with 10% over it
 
 
 class CheckFailures(AssertionError):
@@ -136,6 +138,16 @@ class Comparator:
     async def _settle(self, answer):
         await Timer(self.delay_ps, unit="ps")
         self.cmp.value = answer()
+
+
+def edge_ps(clock):
+    """Time of a rising edge, in clocks after a release on a falling edge."""
+    return (clock - 1) * CLOCK_NS * 1000 + CLOCK_NS * 1000 // 2
+
+
+async def answer_at(cmp, delay_ps, answer):
+    await Timer(delay_ps, unit="ps")
+    cmp.value = Logic(int(answer))
 
 
 async def reset(dut, clocks=RESET_CLOCKS):

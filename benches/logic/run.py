@@ -16,8 +16,9 @@ DESIGNS = {
     "cal_pair": ([ROOT / "rtl/cal_sar.sv", ROOT / "rtl/cal_pair.sv"], "sim_build_pair", "build_pair.log"),
 }
 
-BENCH_TESTS = ["search_codes", "search_time", "hold_after_done", "reset_mid_search", "cmp_near_edge", "bias_enable"]
-PAIR_TESTS = ["pair_search_codes", "pair_search_time", "pair_done_waits_for_both", "pair_bias_enable"]
+BENCH_TESTS = ["search_codes", "search_time", "hold_after_done", "reset_mid_search", "cmp_near_edge", "wake_wait",
+               "late_comparator", "bias_enable"]
+PAIR_TESTS = ["pair_search_codes", "pair_search_time", "pair_done_waits_for_both", "pair_wake_wait", "pair_bias_enable"]
 
 # Each reset test runs in a simulation of its own, so that it starts from power-up. The figures of
 # cal_sar keep to its own tests, and the pair's go under figures of their own.

@@ -65,7 +65,7 @@ bcmp_b cmp_b_pin 0 V={vlogic/2*(1+tanh((v(ladder_b)-threshold_b*lsb)/2m))}
 .control
 save v(code_a4_v) v(code_a3_v) v(code_a2_v) v(code_a1_v) v(code_a0_v) v(cal_done_v)
 save v(code_b4_v) v(code_b3_v) v(code_b2_v) v(code_b1_v) v(code_b0_v) v(bias_on_v)
-tran 0.1n 1.5u
+tran 0.1n 2.1u
 
 * A failed meas leaves the vector untouched, so preset it to read -1.
 let t_done = -1n
@@ -82,16 +82,16 @@ let bit_b1 = -1
 let bit_b0 = -1
 meas tran t_done WHEN v(cal_done_v)=0.6 RISE=1
 meas tran t_bias_off WHEN v(bias_on_v)=0.6 FALL=1
-meas tran bit_a4 FIND v(code_a4_v) AT=1.45u
-meas tran bit_a3 FIND v(code_a3_v) AT=1.45u
-meas tran bit_a2 FIND v(code_a2_v) AT=1.45u
-meas tran bit_a1 FIND v(code_a1_v) AT=1.45u
-meas tran bit_a0 FIND v(code_a0_v) AT=1.45u
-meas tran bit_b4 FIND v(code_b4_v) AT=1.45u
-meas tran bit_b3 FIND v(code_b3_v) AT=1.45u
-meas tran bit_b2 FIND v(code_b2_v) AT=1.45u
-meas tran bit_b1 FIND v(code_b1_v) AT=1.45u
-meas tran bit_b0 FIND v(code_b0_v) AT=1.45u
+meas tran bit_a4 FIND v(code_a4_v) AT=2.05u
+meas tran bit_a3 FIND v(code_a3_v) AT=2.05u
+meas tran bit_a2 FIND v(code_a2_v) AT=2.05u
+meas tran bit_a1 FIND v(code_a1_v) AT=2.05u
+meas tran bit_a0 FIND v(code_a0_v) AT=2.05u
+meas tran bit_b4 FIND v(code_b4_v) AT=2.05u
+meas tran bit_b3 FIND v(code_b3_v) AT=2.05u
+meas tran bit_b2 FIND v(code_b2_v) AT=2.05u
+meas tran bit_b1 FIND v(code_b1_v) AT=2.05u
+meas tran bit_b0 FIND v(code_b0_v) AT=2.05u
 
 let code_a_found = 16*(bit_a4 gt 0.6) + 8*(bit_a3 gt 0.6) + 4*(bit_a2 gt 0.6) + 2*(bit_a1 gt 0.6) + 1*(bit_a0 gt 0.6)
 if bit_a0 < 0

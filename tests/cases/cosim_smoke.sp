@@ -48,7 +48,7 @@ bcmp cmp_pin 0 V={vlogic/2*(1+tanh((v(ladder)-threshold_code*lsb)/2m))}
 
 .control
 save v(code4_v) v(code3_v) v(code2_v) v(code1_v) v(code0_v) v(cal_done_v)
-tran 0.1n 1.5u
+tran 0.1n 2.1u
 
 * A failed meas leaves the vector untouched, so preset it to read -1.
 let t_done = -1n
@@ -58,11 +58,11 @@ let bit2 = -1
 let bit1 = -1
 let bit0 = -1
 meas tran t_done WHEN v(cal_done_v)=0.6 RISE=1
-meas tran bit4 FIND v(code4_v) AT=1.45u
-meas tran bit3 FIND v(code3_v) AT=1.45u
-meas tran bit2 FIND v(code2_v) AT=1.45u
-meas tran bit1 FIND v(code1_v) AT=1.45u
-meas tran bit0 FIND v(code0_v) AT=1.45u
+meas tran bit4 FIND v(code4_v) AT=2.05u
+meas tran bit3 FIND v(code3_v) AT=2.05u
+meas tran bit2 FIND v(code2_v) AT=2.05u
+meas tran bit1 FIND v(code1_v) AT=2.05u
+meas tran bit0 FIND v(code0_v) AT=2.05u
 
 let code_found = 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
 if bit0 < 0
