@@ -9,16 +9,16 @@ EMF = rf.source_emf(-15)
 
 # TIMING (s)
 # rst_n follows the datasheet's reset rule, 1 us after the supplies settle, and calibration ends
-# near 2.12 us. Each tone burst lasts 32 cycles and is read over its last 16,
+# near 2.76 us. Each tone burst lasts 32 cycles and is read over its last 16,
 # after the ring of the matching network (about 120 ps) has died away. A burst costs about as
 # many time points as 3 us of the bias settling, so they are spaced 10 ns apart where the gain
 # crossed into its band on the first runs (20 to 40 ns) and sparsely elsewhere. The step limit's
 # corners are 2.5 ps apart: against corners 0.1 ps apart the bursts read 0.12 dB lower, every one
 # alike, with the same turn-on and turn-off times, in half the run time.
 RESET = 1.1e-6
-TX_LOW = 2.3e-6
-TX_ON = 2.8e-6
-TX_OFF = 3.15e-6
+TX_LOW = 2.94e-6
+TX_ON = 3.44e-6
+TX_OFF = 3.79e-6
 BURST = 0.8e-9
 ON_DELAYS = [20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 80e-9, 100e-9, 120e-9, 200e-9, 300e-9]
 FINAL_DELAYS = ON_DELAYS[-2:]

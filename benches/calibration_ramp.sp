@@ -4,7 +4,7 @@ calibration_ramp: calibration after a 100 us supply ramp, with rst_n released 1 
 .param tramp=100u
 .param trst={tramp+1u}
 .param tclk={trst-300n}
-.param tend={trst+1.2u}
+.param tend={trst+1.84u}
 
 * SUPPLIES AND REFERENCE CURRENT, ramped together
 vcd vcc_drv 0 pwl(0 0 {tramp} {vdd})
@@ -40,9 +40,9 @@ rtick tick 0 1k
 * CALIBRATED, after the search
 .meas tran t_done when v(cal_done)='vdd/2' rise=1
 .meas tran cal_done_us param='(t_done-trst)*1e6'
-.meas tran ilc avg i(l.xpa.xback.xlc2.l1) from='trst+1.1u' to='tend'
+.meas tran ilc avg i(l.xpa.xback.xlc2.l1) from='trst+1.74u' to='tend'
 .meas tran iq_cal param='-ilc'
-.meas tran ipin avg i(vipin) from='trst+1.1u' to='tend'
+.meas tran ipin avg i(vipin) from='trst+1.74u' to='tend'
 .meas tran iq_error_pct param='abs(iq_cal/(250*ipin)-1)*100'
 .meas tran iq_ma param='iq_cal*1e3'
 

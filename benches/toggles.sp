@@ -4,8 +4,8 @@ toggles: gain before and after ten bias toggles by tx_en, with the calibrated co
 
 * The datasheet's reset rule: rst_n low 1 us after the supplies settle at 100 ns.
 .param trst=1.1u
-.param trf1=2.25u
-.param ttog=2.3u
+.param trf1=2.89u
+.param ttog=2.94u
 .param tperiod=200n
 .param trf2={ttog+10*tperiod+200n}
 .param twin=1.2n

@@ -62,7 +62,7 @@ def calibrate():
     """The controller's search on the transistors; returns the held code and the log's figures."""
     log = simulate("calibration", body("benches/calibration.sp"))
     figures = spicedata.pick(log, ["code_found", "cal_done_ns", "iq_error_pct"])
-    if not 0 < figures["cal_done_ns"] < 2.25e3:
+    if not 0 < figures["cal_done_ns"] < 2.89e3:
         raise SystemExit(f"cal_done never rose: {figures['cal_done_ns']}")
     return int(figures["code_found"]), figures
 
@@ -77,7 +77,7 @@ def calibrate_pair():
     """Both branches' searches on the transistors; returns the two held codes and the log's figures."""
     log = simulate("calibration", body("benches/calibration_hp.sp"))
     figures = spicedata.pick(log, ["code_found_a", "code_found_b", "cal_done_ns", "iq_error_pct"])
-    if not 0 < figures["cal_done_ns"] < 2.25e3:
+    if not 0 < figures["cal_done_ns"] < 2.89e3:
         raise SystemExit(f"cal_done never rose: {figures['cal_done_ns']}")
     return (int(figures["code_found_a"]), int(figures["code_found_b"])), figures
 

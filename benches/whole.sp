@@ -4,7 +4,7 @@ whole: power-up, self-calibration, then 40 GHz at -15 dBm available
 
 * The datasheet's reset rule: rst_n low 1 us after the supplies settle at 100 ns.
 .param trst=1.1u
-.param trf=2.25u
+.param trf=2.89u
 
 * TRANSMIT ENABLE, high 20 ns after the supplies settle
 vtx tx_source 0 pwl(0 0 120n 0 120.05n {vdd})
@@ -20,7 +20,7 @@ rload rf_out 0 50
 vtick tick 0 pulse(0 1 {trf} 1p 1p 1p 4p)
 rtick tick 0 1k
 
-.tran 0.2n 2.2512u 0 1n
+.tran 0.2n 2.8912u 0 1n
 .meas tran t_done when v(cal_done)='vdd/2' rise=1
 .meas tran cal_done_ns param='t_done*1e9'
 .meas tran window_end param='trf+1.2n'

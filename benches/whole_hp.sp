@@ -4,8 +4,8 @@ whole_hp: power-up, both branches' self-calibration, 40 GHz at -20 dBm available
 
 * The datasheet's reset rule: rst_n low 1 us after the supplies settle at 100 ns.
 .param trst=1.1u
-.param trf=2.25u
-.param toff=2.3u
+.param trf=2.89u
+.param toff=2.94u
 
 * TRANSMIT ENABLE, high 20 ns after the supplies settle and low after the RF window
 vtx tx_source 0 pwl(0 0 120n 0 120.05n {vdd} {toff} {vdd} {toff+50p} 0)
@@ -28,15 +28,15 @@ rtick tick 0 1k
 * as their current falls to zero.
 .option method=gear
 .save v(rf_source) v(rf_out) v(cal_done) i(vcd) i(vco) i(vdd)
-.tran 0.2n 3.3u 0 1n
+.tran 0.2n 3.94u 0 1n
 .meas tran t_done when v(cal_done)='vdd/2' rise=1
 .meas tran cal_done_ns param='t_done*1e9'
 .meas tran window_end param='trf+1.2n'
 
 * STANDBY, 1 us after tx_en falls; the host's iref is not counted
-.meas tran idrv avg i(vcd) from=3.2u to=3.3u
-.meas tran iout avg i(vco) from=3.2u to=3.3u
-.meas tran ibias avg i(vdd) from=3.2u to=3.3u
+.meas tran idrv avg i(vcd) from=3.84u to=3.94u
+.meas tran iout avg i(vco) from=3.84u to=3.94u
+.meas tran ibias avg i(vdd) from=3.84u to=3.94u
 .meas tran standby_ua param='-(idrv+iout+ibias)*1e6'
 
 * Without quit, batch mode runs the analysis a second time, and the controller can't restart.
