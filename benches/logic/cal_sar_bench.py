@@ -189,7 +189,8 @@ def wait_record(dut):
 async def wake_wait(dut):
     checks, comparator = await setup(dut)
 
-    # Each search starts from standby: cal_done high with tx_en low, so the bias is off until rst_n falls.
+    # After the first, each search starts from standby, with cal_done high and tx_en low, so the bias
+    # is off until rst_n falls.
     dut.tx_en.value = 0
     for threshold in WAKE_THRESHOLDS:
         comparator.retarget(threshold)
@@ -215,8 +216,8 @@ async def late_comparator(dut):
     rng = random.Random(SEED + 4)
 
     # cmp gives the wrong answer for 10000 from the release until a given time, as a comparator
-    # still waking from standby would. Inside the wait, or up to the first sampling edge, the
-    # search must not see it; just after that edge, bit 4 must be decided on it.
+    # still waking from standby would. Up to the first sampling edge the search must not see it,
+    # and just after that edge bit 4 must be decided on it.
     sample_ps = edge_ps(SAMPLE_CLOCK)
     for threshold in rng.sample(range(2**BITS + 1), LATE_THRESHOLDS):
         truth = RESET_CODE >= threshold
