@@ -332,3 +332,15 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
        to 46 to 54 minutes of all eight cores, most of it the specification's own rows
        (doc/failures.md). Over the aim.
      - the clean-clone .ci/run and the time of each bench, in the README.
+   * - R43
+     - After cal_done with tx_en low the bias and the comparator are off. A short rst_n pulse wakes
+       them, and cal_sar sampled cmp for bit 4 about 190 ns after the release, before cmp was
+       valid: at fast_hot a 20 ns pulse left the code at 10000 instead of 01010, 15.4% high.
+     - recalibration out of limit
+     - cal_sar and cal_pair hold 10000 for 32 clocks (WAKE) after the reset synchroniser before the
+       trial of bit 4. From standby cmp settled within 525 ns of wake-up for inputs more than
+       0.4 LSB from the trip, at every corner. The datasheet's reset rule gives 20 ns as the least
+       pulse after power-up.
+     - recalibration benches of both tops, rows recal_from_standby and recal_active (slow_cold and
+       fast_hot); logic_bench (tests wake_wait and late_comparator) and pair_logic_bench (test
+       pair_wake_wait); fault no_wake_wait.

@@ -331,3 +331,15 @@ cores are shared as before, the rows keep their order, and the flow's time-out i
 up, the clean-clone run of 6ec57aa took 57 min 44 s with the same figures, on a machine that was
 slower that hour (25,800 core-seconds), and the flow took 351 s in it. Cutting the time further
 needs fewer runs than the specification's rows ask for, or cheaper ones.
+
+## A short reset decided before the comparator woke
+A recalibration bench on the extracted cells calibrated at power-up, took tx_en low, gave a 20 ns
+rst_n pulse 1 us later and raised tx_en after the search. At fast_hot the second search ended at
+10000 instead of 01010, and the output stage ran 15.4% above target. With tx_en high, and at
+slow_cold, the code repeated. With tx_en low after cal_done the
+bias and the comparator are off, and the pulse wakes them only as rst_n falls. cal_sar took its
+first decision 230 ns after the release, while cmp was still held low and the output stage still
+starting, so bit 4 was kept. From standby cmp settled within 525 ns for inputs more than 0.4 LSB from
+the trip. Both controllers now hold 10000 for 32 clocks after the reset synchroniser before the
+trial of bit 4, so the first sample comes about 830 ns after the release. The same bench then
+found the power-up code again at slow_cold and fast_hot, within 0.53%, for both tops.
