@@ -74,6 +74,8 @@ High-power variant). Only the rows marked "model" come from the Verilog-A model.
 | quiescent current before calibration, settled | reported | | 33.1%, fast_hot sample 3 | reported on 50 samples |
 | drift of that current over its 100 ns window | at most 0.5% | | 0.024%, fast_hot sample 6 | met on 50 samples, extracted |
 | quiescent current after a 100 us ramp, rst_n 1 us after it | within 8% | 1.36% | | met, tt only, extracted |
+| quiescent current after a 20 ns reset from standby | within 8% | | 0.53%, fast_hot (signoff sim of f440d4a) | met at slow_cold and fast_hot, extracted |
+| quiescent current after a 20 ns reset with tx_en high | within 8% | | 0.52%, fast_hot (signoff sim of f440d4a) | met at slow_cold and fast_hot, extracted |
 | quiescent DC power | at most 48 mW | 27.3 mW | | met, extracted |
 | whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.8 dB | 11.1 dB, slow_hot | met, extracted |
 | driver y21 magnitude over its critical transconductance | at least 1 | 2.89 | 2.43, slow_hot | met, extracted |
@@ -99,6 +101,17 @@ corner (slow_hot). The uncalibrated current is read over the 100 ns before rst_n
 the supplies settle as the datasheet's reset rule asks, so its spread is that of the mirror and the
 array alone.
 
+The controllers' wait after the reset release (see Calibration sequence) came after that run and
+moved the end of every search from about 2.12 us to 2.76 us, and every bench that calibrates reads
+its windows 640 ns later. On commit f440d4a, `signoff sim` at tt without mismatch gave the same
+figures as on e5e14e9 for the calibration bench of gemq_pa (iq_error_pct 1.3572%, iq_uncal_error_pct
+6.1541%, iq_uncal_drift_pct 0.0048%, pdc_mw 27.332, code 01110) and of the variant (1.3572%,
+6.1541%, 0.0049%, 65.666 mW), with cal_done at 2760.3 ns against 2120.3 ns. The whole-circuit bench
+at tt gave 12.80 dB (gemq_pa) and 17.70 dB with 0.905 uA in standby (the variant), as in the
+Results. The controller's cocotb bench gave failures = 0 and unknown_after_reset = 0 in both
+configurations, and its flow gave no violation, with slacks of 0.354 ns (slow) and 0.118 ns (fast).
+The other corners and the mismatch samples were not rerun.
+
 The five drawn blocks' own rows, from the same run:
 
 | Configuration | Row | Limit | Range over its corners |
@@ -122,7 +135,8 @@ Planted faults, each a patch applied to a copy, from the same run:
 |---|---|---|
 | tests/faults/output_cf_size.patch | output stage's Cf drawn at the size of Ci | s21_40ghz at four corners (2.72 dB at slow_hot); fast_cold reads 8.50 dB |
 | tests/faults/stabiliser_dc_path.patch | input stabiliser tied to rf_in, outside the DC block | port_dc_in, every corner |
-| tests/faults/early_decision.patch | each bit decided one clock early | logic_bench (135 failed checks) |
+| tests/faults/early_decision.patch | each bit decided one clock early | logic_bench (135 failed checks; 209 with the wait, run.py on a patched copy of f440d4a) |
+| tests/faults/no_wake_wait.patch | no wait after the reset release | logic_bench (190 failed checks, run.py on a patched copy of f440d4a) |
 | tests/faults/isolation_no_cap.patch | the combiner's isolation rppd without its series MIM | combiner_isolation of the variant, every corner (11.4 to 13.4 dB) |
 | tests/faults/collector_via.patch | no Via1 under the collector stacks, every collector open | LVS of nerf_driver and nerf_output |
 | tests/faults/dac_unit_gate.patch | one unit of bit 3 on bit 2's gate line | LVS of cal_dac |
@@ -249,6 +263,8 @@ slow_hot, which stands in signoff/pending.
 | least output unit base current at the largest drive | positive | 10.1 uA | 7.8 uA, fast_hot | met, schematic |
 | each branch's quiescent current after calibration | within 8% | | 3.53%, slow_hot sample 3 | met on 9 samples, schematic |
 | each branch's quiescent current before calibration, settled | reported | | 34.1%, fast_cold sample 3 | reported on 9 samples |
+| each branch's quiescent current after a 20 ns reset from standby | within 8% | | 0.53%, fast_hot (signoff sim of f440d4a) | met at slow_cold and fast_hot, schematic |
+| each branch's quiescent current after a 20 ns reset with tx_en high | within 8% | | 0.52%, fast_hot (signoff sim of f440d4a) | met at slow_cold and fast_hot, schematic |
 | drift of that current over its 100 ns window | at most 0.5% | | 0.017%, slow_hot sample 3 | met on 9 samples, schematic |
 | quiescent DC power | at most 75 mW, tt | 65.7 mW | | met, schematic |
 | whole variant, 40 GHz gain after power-up and calibration of both branches | at least 15 dB, tt | 17.7 dB | | met, schematic |
@@ -379,6 +395,45 @@ at slow_hot against at least 8); at fast_cold, since the band was moved down to 
 8.50 dB. In a trial run at tt the same patch moved the model's OP1dB from 8.35 to
 3.75 dBm, while the model still followed the transistors' S21 within 0.2 dB.
 
+## Calibration sequence
+
+Reset holds code 10000 and clears cal_done, so bias_on is high whatever tx_en does. After rst_n
+rises, cal_sar passes two clocks of its reset synchroniser and waits 32 clocks (WAKE, 640 ns) with
+the code still at 10000. It then tests bits 4 down to 0: for each bit it waits SETTLE clocks (8,
+160 ns), samples cmp through two flip-flops and clears the bit when cmp is high. cal_done rises 84
+clocks (1.68 us) after the release, and the code holds until the next reset. cal_pair runs two such
+searches in step.
+
+The wait is there for a reset after power-up. With tx_en low after cal_done, the bias and the
+comparator are off, and a reset wakes them only as rst_n falls. Without the wait, a 20 ns pulse left
+the first decision 230 ns after the release, before cmp had risen at fast_hot, and the search kept
+bit 4 (doc/failures.md). Runs of a deck outside the benches, with a code held on the DAC (0, 31
+and those around each corner's trip) and bias_on raised after 1 us of standby, gave cmp settled
+within 525 ns of bias_on rising for every input more than 0.4 LSB from the trip, at all five
+corners without mismatch, and the output stage's current within 0.5% after 250 ns. With the wait,
+the first sample comes about 830 ns after the release. The datasheet's reset rule asks for 1 us of reset after the supplies settle at power-up,
+and for a pulse of at least 20 ns later on.
+
+The recalibration benches (benches/recalibration.sp and benches/recalibration_hp.sp) calibrate at
+power-up, take tx_en low, give a 20 ns rst_n pulse 1 us later, raise tx_en after that search, and
+give a second 20 ns pulse with tx_en high. Each prints the output-stage current's error against 250
+times the pin current after each recalibration (the worse branch for the variant) and the codes
+found. From `signoff sim CONFIG recalibration --corner CORNER -j 1` on commit f440d4a, one run a
+corner:
+
+| Top | Corner | Codes (power-up, from standby, tx_en high) | Error from standby | Error with tx_en high | CPU time | Netlists |
+|---|---|---|---|---|---|---|
+| gemq_pa | slow_cold | 10010, 10010, 10010 | 0.24% | 0.25% | 111 s | extracted |
+| gemq_pa | fast_hot | 01010, 01010, 01010 | 0.53% | 0.52% | 115 s | extracted |
+| gemq_pa_hp | slow_cold | 10010, 10010, 10010 in each branch | 0.24% | 0.25% | 186 s | schematic |
+| gemq_pa_hp | fast_hot | 01010, 01010, 01010 in each branch | 0.53% | 0.52% | 198 s | schematic |
+| gemq_pa, wait at zero | fast_hot | 01010, 10000, 01010 | 15.4% | 0.52% | 113 s | extracted |
+| gemq_pa_hp, wait at zero | fast_hot | 01010, 10000, 01010 in each branch | 15.4% | 0.52% | 181 s | schematic |
+
+The last two rows ran on a copy of the same commit with the wait set to zero in both controllers.
+Each run took about 2 min (gemq_pa) and 3 min (gemq_pa_hp) of wall time with one other run beside
+it. The other corners and mismatch samples were not run on these benches.
+
 ## Controller testbench
 
 The cocotb testbench in benches/logic runs rtl/cal_sar.sv in Icarus with a 50 MHz clock, around a
@@ -389,10 +444,12 @@ goes on after a failure. The two reset tests each start from power-up in a simul
 | Test | Checks |
 |---|---|
 | search_codes | the found code (the threshold less one, within 0 to 31) and the order of trial codes, for thresholds 0 to 32, with the comparator answering 100 ns and 150 ns after each code change |
-| search_time | cal_done exactly 52 clocks after rst_n rises (two synchroniser clocks, then ten for each bit), and within 1.1 us |
+| search_time | cal_done exactly 84 clocks after rst_n rises (two synchroniser clocks, 32 of the wait, then ten for each bit), and within 1.85 us |
 | hold_after_done | code and cal_done unchanged over 2000 clocks while cmp takes 0, 1, X or Z at seeded random times |
 | reset_mid_search | 24 resets at seeded random times during and after the search: code 10000 and cal_done low while rst_n is low, then a correct search |
 | cmp_near_edge | one answer landing 50, 20 or 5 ps before or after its sampling edge, or on it: no unknown code, and the decision taken on the sampling edge, SETTLE clocks after the code change |
+| wake_wait | searches started from standby (tx_en low after cal_done) for nine thresholds: code 10000, settle count 0 and bias_on high through the 2 + WAKE clocks after the release, the first code change exactly at the first decision (2 + WAKE + SETTLE + 2 clocks), then the right code |
+| late_comparator | cmp wrong for code 10000 from the release until a seeded random time inside the wait, the wait's end or 50 ps before the first sampling edge: the right code; until 50 ps after that edge: the code of a search that took the wrong answer for bit 4 |
 | reset_from_unknown_inputs | clk, rst_n, cmp and tx_en unknown at power-up: no X or Z on code, cal_done or bias_on at any sampled clock from the assertion of rst_n, through the search and 40 clocks after it, with tx_en driven high from the release |
 | reset_with_running_clock | the same with the clock running and rst_n, cmp and tx_en unknown before the reset |
 | bias_enable | bias_on high through reset and the search while tx_en moves at seeded random times (and the search still finds its code), then equal to tx_en within the time step of each of 200 toggles with the code and cal_done held, low with tx_en low, and high again once rst_n falls |
@@ -403,13 +460,14 @@ each branch, each with its own threshold and settling delay:
 | Test | Checks |
 |---|---|
 | pair_search_codes | both found codes and both orders of trial codes, for every ordered pair of the thresholds 0, 1, 8, 15, 16, 17, 24, 31 and 32 and every threshold with its complement to 32, with the 100 ns comparator on one branch and the 150 ns one on the other, both ways round |
-| pair_search_time | cal_done exactly 52 clocks after rst_n rises and within 1.1 us, with both branches' own cal_done high, for seven pairs of thresholds |
-| pair_done_waits_for_both | one branch's search held back inside its instance by 1, 5 or SETTLE clocks: the other branch done after 52 clocks, cal_done only with the later one, and bias_on high until then |
+| pair_search_time | cal_done exactly 84 clocks after rst_n rises and within 1.85 us, with both branches' own cal_done high, for seven pairs of thresholds |
+| pair_done_waits_for_both | one branch's search held back inside its instance by 1, 5 or SETTLE clocks: the other branch done after 84 clocks, cal_done only with the later one, and bias_on high until then |
+| pair_wake_wait | each branch's cmp wrong for code 10000 from the release until a time of its own, inside the wait or up to 50 ps before the first sampling edge, for four pairs of thresholds: both right codes, each branch's first code change exactly at the first decision, cal_done after 84 clocks |
 | pair_bias_enable | bias_on high through reset and both searches while tx_en moves at seeded random times, then equal to tx_en within the time step of each of 200 toggles with both codes and cal_done held, low with tx_en low, and high again once rst_n falls |
 | pair_reset_from_unknown_inputs | clk, rst_n, cmp_a, cmp_b and tx_en unknown at power-up: no X or Z on either code, cal_done or bias_on from the assertion of rst_n, through the search and after it |
 
-The specification gives about 1 us for the search, and we hold it to 1.1 us. The command bench
-logic prints failures (failed checks of the six testbench tests, row logic_bench) and
+The search takes 84 clocks, 1.68 us, and we hold it to 1.85 us. The command bench
+logic prints failures (failed checks of the eight testbench tests, row logic_bench) and
 unknown_after_reset (unknown output bits in the reset tests, row logic_reset), and for the pair
 pair_failures and pair_unknown_after_reset (rows pair_logic_bench and pair_logic_reset of the
 variant's configuration). It exits non-zero
@@ -420,7 +478,15 @@ The planted fault tests/faults/early_decision.patch decides each bit one clock e
 sampled 140 ns after the code change. With the 100 ns comparator it still finds every code, so the
 150 ns comparator, the clock count and the sampling-edge checks are what catch it. In
 `signoff run --only faults` it gave failures = 135 (search_codes 60, search_time 6,
-reset_mid_search 24, cmp_near_edge 45) against 0 on the clean copy. The bench, with the pair's
+reset_mid_search 24, cmp_near_edge 45) against 0 on the clean copy. With the wait in place, run.py
+on a copy of commit f440d4a with the patch applied gave failures = 209 (the same four tests, with
+wake_wait 18 and late_comparator 56).
+
+The planted fault tests/faults/no_wake_wait.patch leaves cal_sar's wait at zero clocks. The found
+codes stay right with a comparator that is valid from the release, so search_codes passes, and the
+clock counts, the sampling edge and the late comparator catch it. run.py on a patched copy of
+f440d4a gave failures = 190 (search_time 6, reset_mid_search 24, cmp_near_edge 77, wake_wait 27,
+late_comparator 56). cal_pair sets its own wait, so the pair's figures stay at 0. The bench, with the pair's
 tests, took 9 s in the two-stage configuration's run of the Results and 25 s in the variant's,
 each beside the other benches.
 

@@ -63,9 +63,13 @@ The IP is delivered as SPICE netlists (design/), the layout scripts of its five 
 - RF drive must be off from the release of rst_n until cal_done rises. The controller trims the DC
   current that it sees, and drive lifts that current. An available drive of -24.9 dBm (tt and
   slow_cold, the lowest) raises it by 1%.
-- The search takes 52 clocks (1.04 us at 50 MHz) and the code then holds until the next reset. The
-  tx_en reaches the bias without a register, so bias_on does not wait for a clock edge. Every
-  bench kept the clock running after cal_done.
+- A later reset, with the supplies and iref settled, can be a low pulse on rst_n of at least 20 ns,
+  with tx_en high or low. With tx_en low after cal_done the bias and the comparator are off, and
+  they wake as rst_n falls.
+- The search takes 84 clocks (1.68 us at 50 MHz) from the release of rst_n: two for the reset
+  synchroniser, a wait of 32 while the bias and the comparator wake, then ten for each bit. The code
+  then holds until the next reset. The tx_en reaches the bias without a register, so bias_on does
+  not wait for a clock edge. Every bench kept the clock running after cal_done.
 - iref must keep flowing while tx_en is low. A restart after iref was removed was not simulated.
 
 ## Electrical characteristics
@@ -123,6 +127,12 @@ failure and no unknown output, and the routed block has no violation, with a wor
 0.350 ns at the slow Liberty corner (1.08 V, 125 C) and 0.117 ns at the fast one (1.32 V, -40 C),
 both with a 5% derate and the flow's OpenRCX extraction.
 
+The controller now waits 32 clocks after the reset release (see Recalibration). On commit f440d4a,
+`signoff sim` of the logic bench, with the tests of the wait, found no failure and no unknown output,
+and the flow gave no violation, with a worst slack of 0.354 ns (slow) and 0.118 ns (fast). The
+calibration bench at tt without mismatch gave the same figures as before the wait, with cal_done
+640 ns later.
+
 ## Calibration
 
 The output array's own collector current is sensed by Rs (3.6 ohm, 112 rppd units) in the vcc_out
@@ -138,6 +148,33 @@ specification's 8%. After a 100 us supply ramp with rst_n released 1 us after th
 error is 1.36% at tt.
 
 ![Quiescent current before and after calibration](datasheet/calibration.png)
+
+### Recalibration
+
+A reset after power-up runs the search again. With tx_en low after cal_done, the bias and the
+comparator are off until rst_n falls. In runs outside the benches, with a code held on the DAC and
+bias_on raised from standby, cmp settled within 525 ns of
+bias_on rising for every input more than 0.4 LSB from the trip, and the output stage's current came
+within 0.5% of its final value within 250 ns, at all five corners without mismatch. Nearer the trip
+cmp took up to 670 ns, where a wrong decision costs at most one LSB. cal_sar therefore holds code
+10000 for 32 clocks after the reset synchroniser before it starts the trial of bit 4, and the first
+sample comes about 830 ns after the release.
+
+The recalibration bench calibrates at power-up by the reset rule, takes tx_en low and gives a 20 ns
+rst_n pulse 1 us later. tx_en rises again after the second search, and a second 20 ns pulse with
+tx_en high starts a third search. The current is read 400 ns after tx_en rises and 130 ns after the
+third cal_done. The figures come from `signoff sim signoff/gemqbandamp.toml recalibration` on
+commit f440d4a, extracted, one run a corner.
+
+| Corner | Code at power-up | Code and error after the pulse from standby | Code and error after the pulse with tx_en high | Limit |
+|---|---|---|---|---|
+| slow_cold | 10010 | 10010, 0.24% | 10010, 0.25% | within 8% |
+| fast_hot | 01010 | 01010, 0.53% | 01010, 0.52% | within 8% |
+| fast_hot, no wait | 01010 | 10000, 15.4% | 01010, 0.52% | |
+
+The last row is the same bench with the wait set to zero: the first decision then came 230 ns after
+the release instead of 870 ns, before cmp had risen, so bit 4 was kept. The other corners and
+mismatch samples were not run on this bench.
 
 ## Stability
 
@@ -373,3 +410,9 @@ of its own there and the pre-driver about 0.5 dB. The aim stays open until the p
 reworked. Its turn-on time read in tone bursts, cal_pair's routed flow and the layouts of pre_feed
 and combiner2 are not built yet. cal_pair's cocotb bench and reset test found no failure and no
 unknown output in the same run.
+
+A 20 ns rst_n pulse after calibration, from standby or with tx_en high, found the power-up codes
+again in both branches, 10010 at slow_cold and 01010 at fast_hot, with the worse branch within
+0.25% and 0.53% of its target, against the aim of 8% (`signoff sim signoff/gemqbandamp_hp.toml
+recalibration` on commit f440d4a, on the schematic, one run a corner). With the wait set to zero,
+both branches settled at 10000 at fast_hot after the pulse from standby, 15.4% above target.
