@@ -21,7 +21,7 @@ xlf1 n_in mid ind_q15 l=0.36n                ; driver peaks near 38 GHz at tt, b
 * The chokes' cold ends see no bypass of their own. 5 ohm here and 2 ohm beside Rs damp each
 * choke with Cmu below 10 GHz, where either side of mid alone had mu down to 0.94 at fast_cold.
 xrd1 vcc_drv drv_cold vss rppd w=40u l=0.5u  ; 5 ohm, 50 mV of the driver's ample headroom
-xlc1 col_drv drv_cold ind_q15 l=0.6n          ; choke, 10 ohm of loss
+xlc1 col_drv drv_cold ind_q15 l=0.6n          ; choke, 1.4 ohm of metal at DC
 
 * STABILISER
 * Shunt loss below 15 GHz. Each stage's collector choke and Cmu give it a negative input
@@ -38,7 +38,7 @@ xwmid mid vss cparasitic c=4f
 xout mid n_out col_out bias_out vss nerf_output
 xlf2 mid n_out ind_q15 l=0.24n                ; output stage peaks near 45 GHz at tt, so Cpi's rise under drive tunes it in
 xrd2 vcc_s out_cold vss rppd w=100u l=0.5u   ; 2 ohm
-xlc2 col_out out_cold ind_q15 l=0.28n         ; small choke, 4.7 ohm, resonates the collector and its wiring
+xlc2 col_out out_cold ind_q15 l=0.28n         ; small choke, 0.7 ohm at DC, resonates the collector and its wiring
 xcbo n_out rf_out cap_cmim w=36.5u l=36.5u   ; 2 pF DC block towards the load
 
 * STABILISER

@@ -6,7 +6,7 @@ plan added C1 to C4. The first landing, a whole amplifier on transistors, was re
 added R11 to R20. The stage model, the controller's testbench and its flow were reviewed as they
 landed, which added R21 to R25. The transmit enable, the drawn calibration blocks and the model's
 DC rise added R26 to R34. A review of the drawn amplifier and of the high-power variant's plan added
-R35 to R40. Each finding keeps its failing case, its severity, the fix taken and the test or run that
+R35 to R40, and a review of the margin plan and of the variant's drawn blocks added R41 to R46. Each finding keeps its failing case, its severity, the fix taken and the test or run that
 covers it. Rows of the project's own configurations are named as in ``signoff/gemqbandamp.toml`` and,
 for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering part is listed in
 ``signoff/pending``.
@@ -332,6 +332,24 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
        to 46 to 54 minutes of all eight cores, most of it the specification's own rows
        (doc/failures.md). Over the aim.
      - the clean-clone .ci/run and the time of each bench, in the README.
+   * - R41
+     - A driver feed that follows the calibrated code carries the output mirror's mismatch, about
+       4.4 steps one sigma, and would move the driver's current by several mA from sample to sample.
+     - lever dropped
+     - No driver current from the code. The driver keeps its own mirror, and the drive rows run on
+       mismatch samples at the corners that bind them.
+     - rows compression_6dbm_samples (slow_hot) and pae_6dbm_samples (fast_hot), 5 samples each.
+   * - R42
+     - PAE at 6 dBm output sits near 11.5% at tt and slow_hot as well as 10.6% at fast_hot, so
+       current can't buy compression, and the output stage's collector feed dropped 165 mV of the
+       1.14 V supply at slow_hot.
+     - margin thin
+     - ind_q15 takes its DC resistance from the metal of a drawn spiral (2.4 ohm a nH) and keeps Q 15
+       at 40 GHz, which gives the output collector 60 mV and the driver's 90 mV. Compression at
+       slow_hot fell from 0.93 to 0.82 dB. PAE at fast_hot stays near 10.5% after three attempts
+       (doc/failures.md).
+     - rows compression_6dbm_margin and pae_6dbm_margin (five corners; pae_6dbm_margin pending at
+       fast_hot); the stability rows with the new model; make load-lines and make inductor-q.
    * - R43
      - After cal_done with tx_en low the bias and the comparator are off. A short rst_n pulse wakes
        them, and cal_sar sampled cmp for bit 4 about 190 ns after the release, before cmp was
@@ -344,3 +362,15 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
      - recalibration benches of both tops, rows recal_from_standby and recal_active (slow_cold and
        fast_hot); logic_bench (tests wake_wait and late_comparator) and pair_logic_bench (test
        pair_wake_wait); fault no_wake_wait.
+   * - R46
+     - The compression bench on four mismatch samples gave 0.85 to 1.10 dB at slow_hot and 9.50% PAE
+       at fast_hot, with the output current at 6 dBm from 14.2 to 19.9 mA. The code came from the
+       calibration deck and was held in the drive decks, and the kit draws each instance's mismatch
+       in the order of its deck, so each drive ran another sample's mirror with that code. Its
+       quiescent current was 16.3 mA with code 24 at slow_hot sample 1, 9.7 mA with code 12 at sample 2.
+     - finding from a bench fault
+     - The drive benches find the code by the controller's search replayed at DC in a deck whose
+       instances stand in the drive decks' order. On their own samples the output current at 6 dBm
+       spans 15.9 to 16.1 mA at slow_hot; what is left follows the driver's own mirror.
+     - rows compression_6dbm_samples and pae_6dbm_samples; row trim_code_difference (five corners)
+       holds the DC search within one code of the controller's.

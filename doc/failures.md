@@ -343,3 +343,50 @@ starting, so bit 4 was kept. From standby cmp settled within 525 ns for inputs m
 the trip. Both controllers now hold 10000 for 32 clocks after the reset synchroniser before the
 trial of bit 4, so the first sample comes about 830 ns after the release. The same bench then
 found the power-up code again at slow_cold and fast_hot, within 0.53%, for both tops.
+
+## The drive rows on mismatch samples held another sample's code
+Run on four mismatch samples at slow_hot, the compression bench gave 0.85 to 1.10 dB at 6 dBm output,
+and the output stage's current at that drive spanned 14.2 to 19.9 mA. The code came from the
+calibration deck, whose instances stand in another order than in the drive decks, and the kit draws
+each instance's mismatch in the order of its deck. Each drive therefore held a code found for another
+sample: slow_hot sample 1 idled at 16.3 mA with code 24 and sample 2 at 9.7 mA with code 12, where
+the search in the drive decks' own order finds 11 and 23 and both idle within 1% of 12.5 mA. The
+drive benches now find the code by cal_sar's search replayed at DC (gemq/sar.py) in the drive decks'
+order. On their own samples compression at slow_hot spans 0.92 to 0.98 dB and the current at 6 dBm
+15.9 to 16.1 mA (extracted stages, before the inductor model below). What still moves from sample to
+sample is the driver's current, 9.6 to 11.9 mA at 6 dBm, which follows its own one-instance mirror.
+
+## Each side of mid sat near mu of 1 at 1 GHz with the metal inductor model
+With the chokes and Lf at their metal's DC resistance, the output side's own mu at 1 GHz fell from
+1.04 to 1.007 at fast_cold, and the cascade's from 1.10 to 1.018. At 1 GHz both sides are passive
+(S21 equals S12 within 0.1%), so mu stays above 1 and falls toward it as the Lf path loses its loss.
+An R-C snubber of 5 ohm and 10 pF at the output choke's cold end, meant to add that loss back, gave
+the choke a bypass and left the output side at mu of 0.81 near 7 GHz, so the cold ends keep no bypass.
+A 50 ohm stabiliser at mid and an R-L shunt at n_out (100 ohm with 2 nH) moved mu at 1 GHz by less
+than 0.001. Neither was kept.
+
+## PAE at 6 dBm output at fast_hot
+The margin aim of 11% misses at fast_hot, where the IP runs from 1.26 V with about the current that
+it draws at tt. Each attempt ran the drive bench on the extracted stages with the code of the DC
+search.
+
+- **Attempt 1, headroom from the inductors' metal.** ind_q15 with a DC resistance of 2.4 ohm a nH
+  and Q 15 at 40 GHz: compression at slow_hot fell from 0.93 to 0.82 dB, but PAE at fast_hot moved
+  from 10.57% to 10.52%, since the headroom buys no current there. This is the design.
+- **Attempt 2, less driver current.** Four and two units in the driver mirror's base chain instead of
+  eight took 0.3 and 0.45 mA off the driver at fast_hot and 0.7 and 1.1 mA at slow_hot, where the
+  base current is higher. PAE at fast_hot rose to 10.63% and 10.67%, while compression at slow_hot
+  rose to 0.84 and 0.85 dB.
+- **Attempt 3, a shallower class-AB bias.** With the code held 5 and 10 steps below the calibrated one
+  at fast_hot (quiescent 10.9 and 9.2 mA), PAE rose to 10.91% and 11.24% with compression still at
+  0.24 dB. Held 5 steps lower at slow_hot (11.1 mA), the compression there rose to 0.89 dB. A lower
+  calibration target for every corner therefore trades the compression aim for the PAE aim.
+
+The output array runs near cut-off at 6 dBm (its current falls to 0.6 mA at slow_hot and 1.4 mA at
+fast_hot in each cycle, make load-lines), so its DC current at that drive is set by the current swing
+that 6 dBm needs on its load line. The row stays open in signoff/pending with 10.52% at fast_hot.
+
+## The variant's compression at 8 dBm output with the metal inductor model
+A fourth attempt on this row: with the chokes at their metal's DC resistance the variant compresses
+by 1.05 dB at slow_hot (1.19 dB before), each branch by 0.75 dB and the pre-driver by 0.48 dB of its
+own. A 2 ohm choke damper in the pre-driver instead of 5 ohm gave 1.13 dB. The row stays open.

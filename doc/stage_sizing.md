@@ -58,3 +58,28 @@ driver_gm_margin and output_gm_margin. The bench reads the base current across u
 the collector current at the col port, so the wiring capacitance from each base node to col (about
 0.45 fF a unit) is counted as array current rather than as Cmu, which puts the margin about 6% low on
 the extracted stages.
+
+## Load lines at 6 dBm output
+
+`make load-lines` drives the amplifier to 6 dBm output at slow_hot and fast_hot on the extracted
+stages, with the code of the DC search, and plots each array's collector current (the sum of its
+devices' own collector currents, so Cbc's current is in it) against the collector voltage over the
+last cycle. The figures below are from that target on commit d99d578 (doc/load_lines.png).
+
+| | Driver, slow_hot | Driver, fast_hot | Output, slow_hot | Output, fast_hot |
+|---|---|---|---|---|
+| Collector voltage, trough to peak | 0.72 to 1.41 V | 0.95 to 1.43 V | 0.50 to 1.54 V | 0.63 to 1.66 V |
+| Collector DC voltage | 1.07 V | 1.20 V | 1.03 V | 1.17 V |
+| Collector current, least to most | 2.6 to 18.3 mA | 2.8 to 19.5 mA | 0.6 to 33.7 mA | 1.4 to 34.0 mA |
+| DC current | 10.0 mA | 10.5 mA | 15.9 mA | 16.2 mA |
+
+![Load lines](load_lines.png)
+
+The output stage reaches cut-off first at both corners: once a cycle its current falls to 4% (slow_hot)
+and 9% (fast_hot) of its DC value, while its trough stays 0.1 V (slow_hot) and 0.23 V (fast_hot) above
+the 0.4 V knee. Before the inductor model took its DC resistance from the metal, the trough at
+slow_hot was 0.44 V, 40 mV from the knee, with the collector at 0.97 V DC. The driver clips neither:
+its current keeps 2.5 mA and its trough 0.3 V above the knee, so its own compression (0.29 dB at
+slow_hot) comes from the drive, through the rise of Cpi that detunes its network. At 6 dBm the
+output stage's DC current is therefore what its current swing on the load line needs, which is why
+current bought compression cheaply at slow_hot and why PAE at fast_hot does not follow the headroom.
