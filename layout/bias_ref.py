@@ -4,140 +4,22 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(__file__))
-from drawing import Drawing, LayoutError, snap, save  # noqa: E402
+from drawing import Drawing, LayoutError, Mos, Row, draw_row, snap, save  # noqa: E402
 
 NAME = "bias_ref"
 OUTPUT_DIR = "build/layout"
 PORTS = ["iref", "feed_drv", "feed_out", "ref_leg", "tail", "vbp", "on", "vdd", "vss"]
 
 # WIRES (um)
-TRACK = 0.4                             # channel track on Metal2
-TRACK_SPACE = 0.4
 TRUNK = 0.6                             # vertical trunk on Metal3
 TRUNK_SPACE = 0.8
-STRAP = 0.3                             # Metal1 from a strip or gate bar to its track
 # The two feeds carry about 0.5 mA each, and vdd both of them and the bias legs.
 TRACK_WIDTH = {"vdd": 1.0, "vss": 0.8, "feed_drv": 0.8, "feed_out": 0.8}
 TRUNK_WIDTH = {"vdd": 3.0, "vss": 2.0, "feed_drv": 2.0, "feed_out": 2.0}
 
 # FLOORPLAN (um)
-GAP = 0.6                               # device to device in a row
 ROW_SPACE = 1.0
-TAP = 0.78
 CAP_SIDE = 25.8
-
-# CONTACTS
-CONT, CONT_SPACE = 0.16, 0.18
-POLY_BAR = (-0.52, -0.18)               # below the active, joined to the PCell's gate ends
-CONT_Y = -0.435
-
-
-class Mos:
-    def __init__(self, name, pcell, w, l, ng, drain, gate, source):
-        self.name, self.pcell, self.w, self.l, self.ng = name, pcell, w, l, ng
-        self.drain, self.gate, self.source = drain, gate, source
-        self.pitch = l + 0.38
-        self.width = snap(ng * self.pitch + 0.3)
-        self.height = w / ng
-
-    def draw(self, d, x, y):
-        d.place(self.name, self.pcell, {"w": self.w, "l": self.l, "ng": self.ng}, x, y)
-        strips = [(self.source if i % 2 == 0 else self.drain, x + 0.15 + i * self.pitch)
-                  for i in range(self.ng + 1)]
-
-        # gate bar under the active
-        pad = max(0.0, (0.3 - self.l) / 2)
-        left = snap(x + 0.34 - pad)
-        right = snap(x + 0.34 + (self.ng - 1) * self.pitch + self.l + pad)
-        d.box("poly", left, y + POLY_BAR[0], right, y + POLY_BAR[1])
-        d.box("m1", left, y - 0.5, right, y - 0.21)
-        count = int((right - left - 0.14 + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-9)
-        first = snap((left + right - count * CONT - (count - 1) * CONT_SPACE) / 2)
-        for k in range(count):
-            cx = first + k * (CONT + CONT_SPACE)
-            d.box("cont", cx, y + CONT_Y, cx + CONT, y + CONT_Y + CONT)
-        return strips, [(self.gate, snap((left + right) / 2))]
-
-
-def tracks_for(nets, start):
-    """Metal2 tracks upward from start, one for each net."""
-    y, placed = start, {}
-    for net in nets:
-        width = TRACK_WIDTH.get(net, TRACK)
-        placed[net] = (y, y + width)
-        y += width + TRACK_SPACE
-    return placed, y - TRACK_SPACE
-
-
-class Row:
-    def __init__(self, name, elements, well):
-        self.name, self.elements, self.well = name, elements, well
-
-
-def draw_row(d, row, x0, base, trunks, order):
-    # element positions
-    xs, x = [], x0 + 1.0
-    for element in row.elements:
-        xs.append(x)
-        x = snap(x + element.width + GAP)
-    right = x - GAP + 1.0
-
-    # channels
-    gates = sorted({e.gate for e in row.elements}, key=order.index)
-    gate_tracks, top = tracks_for(gates, base + TAP + 0.7)
-    active = snap(top + 0.9)
-    height = max(e.height for e in row.elements)
-    nets = sorted({net for e in row.elements for net in (e.drain, e.source)}, key=order.index)
-    strip_tracks, top = tracks_for(nets, snap(active + height + 0.7))
-
-    # devices and their straps
-    terminals = {}
-    for element, x in zip(row.elements, xs):
-        strips, gate_pins = element.draw(d, x, active)
-        for net, sx in strips:
-            low, high = strip_tracks[net]
-            d.box("m1", sx - STRAP / 2, active, sx + STRAP / 2, high)
-            d.cuts("m1", sx - STRAP / 2, low, sx + STRAP / 2, high)
-            terminals.setdefault(("top", net), []).append(sx)
-        for net, gx in gate_pins:
-            low, high = gate_tracks[net]
-            d.box("m1", gx - STRAP / 2, low, gx + STRAP / 2, active - 0.21)
-            d.cuts("m1", gx - STRAP / 2, low, gx + STRAP / 2, high)
-            terminals.setdefault(("gate", net), []).append(gx)
-
-    # tracks, each run to its trunk when it has one
-    for (side, net), places in terminals.items():
-        low, high = (gate_tracks if side == "gate" else strip_tracks)[net]
-        left, right_end = min(places) - 0.3, max(places) + 0.3
-        if net in trunks:
-            tx1, tx2 = trunks[net]
-            left = tx1
-            d.cuts("m2", tx1, low, tx2, high)
-        d.box("m2", left, low, right_end, high)
-
-    # substrate or well tie along the row, run to its trunk on Metal1
-    tie = "vdd" if row.well else "vss"
-    tx1, tx2 = trunks[tie]
-    if row.well:
-        d.box("active", x0, base, right, base + TAP)
-        for cx in contact_row(x0 + 0.2, right - 0.2):
-            d.box("cont", cx, base + 0.31, cx + CONT, base + 0.31 + CONT)
-        d.box("m1", x0 + 0.1, base + 0.14, right - 0.1, base + TAP - 0.14)
-        d.box("nwell", x0 - 0.5, base - 0.5, right + 0.5, active + height + 0.5)
-        # One pSD over the row. The devices' own pSD leave gaps narrower than pSD.b allows.
-        d.box("psd", x0 + 0.82, active - 0.3, right - 0.82, active + height + 0.3)
-    else:
-        tap = d.layout.create_cell("ptap1", "SG13_dev", {"w": f"{snap(right - x0)}u", "l": f"{TAP}u"})
-        d.cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(x0, base))))
-    d.box("m1", tx1, base + 0.14, x0 + 1.0, base + TAP - 0.14)
-    d.stack("m1", "m3", tx1, base + 0.14, tx2, base + TAP - 0.14)
-    return top, right
-
-
-def contact_row(left, right):
-    count = int((right - left + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-9)
-    first = snap((left + right - count * CONT - (count - 1) * CONT_SPACE) / 2)
-    return [first + k * (CONT + CONT_SPACE) for k in range(count)]
 
 
 # MATCHED NMOS
@@ -315,7 +197,7 @@ def draw():
     # ROWS
     y, rights, bands = 0.0, [], {}
     for row in rows:
-        top, right = draw_row(d, row, x0, y, trunks, ORDER)
+        top, right = draw_row(d, row, x0, y, trunks, ORDER, TRACK_WIDTH)
         bands[row.name] = (y, top)
         rights.append(right)
         y = snap(top + ROW_SPACE)
