@@ -47,32 +47,34 @@ flow:
 	flow/run.sh
 
 # LAYOUT
-CAL_BLOCKS := bias_ref cal_dac iq_comparator
+# The MOS blocks, each drawn by a script of its own
+MOS_BLOCKS := bias_ref cal_dac iq_comparator pre_feed
+BLOCKS := $(MOS_BLOCKS)
 
-layout: $(STAGES:%=$(BUILD)/layout/%.gds) $(CAL_BLOCKS:%=$(BUILD)/layout/%.gds)
+layout: $(STAGES:%=$(BUILD)/layout/%.gds) $(BLOCKS:%=$(BUILD)/layout/%.gds)
 
 $(STAGES:%=$(BUILD)/layout/%.gds) &: layout/pa_core.py layout/drawing.py
 	$(KLAYOUT) -r layout/pa_core.py
 
-$(CAL_BLOCKS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/%.py layout/drawing.py
+$(BLOCKS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/%.py layout/drawing.py
 	$(KLAYOUT) -r layout/$*.py
 
 # EXTRACTION
-# Magic's netlist of each drawn calibration block, with its parallel fingers merged and named after
-# the schematic and its floating nets folded away, which every configuration simulates. Magic's
-# own netlist made the benches 4 to 40 times slower. signoff extract refuses a configuration whose
+# Magic's netlist of each drawn MOS block, with its parallel fingers merged and named after the
+# schematic and its floating nets folded away, which every configuration simulates. Magic's own
+# netlist made the benches 4 to 40 times slower. signoff extract refuses a configuration whose
 # extracted netlist does not exist yet, so it reads a copy without that key.
-extract: $(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice)
+extract: $(MOS_BLOCKS:%=$(BUILD)/extracted/%.merged.spice)
 
-$(CAL_BLOCKS:%=$(BUILD)/extracted/%.merged.spice): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds design/%.sp signoff/%.toml gemq/extraction.py
+$(MOS_BLOCKS:%=$(BUILD)/extracted/%.merged.spice): $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds design/%.sp signoff/%.toml gemq/extraction.py
 	mkdir -p $(@D)
 	grep -v '^extracted *=' signoff/$*.toml > $(BUILD)/extracted/$*.magic.toml
 	signoff extract $(BUILD)/extracted/$*.magic.toml $*
 	$(PYTHON) -m gemq.extraction $(BUILD)/extracted/$*.spice $@ --schematic design/$*.sp
 
-layout-png: layout/pa_core.py $(CAL_BLOCKS:%=layout/%.py)
+layout-png: layout/pa_core.py $(BLOCKS:%=layout/%.py)
 	$(KLAYOUT) -rd png=doc -r layout/pa_core.py
-	for block in $(CAL_BLOCKS); do $(KLAYOUT) -rd png=doc -r layout/$$block.py || exit 1; done
+	for block in $(BLOCKS); do $(KLAYOUT) -rd png=doc -r layout/$$block.py || exit 1; done
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
