@@ -47,9 +47,9 @@ flow:
 	flow/run.sh
 
 # LAYOUT
-# The MOS blocks, each drawn by a script of its own
+# MOS blocks, extracted and merged
 MOS_BLOCKS := bias_ref cal_dac iq_comparator pre_feed
-BLOCKS := $(MOS_BLOCKS)
+BLOCKS := $(MOS_BLOCKS) combiner2
 
 layout: $(STAGES:%=$(BUILD)/layout/%.gds) $(BLOCKS:%=$(BUILD)/layout/%.gds)
 

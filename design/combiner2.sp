@@ -12,8 +12,4 @@ xcc common vss cap_cmim w=6.95u l=6.95u    ; 74 fF, with the wire 78 fF, -j51 oh
 xri a iso vss rppd w=3.75u l=0.5u          ; 53 ohm, each branch sees about 50 ohm in the odd mode
 xci iso b cap_cmim w=6.95u l=6.95u         ; 74 fF, with the rppd the best odd-mode match at 40 GHz
 
-* WIRE LOADS
-xwc common vss cparasitic c=4f
-xwa a vss cparasitic c=4f
-xwb b vss cparasitic c=4f
 .ends combiner2

@@ -40,7 +40,7 @@ def drawn_bodies(stage):
     return bodies
 
 
-@pytest.mark.parametrize("stage", ["nerf_driver", "nerf_output", "bias_ref", "cal_dac"])
+@pytest.mark.parametrize("stage", ["nerf_driver", "nerf_output", "bias_ref", "cal_dac", "combiner2"])
 def test_drawn_sizes_match_schematic(stage):
     sizes = schematic_sizes(stage)
     bodies = drawn_bodies(stage)
@@ -70,7 +70,7 @@ def schematic_mos(cell):
     return sizes
 
 
-@pytest.mark.parametrize("cell", ["bias_ref", "cal_dac"])
+@pytest.mark.parametrize("cell", ["bias_ref", "cal_dac", "pre_feed"])
 def test_drawn_mos_match_schematic(cell):
     """Every schematic MOS is drawn at its size, whole or as pieces named DEVICE.k; dummies are extra."""
     path = BUILD / f"{cell}.json"
@@ -90,3 +90,4 @@ def test_drawn_mos_match_schematic(cell):
         assert drawn[name][1] == pytest.approx(width, abs=1e-3), f"{name}: w"
         assert drawn[name][2] == pytest.approx(length, abs=1e-3), f"{name}: l"
         assert drawn[name][3] == fingers, f"{name}: ng"
+
