@@ -40,7 +40,7 @@ def body(path, deck=True):
     return text
 
 
-def simulate(name, text):
+def simulate(name, text, netlist=NETLIST):
     """Run one deck in the run folder; any fault of ngspice stops the bench."""
     for cosim in COSIMS:
         link = FOLDER / Path(cosim).name
@@ -50,7 +50,7 @@ def simulate(name, text):
             raise SystemExit(f"{cosim} is missing: run make rtl")
         link.symlink_to(ROOT / cosim)
     deck = FOLDER / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include {HEADER}\n.include {NETLIST}\n{text}\n.end\n")
+    deck.write_text(f"* {name}\n.include {HEADER}\n.include {netlist}\n{text}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, capture_output=True, text=True)
     (FOLDER / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode or (fault := FAULTS.search(done.stdout + done.stderr)):

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gemq import netlist
+from gemq import loop, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "layout"
@@ -91,3 +91,12 @@ def test_drawn_mos_match_schematic(cell):
         assert drawn[name][2] == pytest.approx(length, abs=1e-3), f"{name}: l"
         assert drawn[name][3] == fingers, f"{name}: ng"
 
+
+def test_combiner_loop_under_its_limit():
+    """The extraction holds no inductance, so the drawn isolation loop must stay within the length
+    whose inductance the combiner_loop rows simulate."""
+    gds = BUILD / "combiner2.gds"
+    assert gds.is_file(), f"{gds} is missing (make layout)"
+    length, pieces = loop.loop_length(gds, "combiner2")
+    assert set(pieces) == {"a", "iso", "b", "rppd0", "mim0"}, "the loop passes one rppd and one MIM"
+    assert length <= loop.LIMIT_UM, f"isolation loop {length:.1f} um: {pieces}"
