@@ -6,10 +6,10 @@ plan added C1 to C4. The first landing, a whole amplifier on transistors, was re
 added R11 to R20. The stage model, the controller's testbench and its flow were reviewed as they
 landed, which added R21 to R25. The transmit enable, the drawn calibration blocks and the model's
 DC rise added R26 to R34. A review of the drawn amplifier and of the high-power variant's plan added
-R35 to R40. Each finding keeps its failing case, its severity, the fix taken and the test or run that
-covers it. Rows of the project's own configurations are named as in ``signoff/gemqbandamp.toml`` and,
-for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering part is listed in
-``signoff/pending``.
+R35 to R40. A review of the plan for the variant's drawn blocks added R44 and R45. Each finding
+keeps its failing case, its severity, the fix taken and the test or run that covers it. Rows of the
+project's own configurations are named as in ``signoff/gemqbandamp.toml`` and, for the variant,
+``signoff/gemqbandamp_hp.toml``; "pending" means the covering part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +304,8 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
        resonates each 0.2 nH arm in the odd mode.
      - combiner bench, rows combiner_loss, combiner_isolation, combiner_return_common and
        combiner_return_branch at five corners; rows odd_loop_gain and odd_loop_encirclements on the
-       real splitter and combiner; fault isolation_no_cap.
+       real splitter and combiner; fault isolation_no_cap, caught by LVS of combiner2 since the cell
+       is drawn.
    * - R38
      - With a full gemq_front as pre-driver the variant's PAE at 10.5 dBm output is about 13.1%.
      - PAE aim at risk
@@ -332,3 +333,24 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
        to 46 to 54 minutes of all eight cores, most of it the specification's own rows
        (doc/failures.md). Over the aim.
      - the clean-clone .ci/run and the time of each bench, in the README.
+   * - R44
+     - signoff extracts capacitance only, so the combiner's rows cannot see the series inductance of
+       the isolation loop, which detunes the odd mode: 80 pH gives about 21 dB of isolation and
+       branch return loss, about 160 pH the 15 dB aims.
+     - serious
+     - combiner2 is drawn with a straight loop on TopMetal1. A layout test holds the drawn loop
+       under 80 um, whose inductance after Grover's formula for a straight bar is 63.7 pH (37.8 pH
+       for the drawn 52.9 um), and a bench puts 63.7 pH in series with the isolation element of the
+       extracted cell. The planted layout fault draws the isolation MIM at half its area.
+     - test_combiner_loop_under_its_limit in tests/test_layout.py; rows combiner_loop_isolation
+       (at least 19.5 dB) and combiner_loop_return_branch of signoff/combiner2.toml; fault
+       isolation_cap_half (LVS, and combiner_return_branch in combiner2 and in the variant).
+   * - R45
+     - pre_feed takes branch a's vbp, a gate voltage referred to vdd, into a separate block, and
+       each mV of vdd between the two moves the pre-driver's current by about 1.5%, which no
+       bench with one vdd source sees.
+     - minor
+     - pre_feed is placed beside branch a's bias_ref on the same vdd strap.
+     - the floorplan note in the README's section on the variant and in layout/pre_feed.py; row
+       feed_ratio of signoff/pre_feed.toml holds the feed to its vbp diode; the variant's drive
+       rows.

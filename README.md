@@ -116,14 +116,16 @@ stages) and the crossings of the specification's ranges (doc/crossings.md) are r
 from earlier commits that each record names, and were not rerun with the calibration blocks drawn,
 the transmit enable in place or the band moved to 40 GHz.
 
-Planted faults, each a patch applied to a copy, from the same run:
+Planted faults, each a patch applied to a copy, from the same run but for the two combiner faults,
+whose catches come from the runs of commit 722f16e named in the High-power variant section:
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/output_cf_size.patch | output stage's Cf drawn at the size of Ci | s21_40ghz at four corners (2.72 dB at slow_hot); fast_cold reads 8.50 dB |
 | tests/faults/stabiliser_dc_path.patch | input stabiliser tied to rf_in, outside the DC block | port_dc_in, every corner |
 | tests/faults/early_decision.patch | each bit decided one clock early | logic_bench (135 failed checks) |
-| tests/faults/isolation_no_cap.patch | the combiner's isolation rppd without its series MIM | combiner_isolation of the variant, every corner (11.4 to 13.4 dB) |
+| tests/faults/isolation_no_cap.patch | the combiner's isolation rppd without its series MIM, in the schematic | LVS of combiner2; before the cell was drawn, combiner_isolation of the variant, every corner (11.4 to 13.4 dB) |
+| tests/faults/isolation_cap_half.patch | combiner2's isolation MIM drawn at half its area | LVS of combiner2, and combiner_return_branch of combiner2 (-12.8 dB at tt, -11.0 dB at fast_cold) and of the variant |
 | tests/faults/collector_via.patch | no Via1 under the collector stacks, every collector open | LVS of nerf_driver and nerf_output |
 | tests/faults/dac_unit_gate.patch | one unit of bit 3 on bit 2's gate line | LVS of cal_dac |
 | tests/faults/reference_extra_section.patch | a tenth Rr section in the comparator's schematic | LVS of iq_comparator |
@@ -204,8 +206,8 @@ rf_in --[ pre-driver ]--< splitter |   gemq_bias a (iref_a, cmp_a)   | combiner 
 |---|---|---|
 | gemq_pa_hp | design/gemq_pa_hp.sp | top: pre-driver, splitter, two gemq_branch macros, combiner, supply bypass |
 | gemq_pre | design/gemq_pa_hp.sp | the drawn nerf_driver with a network of its own (Lf 0.3 nH, a 0.05 nH input inductor, the driver's stabilisers), fed by pre_feed |
-| pre_feed | design/pre_feed.sp | 32 PMOS feed units on branch a's vbp, grounded in standby, schematic |
-| combiner2 | design/combiner2.sp | the combiner's shunt MIM at the common node and its isolation element (53 ohm rppd in series with 74 fF), schematic |
+| pre_feed | design/pre_feed.sp | 32 PMOS feed units on branch a's vbp, grounded in standby, drawn |
+| combiner2 | design/combiner2.sp | the combiner's shunt MIM at the common node and its isolation element (53 ohm rppd in series with 74 fF), drawn |
 | gemq_combiner | design/gemq_pa_hp.sp | combiner2 with a 0.2 nH arm from each branch to the common node; reversed, the splitter |
 | cal_pair | rtl/cal_pair.sv | two cal_sar searches, one cal_done and one bias_on |
 
@@ -229,9 +231,10 @@ fast_cold, and its whole-circuit bench at tt and fast_hot. Its runs use ngspice'
 which halves them.
 
 Figures from `signoff run signoff/gemqbandamp_hp.toml` in the same clean-clone run of commit
-83eeba5. The drawn cells are simulated from their extraction, while pre_feed and combiner2 are not
-drawn yet and run as schematics with estimated wire loads, so signoff marks every transistor row
-"on the schematic". Both branches are calibrated by cal_pair in d_cosim before each RF figure is
+83eeba5. The drawn cells are simulated from their extraction, while pre_feed and combiner2 were not
+drawn at that commit and ran as schematics with estimated wire loads, so signoff marked every
+transistor row "on the schematic". The figures of the benches rerun on the drawn cells follow in
+"Drawn combiner and feed". Both branches are calibrated by cal_pair in d_cosim before each RF figure is
 read. The configuration ended in SIGNOFF OPEN: every row is met but compression at 8 dBm at
 slow_hot, which stands in signoff/pending.
 
@@ -262,15 +265,90 @@ slow_hot, which stands in signoff/pending.
 
 At slow_hot the pre-driver compresses about 0.5 dB of its own at 8 dBm output, and three recorded
 attempts on its network (doc/failures.md) brought the variant's compression there to 1.14 dB at
-best, against the 1 dB aim, and that one left S11 at -8.1 dB at fast_cold. The variant's turn-on time read in tone bursts, cal_pair's
-routed flow and the layouts of pre_feed and combiner2 are not built yet and stand in
-signoff/pending. The combiner rows simulate combiner2 with its arms, each port in 50 ohm, with the
+best, against the 1 dB aim, and that one left S11 at -8.1 dB at fast_cold. The variant's turn-on time read in tone bursts and cal_pair's
+routed flow are not built yet and stand in signoff/pending. The combiner rows simulate combiner2 with its arms, each port in 50 ohm, with the
 kit's MIM and rppd corners; the combiner has no supply, so vdd plays no part in them.
+
+### Drawn combiner and feed
+
+pre_feed and combiner2 are drawn, and signoff/gemqbandamp_hp.toml gives each its layout key, so
+every row of the variant simulates them from their capacitance-only extraction, pre_feed reduced
+by gemq/extraction.py like the other MOS blocks. Only the inductor model, which the configuration
+takes as a model file, is not drawn, and signoff no longer calls the variant's rows "on the
+schematic" on account of these two cells. combiner2's schematic lost its estimated wire loads
+(4 fF on common, a and b), since the extraction now gives them.
+
+pre_feed's units take branch a's vbp, a gate voltage referred to vdd. pre_feed must therefore be
+placed beside branch a's bias_ref on the same vdd strap, because each mV of vdd between the two
+blocks moves the pre-driver's current by about 1.5% (design review R45). No bench sees this, since
+every bench feeds vdd from one source.
+
+In the odd mode the series inductance of the isolation loop (branch port a, the rppd, the isolation
+MIM, branch port b) detunes the resonance with the arms, and the capacitance-only extraction cannot
+see it (R44): 80 pH brings isolation and branch return loss to about 21 dB, and 160 pH to the
+15 dB aims. The loop is drawn straight, on 3 um TopMetal1 straps between branch port labels 25 um
+apart. We bound its length with a layout test instead of putting its inductance into the simulated view.
+That inductance sits inside the cell, between a branch port and the isolation element, where the
+extracted view has no element to carry it. A netlist of our own with an inductor there would no
+longer match the schematic and would reach only the benches that read it, while a bound on the
+drawn length holds for every bench of the variant at once.
+
+- tests/test_layout.py measures the loop in the GDS with gemq/loop.py and fails above 80 um. The
+  length counts, for each of the nets a, iso and b, the half-perimeter of the bounding box of its
+  own wiring on Metal1 to TopMetal1, and the half-perimeters of the rppd body and of the isolation
+  MIM. A route that never doubles back is no longer than that sum. The drawn loop measures 52.9 um.
+- The inductance is the partial self-inductance of a straight TopMetal1 bar of the strap's width
+  (w = 3 um, t = 2 um), after Grover: L = 0.2 nH/mm x l x (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l).
+  It gives 1.30 nH for 1 mm, 37.8 pH for the drawn 52.9 um and 63.7 pH at the 80 um limit. It
+  leaves out the return current under the loop, which lowers the inductance, so it errs high.
+- The command bench combiner_loop (benches/combiner_loop.py) puts 63.7 pH in series with the rppd
+  of the extracted cell and runs the combiner bench. The rows combiner_loop_isolation and
+  combiner_loop_return_branch of signoff/combiner2.toml hold it to the 15 dB aims.
+
+The variant's benches that were rerun on the drawn cells, with `signoff sim
+signoff/gemqbandamp_hp.toml BENCH -j 1` on the files of commit 2acf012: sparam at tt, and the
+combiner bench at the five corners. Both branches were calibrated by cal_pair in d_cosim before the
+S-parameters were read (code 14 in each). The schematic figures are those of the table above. The
+drive, calibration, whole and standby rows were not rerun.
+
+| Figure | Aim | Schematic, tt | Extracted, tt | Schematic, worst | Extracted, worst |
+|---|---|---|---|---|---|
+| S21 at 40 GHz | at least 15 dB | 18.0 dB | 17.9 dB | 15.0 dB, slow_hot | not run |
+| S11 at 40 GHz | at most -10 dB | -13.0 dB | -13.2 dB | -12.1 dB, fast_cold | not run |
+| least mu, 1 to 100 GHz | above 1 | 1.05 | 1.05 | 1.04, slow_hot | not run |
+| odd-mode loop gain at phase zero | below 1, no encirclement | 0.58 | 0.58 | 0.60, fast_cold | not run |
+| loop gain between the pre-driver and the splitter | below 1, no encirclement | 0.44 | 0.44 | 0.46, slow_cold | not run |
+| combiner2 alone: loss at 40 GHz | at most 0.4 dB | 0.29 dB | 0.29 dB | 0.31 dB, slow_hot | 0.30 dB, slow_hot |
+| combiner2 alone: odd-mode rejection | at least 15 dB | 32.4 dB | 28.3 dB | 29.1 dB, slow_cold | 26.3 dB, slow_cold |
+| combiner2 alone: return loss of the common port | at most -15 dB | -30.4 dB | -32.4 dB | -23.0 dB, slow_hot | -25.5 dB, slow_hot |
+| combiner2 alone: worse return loss of the branch ports | at most -15 dB | -31.1 dB | -27.5 dB | -22.0 dB, fast_hot | -20.8 dB, fast_hot |
+
+The drawn blocks' own rows, from `signoff run signoff/combiner2.toml` and `signoff run
+signoff/pre_feed.toml` on commit 722f16e, each with DRC and LVS clean and ending in SIGNOFF PASS:
+
+| Configuration | Row | Limit | Range over tt, slow_hot and fast_cold |
+|---|---|---|---|
+| combiner2 | combiner_loss | at most 0.4 dB | 0.29 to 0.30 dB, extracted |
+| combiner2 | combiner_isolation | at least 15 dB | 27.1 to 30.4 dB, extracted |
+| combiner2 | combiner_return_common | at most -15 dB | -32.4 to -25.5 dB, extracted |
+| combiner2 | combiner_return_branch | at most -15 dB | -33.4 to -21.0 dB, extracted |
+| combiner2 | combiner_loop_isolation, 63.7 pH in the loop | at least 15 dB | 19.5 to 19.8 dB, extracted |
+| combiner2 | combiner_loop_return_branch, the same | at most -15 dB | -34.3 to -20.9 dB, extracted |
+| pre_feed | feed_ratio, feed current over a four-unit vbp diode's | 7.72 to 8.06 | 7.84 (slow_hot) to 7.94 (fast_cold), 7.89 at tt, extracted |
+
+The feed band holds the three corners and leaves out a feed one unit short or over (7.69 at
+fast_cold, 8.09 at slow_hot). The rows run at nominal only. combiner2's run took 19.8 CPU-seconds
+with its three planted faults, and pre_feed's 13.6, each on one core. In the same combiner2 run
+LVS caught both combiner faults, and the half-area MIM also failed combiner_return_branch at every
+corner (-12.8 dB at tt, -14.9 dB at slow_hot, -11.0 dB at fast_cold). The variant's own fault
+entry was not run by signoff. On a scratch copy with the patch applied and `make layout`, the
+variant's combiner bench read -10.9 to -14.95 dB for the branch return loss over the five corners,
+failing combiner_return_branch at each.
 
 ## Layout
 
-Five of the two-stage amplifier's six analog blocks are drawn; only the lumped inductor stays a
-model. The high-power variant's two new leaves, pre_feed and combiner2, are not drawn yet. Each
+Five of the two-stage amplifier's six analog blocks are drawn, and so are the high-power variant's
+two new leaves, pre_feed and combiner2; only the lumped inductor stays a model. Each
 drawn block has a configuration of its own in signoff/, where DRC and LVS run and one row holds the
 block alone at tt, slow_hot and fast_cold. Every row of the project's configurations simulates the
 drawn blocks from their capacitance-only extraction.
@@ -301,14 +379,28 @@ bottom bar. Below the array, seven rows hold the top sources in pieces of 100 um
 ABBA), the folded cascode, the input pair (two pieces a side, ABBA), the bias, the mirror and the
 output and standby devices.
 
+pre_feed is drawn by layout/pre_feed.py with bias_ref's row builder, which now lives in
+layout/drawing.py. Its 32 feed units, bias_ref's PMOS unit of five 6 by 0.3 um fingers, sit in one
+row with a one-finger dummy at each end, and the standby inverter and the feed's grounding switch
+sit at the left end, beside the Metal3 trunks. A comment in the script repeats the floorplan note
+of the High-power variant section.
+
+combiner2 is drawn by layout/combiner2.py with the kit's cap_cmim and rppd PCells. The common shunt
+sits on the cell's axis, its top plate the common port, with a substrate tap below it that ties the
+rppd's body to vss. Below it the isolation loop runs straight along one line: branch port a's
+TopMetal1 tab, the rppd, the isolation MIM, and the MIM's bottom plate out to branch port b's tab.
+The two tabs are mirror images about the axis, and the rppd and the MIM lie between them, centred on
+the axis with their via landings. The arms stay outside the cell, as Lf does outside the stages.
+
 Magic extracts every MOS finger as a device of its own, and leaves a net on every rppd body that only
 wiring capacitance holds. With that netlist one comparator run took 110 s instead of 3 s and one
 calibration run 11 minutes instead of 40 s. `make extract` therefore hands every configuration
-Magic's netlist of each calibration block reduced by gemq/extraction.py: parallel fingers that share
+Magic's netlist of each MOS block reduced by gemq/extraction.py: parallel fingers that share
 all four nets and the length become one device named after its schematic device, and each floating
 net is removed by the star-mesh transform, which is exact for capacitors. signoff checks that the
 reduced netlist matches the schematic and holds at least half of Magic's capacitance; it holds
-99% (bias_ref), 100% (cal_dac) and 92% (iq_comparator). The metal resistance of the Rs buses is not
+99% (bias_ref), 100% (cal_dac), 92% (iq_comparator) and 100% (pre_feed, 165 fingers into five
+devices). The metal resistance of the Rs buses is not
 simulated, since extraction is capacitance only.
 
 | Cell | Size | Area |
@@ -318,6 +410,8 @@ simulated, since extraction is capacitance only.
 | bias_ref | 169 x 164 um | 27770 um2 |
 | cal_dac | 87 x 57 um | 4930 um2 |
 | iq_comparator | 198 x 251 um | 49530 um2 |
+| pre_feed | 159 x 25 um | 3930 um2 |
+| combiner2 | 28 x 19 um | 538 um2 |
 
 ![nerf_driver](doc/nerf_driver.png)
 
@@ -328,6 +422,10 @@ simulated, since extraction is capacitance only.
 ![cal_dac](doc/cal_dac.png)
 
 ![iq_comparator](doc/iq_comparator.png)
+
+![pre_feed](doc/pre_feed.png)
+
+![combiner2](doc/combiner2.png)
 
 ## Controller layout
 
@@ -443,8 +541,8 @@ Place and route the controller into build/flow and time it at both corners:
 
     make flow
 
-Draw the five blocks into build/layout, reduce the extracted netlists of the three calibration
-blocks into build/extracted, and render the pictures into doc/:
+Draw the seven blocks into build/layout, reduce the extracted netlists of the four MOS blocks into
+build/extracted, and render the pictures into doc/:
 
     make layout
     make extract

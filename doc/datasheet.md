@@ -340,8 +340,9 @@ tx_en switches both branches and the pre-driver together.
 
 Aims of the project's own, from `signoff run signoff/gemqbandamp_hp.toml` in the same clean-clone
 run of commit 83eeba5, which ended in SIGNOFF OPEN with one aim pending. The drawn cells are
-simulated from their extraction, while pre_feed and combiner2 are not drawn yet and run as
-schematics, so every figure here is "on the schematic". Both branches are calibrated by cal_pair in
+simulated from their extraction, while pre_feed and combiner2 were not drawn at that commit and ran
+as schematics, so every figure here is "on the schematic". Both are drawn now, and the README gives
+the figures of the benches rerun on them. Both branches are calibrated by cal_pair in
 d_cosim before each RF figure is read. Each transistor run of the variant costs about three of the
 two-stage amplifier's, so the rows run where the conditions say.
 
@@ -370,6 +371,5 @@ two-stage amplifier's, so the rows run where the conditions say.
 
 At slow_hot the variant compresses by 1.19 dB at 8 dBm output: each branch gives about 0.85 dB
 of its own there and the pre-driver about 0.5 dB. The aim stays open until the pre-driver is
-reworked. Its turn-on time read in tone bursts, cal_pair's routed flow and the layouts of pre_feed
-and combiner2 are not built yet. cal_pair's cocotb bench and reset test found no failure and no
+reworked. Its turn-on time read in tone bursts and cal_pair's routed flow are not built yet. cal_pair's cocotb bench and reset test found no failure and no
 unknown output in the same run.

@@ -331,3 +331,16 @@ cores are shared as before, the rows keep their order, and the flow's time-out i
 up, the clean-clone run of 6ec57aa took 57 min 44 s with the same figures, on a machine that was
 slower that hour (25,800 core-seconds), and the flow took 351 s in it. Cutting the time further
 needs fewer runs than the specification's rows ask for, or cheaper ones.
+
+## The combiner's schematic fault stopped reaching the variant's rows
+The planted fault isolation_no_cap takes the isolation MIM out of combiner2's schematic, and the
+variant's combiner_isolation row caught it. Once combiner2 was drawn, its wire loads left the
+schematic, so the patch no longer applied, and the variant's rows simulate the drawn cell, which a
+schematic slip never reaches. The patch now follows the new schematic and is caught by LVS in
+combiner2's own configuration. The variant's configuration takes the layout fault
+isolation_cap_half instead, which its combiner_return_branch row catches at every corner.
+
+## A test of an inductance in henries passed a wrong answer
+A first known-answer test of the loop's inductance compared 35.2 pH against a figure 2% off, and
+passed, because pytest.approx also accepts any difference under 1e-12 whatever the value. The
+loop's tests compare picohenries instead.
