@@ -390,3 +390,15 @@ that 6 dBm needs on its load line. The row stays open in signoff/pending with 10
 A fourth attempt on this row: with the chokes at their metal's DC resistance the variant compresses
 by 1.05 dB at slow_hot (1.19 dB before), each branch by 0.75 dB and the pre-driver by 0.48 dB of its
 own. A 2 ohm choke damper in the pre-driver instead of 5 ohm gave 1.13 dB. The row stays open.
+## The combiner's schematic fault stopped reaching the variant's rows
+The planted fault isolation_no_cap takes the isolation MIM out of combiner2's schematic, and the
+variant's combiner_isolation row caught it. Once combiner2 was drawn, its wire loads left the
+schematic, so the patch no longer applied, and the variant's rows simulate the drawn cell, which a
+schematic slip never reaches. The patch now follows the new schematic and is caught by LVS in
+combiner2's own configuration. The variant's configuration takes the layout fault
+isolation_cap_half instead, which its combiner_return_branch row catches at every corner.
+
+## A test of an inductance in henries passed a wrong answer
+A first known-answer test of the loop's inductance compared 35.2 pH against a figure 2% off, and
+passed, because pytest.approx also accepts any difference under 1e-12 whatever the value. The
+loop's tests compare picohenries instead.
