@@ -28,8 +28,8 @@ def test_parallel_fingers_add_up():
     assert fingers.value(params["w"]) == pytest.approx(10e-6)
     assert params["ng"] == "2"
     # X1 runs the other way round, so its drain area lands on the merged source
-    assert fingers.value(params["ad"]) == pytest.approx(2e-12)
-    assert fingers.value(params["as"]) == pytest.approx(5e-12)
+    assert fingers.value(params["ad"]) == pytest.approx(2e-12, rel=1e-4, abs=0)
+    assert fingers.value(params["as"]) == pytest.approx(5e-12, rel=1e-4, abs=0)
     assert fingers.value(params["pd"]) == pytest.approx(8e-6)
     assert fingers.value(params["ps"]) == pytest.approx(14e-6)
 
@@ -38,7 +38,7 @@ def test_fingers_of_many_gates_count_them_all():
     _, _, _, params = devices(fingers.merge(NETLIST))["X4"]
     assert params["ng"] == "4"
     assert fingers.value(params["w"]) == pytest.approx(14e-6)
-    assert fingers.value(params["ad"]) == pytest.approx(2e-12)
+    assert fingers.value(params["ad"]) == pytest.approx(2e-12, rel=1e-4, abs=0)
 
 
 def test_other_gates_lengths_and_lines_stay():
@@ -103,10 +103,10 @@ def test_floating_nets_fold_into_their_neighbours():
     caps = capacitors(text)
     # f goes first: a-b gains 2*1/4, a-g 2*1/4 and b-g 1*1/4; then g (a 0.5, b 0.25, vss 1) goes
     total_g = 0.5 + 0.25 + 1.0
-    assert caps[("a", "b")] == pytest.approx((0.5 + 0.5 + 0.5 * 0.25 / total_g) * 1e-15)
-    assert caps[("a", "vss")] == pytest.approx(0.5 * 1.0 / total_g * 1e-15)
-    assert caps[("b", "vss")] == pytest.approx(0.25 * 1.0 / total_g * 1e-15)
-    assert before == pytest.approx(5.5e-15) and after == pytest.approx(sum(caps.values()))
+    assert caps[("a", "b")] == pytest.approx((0.5 + 0.5 + 0.5 * 0.25 / total_g) * 1e-15, rel=1e-4, abs=0)
+    assert caps[("a", "vss")] == pytest.approx(0.5 * 1.0 / total_g * 1e-15, rel=1e-4, abs=0)
+    assert caps[("b", "vss")] == pytest.approx(0.25 * 1.0 / total_g * 1e-15, rel=1e-4, abs=0)
+    assert before == pytest.approx(5.5e-15, rel=1e-4, abs=0) and after == pytest.approx(sum(caps.values()))
     assert text.index("X0") < text.index("Cw") < text.index(".ends")
 
 
