@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(__file__))
-from drawing import Drawing, LayoutError, Mos, Row, draw_row, snap, save  # noqa: E402
+from drawing import Drawing, LayoutError, Mos, Row, draw_row, label_trunks, snap, save  # noqa: E402
 
 NAME = "bias_ref"
 OUTPUT_DIR = "build/layout"
@@ -233,9 +233,7 @@ def draw():
     draw_resistors(d, trunks, snap(max(rights + [cap_x + CAP_SIDE]) + 3.0), 2.0)
 
     # PORTS on their trunks
-    for net in PORTS:
-        x1, x2 = trunks[net]
-        d.label(net, "m3", snap((x1 + x2) / 2), snap(height / 2))
+    label_trunks(d, trunks, PORTS, height)
     return layout, d
 
 

@@ -249,6 +249,13 @@ def draw_row(d, row, x0, base, trunks, order, widths):
     return top, right
 
 
+def label_trunks(d, trunks, ports, height):
+    """Each port's label on Metal3, in the middle of its trunk."""
+    for net in ports:
+        x1, x2 = trunks[net]
+        d.label(net, "m3", snap((x1 + x2) / 2), snap(height / 2))
+
+
 def contact_row(left, right):
     count = int((right - left + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-9)
     first = snap((left + right - count * CONT - (count - 1) * CONT_SPACE) / 2)

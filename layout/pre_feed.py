@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(__file__))
-from drawing import Drawing, Mos, Row, draw_row, snap, save  # noqa: E402
+from drawing import Drawing, Mos, Row, draw_row, label_trunks, snap, save  # noqa: E402
 
 # vbp is branch a's PMOS gate voltage, referred to vdd. The cell must be placed beside branch a's
 # bias_ref on the same vdd strap, because each mV of vdd between the two moves the pre-driver's
@@ -66,9 +66,7 @@ def draw():
         d.box("m3", x1, 0, x2, height)
 
     # PORTS on their trunks
-    for net in PORTS:
-        x1, x2 = trunks[net]
-        d.label(net, "m3", snap((x1 + x2) / 2), snap(height / 2))
+    label_trunks(d, trunks, PORTS, height)
     return layout, d
 
 
