@@ -98,7 +98,9 @@ def held_pair(codes):
 # two codes against each other at every corner.
 
 def run_search(circuit, branches):
-    ports = "rsource rf_in 0 50\nrload rf_out 0 50\n"
+    # KLU lost the operating point of the variant's second trial at fast_cold (NaN at cmp), where
+    # Sparse 1.3 finds it, so the search runs on Sparse whatever the configuration sets.
+    ports = "rsource rf_in 0 50\nrload rf_out 0 50\n.option sparse\n"
     control = "\n".join(sar.search_lines(branches, VDD))
     log = simulate("trim", circuit + ports + ".control\n" + control + "\n.endc\n")
     return sar.codes(spicedata.pick(log, sar.level_names(branches)), branches, VDD)
