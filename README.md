@@ -38,7 +38,7 @@ rf_in -||-+--[ nerf_driver ]----+-mid--+--[ nerf_output ]----+-||- rf_out
 | bias_ref | design/bias_ref.sp | iref diode, PMOS feeds for both mirrors, cascoded reference leg, comparator bias, standby switches, drawn |
 | cal_dac | design/cal_dac.sp | 5-bit binary-weighted gate-switched PMOS DAC into the output mirror, drawn |
 | iq_comparator | design/iq_comparator.sp | Rs (3.6 ohm) and Rr from one rppd unit, two-stage comparator, output inverter, standby header, drawn |
-| ind_q15 | design/ind_q15.sp | lumped inductor, Q of 15 at 40 GHz |
+| ind_q15 | design/ind_q15.sp | lumped inductor, Q of 15 at 40 GHz, DC resistance of its metal |
 | gemq_pa | design/gemq_pa.sp | top: blocks, inductors, DC blocks, stabilisers, choke dampers, supply bypass |
 | cal_sar | rtl/cal_sar.sv | SAR search after reset, then hold; passes tx_en to the bias as bias_on once done; d_cosim under Icarus in the benches |
 | nerf_stage | model/nerf_stage.va | Verilog-A model of one stage for OpenVAF, fitted at each corner by the bench model |
@@ -46,73 +46,70 @@ rf_in -||-+--[ nerf_driver ]----+-mid--+--[ nerf_output ]----+-||- rf_out
 ## Results
 
 Figures from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit
-83eeba5, at the five corners of the specification. signoff's own table marks every row as run on
+c235222, at the five corners of the specification. signoff's own table marks every row as run on
 the configured netlists: the two NeRF stages, bias_ref, cal_dac and iq_comparator from their
 capacitance-only extraction, the inductor model as a model file, the top from its netlist, and the
 kit's sg13g2_buf_1, which the benches put between the controller and the analog pins, from the
-capacitance-only extraction of the kit's own layout; the controller runs in d_cosim. The calibration rows
-hold for 10 mismatch samples at each corner. gemqbandamp and the five drawn blocks' own
-configurations ended in SIGNOFF PASS, with every row met and every planted fault caught; the
-high-power variant's configuration ended in SIGNOFF OPEN, with one aim on the pending list (see
-High-power variant). Only the rows marked "model" come from the Verilog-A model.
+capacitance-only extraction of the kit's own layout; the controller runs in d_cosim. The calibration
+rows hold for 10 mismatch samples at each corner, and the drive rows for 5 samples at the corner
+that binds each. The configuration ended in SIGNOFF OPEN: every locked row is met and every planted
+fault caught, and the one row open is the project's own aim of 11% PAE at fast_hot (see Large-signal
+margin). Only the rows marked "model" come from the Verilog-A model.
 
 | Figure | Limit | tt | Worst, corner | Status |
 |---|---|---|---|---|
-| S21 at 40 GHz | at least 8 dB | 12.9 dB | 11.2 dB, slow_hot | met, extracted |
-| S11 at 40 GHz | at most -6 dB | -13.0 dB | -8.7 dB, slow_hot | met, extracted |
-| least mu, 1 to 100 GHz | above 1 | 1.12 | 1.10, fast_cold | met, extracted |
-| least mu of the driver side of mid | above 1 | 1.07 | 1.04, fast_cold | met, extracted |
-| least mu of the output side of mid | above 1 | 1.05 | 1.04, fast_cold | met, extracted |
+| S21 at 40 GHz | at least 8 dB | 12.9 dB | 11.3 dB, slow_hot | met, extracted |
+| S11 at 40 GHz | at most -6 dB | -13.1 dB | -8.8 dB, slow_hot | met, extracted |
+| least mu, 1 to 100 GHz | above 1 | 1.021 | 1.018, fast_cold | met, extracted |
+| least mu of the driver side of mid | above 1 | 1.040 | 1.040, fast_cold | met, extracted |
+| least mu of the output side of mid | above 1 | 1.008 | 1.007, fast_cold | met, extracted |
 | frequency of the largest S21 | 39 to 42 GHz, tt | 41.7 GHz | | met, extracted |
-| least S21 from 37 to 43 GHz | at least 9 dB | 11.0 dB | 9.8 dB, slow_hot | met, extracted |
-| gain compression at 6 dBm output | at most 1 dB | 0.45 dB | 0.94 dB, slow_hot | met, extracted |
-| PAE at 6 dBm output | at least 10% | 11.5% | 10.6%, fast_hot | met, extracted |
-| output collector peak at the largest drive | reported | 1.82 V | 2.00 V, fast_cold | reported |
-| least output unit base current at the largest drive | positive | 15.9 uA | 7.1 uA, fast_cold | met, extracted |
+| least S21 from 37 to 43 GHz | at least 9 dB | 11.0 dB | 9.95 dB, slow_hot | met, extracted |
+| gain compression at 6 dBm output | at most 1 dB | 0.43 dB | 0.82 dB, slow_hot | met, extracted |
+| the same, 5 mismatch samples | at most 1 dB | | 0.86 dB, slow_hot sample 1 | met, extracted |
+| the same, aim with margin | at most 0.85 dB | 0.43 dB | 0.82 dB, slow_hot | met, extracted |
+| PAE at 6 dBm output | at least 10% | 11.6% | 10.5%, fast_hot | met, extracted |
+| the same, 5 mismatch samples | at least 10% | | 10.03%, fast_hot sample 3 | met, extracted |
+| the same, aim with margin | at least 11% | 11.6% | 10.5%, fast_hot | open, extracted |
+| output collector peak at the largest drive | reported | 1.97 V | 2.20 V, fast_cold | reported |
+| least output unit base current at the largest drive | positive | 15.0 uA | 4.4 uA, fast_cold | met, extracted |
+| DC search's code against the controller's | within 1 code | 0 | 1, slow_cold and fast_hot | met, extracted |
 | bias settling after a 10 ns or 100 us supply ramp | at most 1 us | 0.38 us | 0.51 us, slow_cold, 10 ns | met, extracted |
-| quiescent current after calibration | within 8% | | 4.69%, tt sample 8 | met on 50 samples, extracted |
-| quiescent current before calibration, settled | reported | | 33.1%, fast_hot sample 3 | reported on 50 samples |
-| drift of that current over its 100 ns window | at most 0.5% | | 0.024%, fast_hot sample 6 | met on 50 samples, extracted |
-| quiescent current after a 100 us ramp, rst_n 1 us after it | within 8% | 1.36% | | met, tt only, extracted |
-| quiescent current after a 20 ns reset from standby | within 8% | | 0.53%, fast_hot (signoff sim of f440d4a) | met at slow_cold and fast_hot, extracted |
-| quiescent current after a 20 ns reset with tx_en high | within 8% | | 0.52%, fast_hot (signoff sim of f440d4a) | met at slow_cold and fast_hot, extracted |
-| quiescent DC power | at most 48 mW | 27.3 mW | | met, extracted |
-| whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.8 dB | 11.1 dB, slow_hot | met, extracted |
+| quiescent current after calibration | within 8% | | 4.11%, tt sample 8 | met on 50 samples, extracted |
+| quiescent current before calibration, settled | reported | | 34.5%, fast_hot sample 3 | reported on 50 samples |
+| drift of that current over its 100 ns window | at most 0.5% | | 0.025%, fast_hot sample 6 | met on 50 samples, extracted |
+| quiescent current after a 100 us ramp, rst_n 1 us after it | within 8% | 0.40% | | met, tt only, extracted |
+| quiescent current after a 20 ns reset from standby | within 8% | | 2.52%, fast_hot | met at slow_cold and fast_hot, extracted |
+| quiescent current after a 20 ns reset with tx_en high | within 8% | | 2.51%, fast_hot | met at slow_cold and fast_hot, extracted |
+| quiescent DC power | at most 48 mW | 27.1 mW | | met, extracted |
+| whole circuit, 40 GHz gain after self-calibration | at least 8 dB | 12.8 dB | 11.2 dB, slow_hot | met, extracted |
 | driver y21 magnitude over its critical transconductance | at least 1 | 2.89 | 2.43, slow_hot | met, extracted |
 | output stage y21 magnitude over its critical transconductance | at least 1 | 4.39 | 3.50, slow_hot | met, extracted |
 | comparator trip above 250 times iref | -2.7 to 4.3% | | -1.24 to 2.91%, 50 samples | met, extracted |
 | standby current with tx_en low | at most 10 uA | 0.67 uA | 3.56 uA, fast_hot | met, extracted |
 | turn-on time to 1 dB of the final gain | at most 100 ns | 30.8 ns | 40.8 ns, slow_cold | met, extracted |
 | turn-off time to 20 dB below the on gain | at most 20 ns | 2.8 ns | 4.8 ns, slow_hot | met, extracted |
-| gain after ten tx_en toggles | within 0.1 dB | 0.0008 dB | 0.012 dB, fast_hot | met, extracted |
+| gain after ten tx_en toggles | within 0.1 dB | 0.0004 dB | 0.008 dB, fast_hot | met, extracted |
 | held code over the toggles | unchanged | 0 | 0 | met, extracted |
 | S21 at 40 GHz, model against transistors | within 1 dB | 0.08 dB | 0.29 dB, slow_hot | met, model |
-| PAE at OP1dB, model against transistors | within 1 point | 0.14 | 0.66, fast_hot | met, model |
-| OP1dB at 40 GHz | at least 8 dBm, stretch | 8.23 dBm | 5.73 dBm, slow_hot | missed at the slow corners, model |
-| PAE at OP1dB | at least 15%, stretch | 17.2% | 10.9%, slow_hot | missed at the slow corners, model |
+| PAE at OP1dB, model against transistors | within 1 point | 0.13 | 0.77, fast_hot | met, model |
+| OP1dB at 40 GHz | at least 8 dBm, stretch | 8.63 dBm | 6.30 dBm, slow_hot | missed at the slow corners, model |
+| PAE at OP1dB | at least 15%, stretch | 18.2% | 12.0%, slow_hot | missed at slow_hot, model |
 | failed checks of the controller's testbench | 0 | 0 | | met, RTL |
 | unknown outputs after reset | 0 | 0 | | met, RTL |
 | violations of the routed controller | 0 | 0 | | met, routed |
-| worst slack, slow and fast Liberty corners | at least 0 | | 0.350 ns, 0.117 ns | met, routed |
+| worst slack, slow and fast Liberty corners | at least 0 | | 0.354 ns, 0.118 ns | met, routed |
 
 The band rows are the project's own: the largest S21 of the cascade, sampled every 0.5 GHz and
-interpolated, lies at 41.7 GHz at tt, and S21 stays at or above 9.8 dB from 37 to 43 GHz at every
+interpolated, lies at 41.7 GHz at tt, and S21 stays at or above 9.95 dB from 37 to 43 GHz at every
 corner (slow_hot). The uncalibrated current is read over the 100 ns before rst_n rises, 1 us after
 the supplies settle as the datasheet's reset rule asks, so its spread is that of the mirror and the
-array alone.
+array alone. The least mu falls at 1 GHz, the edge of the band, where both sides of mid are passive
+(S21 equals S12 within 0.1%): with the inductors' metal DC resistance the Lf path loses the loss that
+held mu at 1.10 there before.
 
-The controllers' wait after the reset release (see Calibration sequence) came after that run and
-moved the end of every search from about 2.12 us to 2.76 us, and every bench that calibrates reads
-its windows 640 ns later. On commit f440d4a, `signoff sim` at tt without mismatch gave the same
-figures as on e5e14e9 for the calibration bench of gemq_pa (iq_error_pct 1.3572%, iq_uncal_error_pct
-6.1541%, iq_uncal_drift_pct 0.0048%, pdc_mw 27.332, code 01110) and of the variant (1.3572%,
-6.1541%, 0.0049%, 65.666 mW), with cal_done at 2760.3 ns against 2120.3 ns. The whole-circuit bench
-at tt gave 12.80 dB (gemq_pa) and 17.70 dB with 0.905 uA in standby (the variant), as in the
-Results. The controller's cocotb bench gave failures = 0 and unknown_after_reset = 0 in both
-configurations, and its flow gave no violation, with slacks of 0.354 ns (slow) and 0.118 ns (fast).
-The other corners and the mismatch samples were not rerun.
-
-The five drawn blocks' own rows, from the same run:
+The drawn blocks' own rows, from the same run, each configuration with DRC and LVS clean and
+ending in SIGNOFF PASS:
 
 | Configuration | Row | Limit | Range over its corners |
 |---|---|---|---|
@@ -121,25 +118,65 @@ The five drawn blocks' own rows, from the same run:
 | iq_comparator | trip above 250 times iref | -2.7 to 4.3% | -1.04 to 3.08%, 30 samples |
 | nerf_driver | array over mirror current | 17.0 to 19.4 | 17.65 to 18.44 |
 | nerf_output | array over mirror current | a band at each corner | 20.40 (tt), 19.15 (slow_hot), 21.43 (fast_cold) |
+| combiner2 | loss, isolation, return loss of the common and branch ports | 0.4 dB, 15 dB, -15 dB, -15 dB | 0.29 to 0.30 dB, 27.1 to 30.4 dB, -32.4 to -25.5 dB, -33.4 to -21.0 dB |
+| combiner2 | isolation and branch return loss with 63.7 pH in the isolation loop | 15 dB, -15 dB | 19.5 to 19.8 dB, -34.3 to -20.9 dB |
+| pre_feed | feed current over a four-unit vbp diode's | 7.72 to 8.06 | 7.84 (slow_hot) to 7.94 (fast_cold) |
 
-The calibration target is 250 times the current that enters iref, 12.5 mA, since the output stage
-grew to ten units for compression at the slow corners. The driver and output stage compress by
-0.33 dB and 0.64 dB of their own at slow_hot. The load-mismatch sweep (doc/ruggedness.md, extracted
-stages) and the crossings of the specification's ranges (doc/crossings.md) are recorded outside CI,
-from earlier commits that each record names, and were not rerun with the calibration blocks drawn,
-the transmit enable in place or the band moved to 40 GHz.
+The calibration target is 250 times the current that enters iref, 12.5 mA. The recalibration rows
+come from benches/recalibration.sp: after the power-up search, tx_en falls and a 20 ns rst_n pulse
+starts a second search from standby, then tx_en rises and a second pulse starts a third with the
+bias on. Both find the power-up code again at slow_cold and fast_hot, because the controller waits
+32 clocks after the release before its first trial (see Calibration sequence); without the wait the
+search from standby ends at 10000 at fast_hot, 15.4% above target (signoff sim of f440d4a).
 
-Planted faults, each a patch applied to a copy, from the same run but for the two combiner faults,
-whose catches come from the runs of commit 722f16e named in the High-power variant section:
+### Large-signal margin
+
+The drive benches (compression, model, ruggedness, load lines) hold the code that the controller's
+search finds, replayed at DC: each trial code is held on the code cells, the operating point
+settles, and the bit is cleared where the buffered cmp reads high (gemq/sar.py). The search runs in
+a deck whose instances stand in the drive decks' order, because the kit draws each instance's
+mismatch in the order of its deck, and a code found in the calibration deck belongs to another
+sample. That mistake had made the output stage's current at 6 dBm look as if it followed the code
+(14.2 to 19.9 mA on four samples at slow_hot, design review R46). On the samples' own codes it spans
+15.9 to 16.1 mA, and what still moves from sample to sample is the driver's current (9.6 to 11.9 mA
+at fast_hot), which follows the driver's one-instance mirror. The sparam bench runs both searches at
+each corner, and the row trim_code_difference holds them within one code. Each drive runs only
+the grid levels that a figure reads (the small-signal pair, the largest, and the neighbours of each
+crossing) for 1 ns. On the design of e5e14e9 the new bench gave the old one's figures within
+0.008 dB and 0.01 points at slow_hot and fast_hot (signoff sim of both benches), in a fifth of its
+time.
+
+The inductor model ind_q15 keeps a Q of exactly 15 at 40 GHz and takes its DC resistance from
+the metal of a drawn spiral: TopMetal2 10 um wide and 1.2 mm long a nH at 20 mohm a square, which
+covers the kit's 15 mohm worst-case sheet heated to 85 C, 2.4 ohm a nH. The rest of the 40 GHz loss
+sits in an R-L section that sets in above a few GHz, so Q is 3 at 1 GHz and 7 at 7.5 GHz, against
+0.4 and 2.8 with the 40 GHz loss at every frequency (doc/inductor_q.png, `make inductor-q`). The
+chokes now drop 0.7 and 1.4 ohm instead of 4.7 and 10 ohm, which lifts the output collector by about
+65 mV and the driver's by 90 mV at slow_hot. Compression at 6 dBm output there fell from 0.93 dB
+to 0.82 dB, and every stability row still holds (mu at least 1.018, each side 1.007, at fast_cold).
+
+`make load-lines` plots each array's collector current against its voltage over one cycle at 6 dBm
+output (doc/stage_sizing.md). The output array reaches cut-off first at slow_hot and fast_hot, with
+its trough 0.10 V and 0.23 V above the knee. The driver reaches neither limit. So the output
+stage's DC current at 6 dBm is the one that its current swing needs, and PAE at fast_hot, where the
+IP draws its tt current from 1.26 V, stays near 10.5%. Three attempts on it are recorded in
+doc/failures.md, and the 11% aim stays open at that corner.
+
+The driver and output stage compress by 0.29 dB and 0.57 dB of their own at slow_hot. The
+load-mismatch sweep (doc/ruggedness.md) and the crossings of the specification's ranges
+(doc/crossings.md) were rerun on both tops with this design outside CI; each record names its
+runs.
+
+Planted faults, each a patch applied to a copy, from the same run:
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/output_cf_size.patch | output stage's Cf drawn at the size of Ci | s21_40ghz at four corners (2.72 dB at slow_hot); fast_cold reads 8.50 dB |
+| tests/faults/output_cf_size.patch | output stage's Cf drawn at the size of Ci | s21_40ghz at four corners (2.81 dB at slow_hot); fast_cold reads 8.53 dB |
 | tests/faults/stabiliser_dc_path.patch | input stabiliser tied to rf_in, outside the DC block | port_dc_in, every corner |
-| tests/faults/early_decision.patch | each bit decided one clock early | logic_bench (135 failed checks; 209 with the wait, run.py on a patched copy of f440d4a) |
-| tests/faults/no_wake_wait.patch | no wait after the reset release | logic_bench (190 failed checks, run.py on a patched copy of f440d4a) |
-| tests/faults/isolation_no_cap.patch | the combiner's isolation rppd without its series MIM, in the schematic | LVS of combiner2; before the cell was drawn, combiner_isolation of the variant, every corner (11.4 to 13.4 dB) |
-| tests/faults/isolation_cap_half.patch | combiner2's isolation MIM drawn at half its area | LVS of combiner2, and combiner_return_branch of combiner2 (-12.8 dB at tt, -11.0 dB at fast_cold) and of the variant |
+| tests/faults/early_decision.patch | each bit decided one clock early | logic_bench (209 failed checks) |
+| tests/faults/no_wake_wait.patch | no wait after the reset release | logic_bench (190 failed checks) |
+| tests/faults/isolation_no_cap.patch | the combiner's isolation rppd without its series MIM, in the schematic | LVS of combiner2 |
+| tests/faults/isolation_cap_half.patch | combiner2's isolation MIM drawn at half its area | LVS of combiner2, and combiner_return_branch of the variant |
 | tests/faults/collector_via.patch | no Via1 under the collector stacks, every collector open | LVS of nerf_driver and nerf_output |
 | tests/faults/dac_unit_gate.patch | one unit of bit 3 on bit 2's gate line | LVS of cal_dac |
 | tests/faults/reference_extra_section.patch | a tenth Rr section in the comparator's schematic | LVS of iq_comparator |

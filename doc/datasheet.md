@@ -81,40 +81,41 @@ capacitance-only extraction (the two NeRF stages, bias_ref, cal_dac and iq_compa
 inductor model and the top from their netlists, and the benches' kit buffer cells from the
 capacitance-only extraction of the kit's own layout, with the controller running in d_cosim; signoff's own
 table marks these rows as run on the configured netlists. Unless noted, they come from `signoff run
-signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit 83eeba5, which ended in SIGNOFF
-PASS.
+signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit c235222, which ended in SIGNOFF
+OPEN with only the project's PAE aim at fast_hot open.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
-| Gain S21 | 40 GHz, after calibration | 11.2 | 12.9 | 13.8 | dB | at least 8 | extracted |
-| Least gain S21 over the band | 37 to 43 GHz | 9.8 | 11.0 | 11.7 | dB | at least 9, the project's | extracted |
+| Gain S21 | 40 GHz, after calibration | 11.3 | 12.9 | 13.8 | dB | at least 8 | extracted |
+| Least gain S21 over the band | 37 to 43 GHz | 9.95 | 11.0 | 11.8 | dB | at least 9, the project's | extracted |
 | Frequency of the largest S21 | | | 41.7 | | GHz | 39 to 42 at tt, the project's | extracted |
-| Input match S11 | 40 GHz | -23.1 | -13.0 | -8.7 | dB | at most -6 | extracted |
-| Least mu-factor | 1 to 100 GHz | 1.10 | 1.12 | 1.13 | | above 1 | extracted |
-| Gain compression | 6 dBm output, 40 GHz | 0.25 | 0.45 | 0.94 | dB | at most 1 | extracted |
-| PAE | 6 dBm output, all supplies | 10.6 | 11.5 | 12.7 | % | at least 10 | extracted |
-| OP1dB | 40 GHz | 5.73 | 8.23 | 9.94 | dBm | at least 8, stretch | model |
-| PAE at OP1dB | 40 GHz | 10.9 | 17.2 | 21.5 | % | at least 15, stretch | model |
+| Input match S11 | 40 GHz | -23.3 | -13.1 | -8.8 | dB | at most -6 | extracted |
+| Least mu-factor | 1 to 100 GHz | 1.018 | 1.021 | 1.024 | | above 1 | extracted |
+| Gain compression | 6 dBm output, 40 GHz | 0.23 | 0.43 | 0.82 | dB | at most 1; at most 0.85, the project's aim | extracted |
+| Gain compression | the same, 5 mismatch samples at slow_hot | 0.80 | | 0.86 | dB | at most 1 | extracted |
+| PAE | 6 dBm output, all supplies | 10.5 | 11.6 | 12.7 | % | at least 10; at least 11, the project's aim, open at fast_hot | extracted |
+| PAE | the same, 5 mismatch samples at fast_hot | 10.03 | | 10.73 | % | at least 10 | extracted |
+| OP1dB | 40 GHz | 6.30 | 8.63 | 10.55 | dBm | at least 8, stretch | model |
+| PAE at OP1dB | 40 GHz | 12.0 | 18.2 | 23.5 | % | at least 15, stretch | model |
 | Saturated output power | 40 GHz, +16 dBm available | 9.33 | 11.14 | 12.41 | dBm | | model, `make sweeps` |
 | OP1dB across the band | 37 to 47 GHz | 4.03 | 6.20 to 9.01 | 10.22 | dBm | | model, `make sweeps` |
-| Output collector peak | +2 dBm available | 1.63 | 1.82 | 2.00 | V | reported | extracted |
-| Quiescent DC power | all supplies, after calibration | | 27.3 | | mW | at most 48 | extracted, tt only |
-| Quiescent current error after calibration | 10 mismatch samples a corner | 0.02 | | 4.69 | % | within 8 | extracted |
-| Quiescent current error before calibration | the same samples, settled, the 100 ns before rst_n rises | 0.02 | | 33.1 | % | reported | extracted |
-| Drift of that current over its window | the same samples | 0.001 | | 0.024 | % | at most 0.5, the project's | extracted |
+| Output collector peak | +2 dBm available | 1.75 | 1.97 | 2.20 | V | reported | extracted |
+| Quiescent DC power | all supplies, after calibration | | 27.1 | | mW | at most 48 | extracted, tt only |
+| Quiescent current error after calibration | 10 mismatch samples a corner | 0.01 | | 4.11 | % | within 8 | extracted |
+| Quiescent current error before calibration | the same samples, settled, the 100 ns before rst_n rises | 0.57 | | 34.5 | % | reported | extracted |
+| Drift of that current over its window | the same samples | 0.001 | | 0.025 | % | at most 0.5, the project's | extracted |
 | Bias settling | after a 10 ns or 100 us supply ramp | 0 | 0.38 | 0.51 | us | at most 1 | extracted |
-| Gain after power-up and self-calibration | 40 GHz, -15 dBm available | 11.1 | 12.8 | 13.7 | dB | at least 8 | extracted |
-| Drive that lifts the quiescent current 1% | during the search | -25.4 | -25.3 | -24.1 | dBm | reported | extracted |
+| Gain after power-up and self-calibration | 40 GHz, -15 dBm available | 11.2 | 12.8 | 13.7 | dB | at least 8 | extracted |
+| Drive that lifts the quiescent current 1% | during the search | -25.3 | -25.3 | -23.8 | dBm | reported | extracted |
 | Standby current | tx_en low, vcc_drv, vcc_out and vdd | 0.55 | 0.67 | 3.56 | uA | at most 10 | extracted |
 | Turn-on time | tx_en to gain within 1 dB of its final value | 20.8 | 30.8 | 40.8 | ns | at most 100 | extracted |
 | Turn-off time | tx_en to gain 20 dB below its on value | 1.8 | 2.8 | 4.8 | ns | at most 20 | extracted |
-| Gain change after ten tx_en toggles | 40 GHz, -15 dBm available | 0.0003 | 0.0008 | 0.012 | dB | at most 0.1 | extracted |
+| Gain change after ten tx_en toggles | 40 GHz, -15 dBm available | 0.0004 | 0.0004 | 0.008 | dB | at most 0.1 | extracted |
 | Model against transistors | S21 at 40 GHz | 0.08 | 0.08 | 0.29 | dB | at most 1 | model |
-| Model against transistors | PAE at the model's OP1dB | 0.14 | 0.14 | 0.66 | points | at most 1 | model |
+| Model against transistors | PAE at the model's OP1dB | 0.13 | 0.13 | 0.77 | points | at most 1 | model |
 
-The stretch goal on OP1dB is missed at both slow corners, where the model gives 6.47 dBm
-(slow_cold) and 5.73 dBm (slow_hot), and the one on PAE at both slow corners too, with 13.3% and
-10.9%. Stretch rows gate nothing. The saturated output power is the largest output of the model's
+The stretch goal on OP1dB is missed at both slow corners, where the model gives 7.15 dBm
+(slow_cold) and 6.30 dBm (slow_hot), and the one on PAE at slow_hot, with 12.0%. Stretch rows gate nothing. The saturated output power is the largest output of the model's
 sweep to +16 dBm available. It and the OP1dB across the band come from `make sweeps` on the same
 clean clone after its CI run. OP1dB falls with frequency at every corner, from 37 GHz to 47 GHz.
 
@@ -122,16 +123,17 @@ Before calibration the current is read from 1.0 to 1.1 us, the last 100 ns befor
 where the bias has settled. The bench prints the change of that current between the two halves of
 the window as iq_uncal_drift.
 
-The controller's figures come from the same run: its cocotb testbench and reset tests found no
-failure and no unknown output, and the routed block has no violation, with a worst slack of
-0.350 ns at the slow Liberty corner (1.08 V, 125 C) and 0.117 ns at the fast one (1.32 V, -40 C),
-both with a 5% derate and the flow's OpenRCX extraction.
+The controller's figures come from the same run: its cocotb testbench and reset tests, with the
+tests of the wait after the reset release, found no failure and no unknown output, and the routed
+block has no violation, with a worst slack of 0.354 ns at the slow Liberty corner (1.08 V, 125 C)
+and 0.118 ns at the fast one (1.32 V, -40 C), both with a 5% derate and the flow's OpenRCX
+extraction.
 
-The controller now waits 32 clocks after the reset release (see Recalibration). On commit f440d4a,
-`signoff sim` of the logic bench, with the tests of the wait, found no failure and no unknown output,
-and the flow gave no violation, with a worst slack of 0.354 ns (slow) and 0.118 ns (fast). The
-calibration bench at tt without mismatch gave the same figures as before the wait, with cal_done
-640 ns later.
+The drive figures hold the code of the controller's search replayed at DC in the drive decks' own
+instance order (gemq/sar.py), since the kit draws each instance's mismatch in the order of its
+deck. At each corner that code is within one step of the code that the controller finds in d_cosim
+(row trim_code_difference). On the 5 mismatch samples the output stage's current at 6 dBm stays
+within 15.9 to 16.3 mA, and the spread of PAE follows the driver's own mirror (9.6 to 11.9 mA).
 
 ## Calibration
 
@@ -141,11 +143,11 @@ same rppd unit. The fixed feed gives 67.5% of the target and the DAC adds 0 to 3
 trim range of 67.5% to 145%.
 
 Before calibration the output-stage current, read settled in the 100 ns before rst_n rises,
-spreads up to 33.1% from its target (fast_hot, sample 3), since the mirror and the array carry
-independent area draws; it moves by at most 0.024% between the two halves of that window. After
-calibration every one of the 50 samples lies within 4.69% (tt, sample 8), against the
+spreads up to 34.5% from its target (fast_hot, sample 3), since the mirror and the array carry
+independent area draws; it moves by at most 0.025% between the two halves of that window. After
+calibration every one of the 50 samples lies within 4.11% (tt, sample 8), against the
 specification's 8%. After a 100 us supply ramp with rst_n released 1 us after the ramp's end, the
-error is 1.36% at tt.
+error is 0.40% at tt.
 
 ![Quiescent current before and after calibration](datasheet/calibration.png)
 
@@ -163,30 +165,35 @@ sample comes about 830 ns after the release.
 The recalibration bench calibrates at power-up by the reset rule, takes tx_en low and gives a 20 ns
 rst_n pulse 1 us later. tx_en rises again after the second search, and a second 20 ns pulse with
 tx_en high starts a third search. The current is read 400 ns after tx_en rises and 130 ns after the
-third cal_done. The figures come from `signoff sim signoff/gemqbandamp.toml recalibration` on
-commit f440d4a, extracted, one run a corner.
+third cal_done. The first two rows come from the clean-clone sign-off run of c235222, extracted,
+one run a corner. The last comes from `signoff sim signoff/gemqbandamp.toml recalibration` on a
+copy of commit f440d4a, whose inductor model still held its 40 GHz loss at DC.
 
-| Corner | Code at power-up | Code and error after the pulse from standby | Code and error after the pulse with tx_en high | Limit |
-|---|---|---|---|---|
-| slow_cold | 10010 | 10010, 0.24% | 10010, 0.25% | within 8% |
-| fast_hot | 01010 | 01010, 0.53% | 01010, 0.52% | within 8% |
-| fast_hot, no wait | 01010 | 10000, 15.4% | 01010, 0.52% | |
+| Corner | Error after the pulse from standby | Error after the pulse with tx_en high | Limit |
+|---|---|---|---|
+| slow_cold | 1.77% | 1.77% | within 8% |
+| fast_hot | 2.52% | 2.51% | within 8% |
+| fast_hot, no wait (f440d4a) | 15.4%, code 10000 | 0.52% | |
 
-The last row is the same bench with the wait set to zero: the first decision then came 230 ns after
+In every run the search after each pulse found the power-up code again. The last row is the same
+bench with the wait set to zero: the first decision then came 230 ns after
 the release instead of 870 ns, before cmp had risen, so bit 4 was kept. The other corners and
 mismatch samples were not run on this bench.
 
 ## Stability
 
-The least mu-factor between 1 and 100 GHz is 1.10 (fast_cold) for the amplifier, 1.04 for the
-driver's side of mid alone and 1.04 for the output stage's side, each between 50 ohm ports, all at
-fast_cold. The product of the two sides' reflections at mid stays at or below 0.41 (slow_cold) where
-its phase is zero, with no encirclement of the critical point. R-L stabilisers at the input and at mid, base stoppers and the
+The least mu-factor between 1 and 100 GHz is 1.018 (fast_cold) for the amplifier, 1.040 for the
+driver's side of mid alone and 1.007 for the output stage's side, each between 50 ohm ports, all at
+fast_cold and all at 1 GHz, where both sides are passive (S21 equals S12 within 0.1%). The product of
+the two sides' reflections at mid stays at or below 0.42 (slow_cold) where its phase is zero, with no
+encirclement of the critical point. R-L stabilisers at the input and at mid, base stoppers and the
 dampers at the cold ends of the chokes hold mu above 1 below 15 GHz.
 
-The inductors are modelled with their 40 GHz series loss at every frequency. With the metal's DC
-resistance instead, each side of mid fell to a mu of 0.55 near 7.5 GHz. An inductor whose Q rises
-below 10 GHz therefore needs the low-frequency stability checked again.
+Each inductor is modelled with Q of exactly 15 at 40 GHz and the DC resistance of the metal that
+would draw it, 2.4 ohm a nH (TopMetal2, 10 um wide, 1.2 mm a nH, at 20 mohm a square); the rest of
+its loss rises above a few GHz. Q is 3 at 1 GHz and 7 at 7.5 GHz.
+
+![Q of the inductor model](inductor_q.png)
 
 ## Start-up
 
@@ -386,19 +393,19 @@ two-stage amplifier's, so the rows run where the conditions say.
 | Parameter | Conditions | Min | Typ | Max | Unit | Aim |
 |---|---|---|---|---|---|---|
 | Gain S21 | 40 GHz, five corners | 15.0 | 18.0 | 18.9 | dB | at least 15 |
-| Input match S11 | 40 GHz, five corners | -13.8 | -13.0 | -12.1 | dB | at most -10 |
-| Least mu-factor | 1 to 100 GHz, five corners | 1.04 | 1.05 | 1.07 | | above 1 |
+| Input match S11 | 40 GHz | -23.3 | -13.1 | -8.8 | dB | at most -6 | extracted |
+| Least mu-factor | 1 to 100 GHz | 1.018 | 1.021 | 1.024 | | above 1 | extracted |
 | Odd-mode loop gain at phase zero | branch nodes of splitter and combiner, 1 to 100 GHz | 0.56 | 0.58 | 0.60 | | below 1, no encirclement |
 | Loop gain, pre-driver to splitter | 1 to 100 GHz | 0.42 | 0.44 | 0.46 | | below 1, no encirclement |
 | Gain compression | 8 dBm output; tt, slow_hot, fast_hot | 0.26 | 0.49 | 1.19 | dB | at most 1, pending at slow_hot |
 | Gain compression | 10.5 dBm output, tt | | 0.99 | | dB | at most 1 |
 | PAE | 10.5 dBm output, all supplies, tt | | 13.1 | | % | at least 13 |
-| Output collector peak | largest drive; tt, slow_hot, fast_hot | 1.57 | 1.88 | 2.03 | V | reported |
+| Output collector peak | +2 dBm available | 1.75 | 1.97 | 2.20 | V | reported | extracted |
 | Least output unit base current | largest drive; tt, slow_hot, fast_hot | 7.8 | 10.1 | 10.1 | uA | positive |
-| Quiescent current error after calibration | each branch, 3 samples at tt, slow_hot and fast_cold | 0.28 | | 3.53 | % | within 8 |
-| Quiescent current error before calibration | the same, settled before rst_n rises | 3.3 | | 34.1 | % | reported |
-| Drift of that current over its window | the same | 0.002 | | 0.017 | % | at most 0.5 |
-| Quiescent DC power | all supplies, after calibration, tt | | 65.7 | | mW | at most 75 |
+| Quiescent current error after calibration | 10 mismatch samples a corner | 0.01 | | 4.11 | % | within 8 | extracted |
+| Quiescent current error before calibration | the same samples, settled, the 100 ns before rst_n rises | 0.57 | | 34.5 | % | reported | extracted |
+| Drift of that current over its window | the same samples | 0.001 | | 0.025 | % | at most 0.5, the project's | extracted |
+| Quiescent DC power | all supplies, after calibration | | 27.1 | | mW | at most 48 | extracted, tt only |
 | Gain after power-up and calibration of both branches | 40 GHz, tt | | 17.7 | | dB | at least 15 |
 | Standby current | tx_en low, tt and fast_hot | | 0.90 | 7.0 | uA | at most 20 |
 | combiner2: loss | 40 GHz, equal in-phase drive, five corners | 0.29 | 0.29 | 0.31 | dB | at most 0.4 |
