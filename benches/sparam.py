@@ -30,6 +30,9 @@ BAND = (37e9, 43e9)
 
 
 def analyse(name, circuit, ports):
+    # Operating point and S-parameters on Sparse 1.3: under the KLU that the variant's configuration
+    # sets for its transients, the operating point of its combiner side failed at fast_hot.
+    circuit += ".option sparse\n"
     names = [f"s_{row}_{column}" for row in range(1, ports + 1) for column in range(1, ports + 1)]
     control = f".control\n{SWEEP}\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {' '.join(names)}\n.endc\n"
     trim.simulate(name, circuit + control)
