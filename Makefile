@@ -111,8 +111,13 @@ gemqbandamp.calibration := --samples 4
 # whole is left out, because its gain row is held by sparam and its standby row is leakage.
 gemqbandamp_hp_benches := compression calibration sparam combiner
 gemqbandamp_hp.calibration := --samples 2
+# The combiner has no supply, so only the passive crossings bear on it; signoff refuses a supply
+# crossing of a deck that never uses vdd.
+gemqbandamp_hp.combiner.cases := slow_transistors_fast_passives fast_transistors_slow_passives_cold \
+	fast_transistors_slow_passives_hot
 
-crossing_runs = $(foreach bench,$($1_benches),$(foreach case,$(CROSSING_CASES),$(CROSSINGS)/$1.$(bench).$(case).log))
+crossing_cases = $(or $($1.$2.cases),$(CROSSING_CASES))
+crossing_runs = $(foreach bench,$($1_benches),$(foreach case,$(call crossing_cases,$1,$(bench)),$(CROSSINGS)/$1.$(bench).$(case).log))
 crossing_config = $(if $(filter $3,$(SUPPLY_CROSSINGS)),signoff,crossings)/$1.toml
 crossing_command = signoff sim $(call crossing_config,$1,$2,$3) $2 $($3) $($1.$2) -j 1 --out $(CROSSINGS)/$1.$2.$3
 crossing_words = $(subst ., ,$*)

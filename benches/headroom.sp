@@ -41,7 +41,9 @@ rout_choke out_choke out_col 10
 rout_in out_in 0 50
 rout_out out_out 0 50
 
-.option method=gear reltol=1e-4
+* 1 Tohm from every node to ground: without it the operating point found the drawn driver's
+* base nodes singular with slow HBTs and fast passives at 85 C, and failed.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(bias_drv) v(bias_out) i(vout_sense)
 op
