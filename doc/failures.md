@@ -388,8 +388,10 @@ that 6 dBm needs on its load line. The row stays open in signoff/pending with 10
 
 ## The variant's compression at 8 dBm output with the metal inductor model
 A fourth attempt on this row: with the chokes at their metal's DC resistance the variant compresses
-by 1.05 dB at slow_hot (1.19 dB before), each branch by 0.75 dB and the pre-driver by 0.48 dB of its
-own. A 2 ohm choke damper in the pre-driver instead of 5 ohm gave 1.13 dB. The row stays open.
+by 1.05 dB at slow_hot (1.19 dB before) with combiner2 and pre_feed as schematics, and by 1.03 dB
+with them drawn (clean-clone sign-off run), each branch by 0.72 to 0.74 dB and the pre-driver by
+0.48 dB of its own. A 2 ohm choke damper in the pre-driver instead of 5 ohm gave 1.13 dB. The row
+stays open.
 ## The combiner's schematic fault stopped reaching the variant's rows
 The planted fault isolation_no_cap takes the isolation MIM out of combiner2's schematic, and the
 variant's combiner_isolation row caught it. Once combiner2 was drawn, its wire loads left the
