@@ -119,6 +119,11 @@ The stretch goal on OP1dB is missed at both slow corners, where the model gives 
 sweep to +16 dBm available. It and the OP1dB across the band come from `make sweeps` on the same
 clean clone after its CI run. OP1dB falls with frequency at every corner, from 37 GHz to 47 GHz.
 
+At the crossings that the specification's ranges allow (doc/crossings.md, outside CI), every
+row of the specification holds. One row of the project's own misses: with slow HBTs and MOS against
+fast resistors and capacitors at 1.14 V and 85 C, S21 from 37 to 43 GHz falls to 8.2 dB against 9 dB,
+while S21 at 40 GHz is 10.0 dB.
+
 Before calibration the current is read from 1.0 to 1.1 us, the last 100 ns before rst_n rises,
 where the bias has settled. The bench prints the change of that current between the two halves of
 the window as iq_uncal_drift.
@@ -234,11 +239,14 @@ high. Each figure holds at every corner without mismatch; none was run on mismat
 ## Ruggedness
 
 `make ruggedness` drives the calibrated amplifier at +2 dBm available into loads on the 2:1 and 3:1
-VSWR circles at eight phases, at tt, fast_cold and fast_hot, on the extracted stages. The least mean
-base current of any output unit stays positive in every case, down to 1.28 uA at fast_cold (3:1,
-135 deg). The collector peaks reach 2.48 V (fast_cold, 3:1, 0 deg), beyond the npn13G2 model's valid
-Vce range, which ends at 2.0 V, so those figures are extrapolations. The slow corners and mismatch were not run.
-The full record is doc/ruggedness.md.
+VSWR circles at eight phases, at tt, fast_cold and fast_hot, and the high-power variant at -2 dBm
+available at fast_cold and fast_hot, on the extracted stages (commits ca04566 and c235222). The
+least mean base current of any output unit stays positive in every case, down to 1.30 uA in the
+two-stage amplifier (fast_cold, 2:1, 135 deg) and 1.40 uA in the variant (fast_cold, 3:1, 180 deg,
+branch a). The collector peaks reach 2.70 V and 2.76 V at fast_cold, beyond the npn13G2 model's valid
+Vce range, which ends at 2.0 V, so those figures are extrapolations. With the inductors' metal DC
+resistance the collectors sit about 65 mV higher than before, and the peaks rose from 2.48 V. The slow
+corners and mismatch were not run. The full record is doc/ruggedness.md.
 
 ## Stage model
 
