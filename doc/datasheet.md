@@ -119,8 +119,9 @@ The stretch goal on OP1dB is missed at both slow corners, where the model gives 
 sweep to +16 dBm available. It and the OP1dB across the band come from `make sweeps` on the same
 clean clone after its CI run. OP1dB falls with frequency at every corner, from 37 GHz to 47 GHz.
 
-At the crossings that the specification's ranges allow (doc/crossings.md, outside CI), every
-row of the specification holds. One row of the project's own misses: with slow HBTs and MOS against
+At the crossings that the specification's ranges allow (doc/crossings.md, outside CI), each
+block's shortest bench was run, and every row that those benches read holds but one of the
+project's own: with slow HBTs and MOS against
 fast resistors and capacitors at 1.14 V and 85 C, S21 from 37 to 43 GHz falls to 8.2 dB against 9 dB,
 while S21 at 40 GHz is 10.0 dB.
 
