@@ -162,10 +162,16 @@ stage's DC current at 6 dBm is the one that its current swing needs, and PAE at 
 IP draws its tt current from 1.26 V, stays near 10.5%. Three attempts on it are recorded in
 doc/failures.md, and the 11% aim stays open at that corner.
 
-The driver and output stage compress by 0.29 dB and 0.57 dB of their own at slow_hot. The
-load-mismatch sweep (doc/ruggedness.md) and the crossings of the specification's ranges
-(doc/crossings.md) were rerun on both tops with this design outside CI; each record names its
-runs.
+The driver and output stage compress by 0.29 dB and 0.57 dB of their own at slow_hot.
+
+The load-mismatch sweep (doc/ruggedness.md) and the crossings of the specification's ranges
+(doc/crossings.md) were rerun on both tops with this design outside CI, and each record names its
+runs. Into 2:1 and 3:1 loads the least output unit base current stays positive, 1.30 uA in the
+two-stage amplifier and 1.40 uA in the variant, both at fast_cold, while the collector peaks reach
+2.70 and 2.76 V, beyond the model's 2.0 V. At the crossings every row that the shortest benches
+read holds but two of the project's own, both with slow transistors and fast passives at 1.14 V and
+85 C: the two-stage amplifier's least S21 from 37 to 43 GHz (8.2 dB against 9 dB) and the
+variant's S21 at 40 GHz (13.6 dB against 15 dB). Both stand in signoff/pending.
 
 Planted faults, each a patch applied to a copy, from the same run:
 
@@ -658,6 +664,12 @@ specification's ranges (doc/crossings.md), and the load-mismatch sweep at full d
 
     make crossings
     make ruggedness
+
+Two shorter ones draw the load lines at 6 dBm output at slow_hot and fast_hot into
+doc/load_lines.png, and the inductor model's Q from 1 to 100 GHz into doc/inductor_q.png:
+
+    make load-lines
+    make inductor-q
 
 The model's sweeps at every corner (gain, output power and PAE against drive into saturation at
 40 GHz, S21 and S11 from 1 to 100 GHz, OP1dB from 37 to 47 GHz), with the transistors' drive sweep
