@@ -169,7 +169,7 @@ The load-mismatch sweep (doc/ruggedness.md) and the crossings of the specificati
 runs. Into 2:1 and 3:1 loads the least output unit base current stays positive, 1.30 uA in the
 two-stage amplifier and 1.40 uA in the variant, both at fast_cold, while the collector peaks reach
 2.70 and 2.76 V, beyond the model's 2.0 V. At the crossings every row that the shortest benches
-read holds but two of the project's own, both with slow transistors and fast passives at 1.14 V and
+read holds, the rows held at tt only aside, but two of the project's own, both with slow transistors and fast passives at 1.14 V and
 85 C: the two-stage amplifier's least S21 from 37 to 43 GHz (8.2 dB against 9 dB) and the
 variant's S21 at 40 GHz (13.6 dB against 15 dB). Both stand in signoff/pending.
 
