@@ -311,8 +311,8 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
      - PAE aim at risk
      - A half-fed pre-driver left S21 at 12.6 dB at slow_hot, so the pre-driver is the driver's drawn
        cell on the full feed (32 units of pre_feed) with a network of its own tuned above 40 GHz. PAE
-       at 10.5 dBm output is 13.1% at tt; compression at 8 dBm at slow_hot is 1.19 dB, pending
-       (doc/failures.md).
+       at 10.5 dBm output is 13.2% at tt; compression at 8 dBm at slow_hot is 1.03 dB with the
+       inductors' metal DC resistance, pending (doc/failures.md).
      - rows pae_10p5dbm (tt) and compression_10p5dbm (tt), compression_8dbm (tt, slow_hot, fast_hot).
    * - R39
      - Separate enables for the branches leave the pre-driver unbiased with branch a off, or burn
