@@ -30,7 +30,7 @@ def db(x):
 
 
 def main():
-    code, _ = trim.calibrate()
+    code = trim.trim_search()
     held = trim.held(code)
     stages, sense_ohm, overhead, _ = model.fit(held)
     circuit = model.model_circuit(stages, sense_ohm)
