@@ -288,45 +288,48 @@ fast_cold, and its whole-circuit bench at tt and fast_hot. Its runs use ngspice'
 which halves them.
 
 Figures from `signoff run signoff/gemqbandamp_hp.toml` in the same clean-clone run of commit
-83eeba5. The drawn cells are simulated from their extraction, while pre_feed and combiner2 were not
-drawn at that commit and ran as schematics with estimated wire loads, so signoff marked every
-transistor row "on the schematic". The figures of the benches rerun on the drawn cells follow in
-"Drawn combiner and feed". Both branches are calibrated by cal_pair in d_cosim before each RF figure is
-read. The configuration ended in SIGNOFF OPEN: every row is met but compression at 8 dBm at
-slow_hot, which stands in signoff/pending.
+c235222. Every block but the inductor model is simulated from its capacitance-only extraction,
+pre_feed and combiner2 included, so signoff marks every row as run on the configured netlists.
+Both branches are calibrated by cal_pair in d_cosim before each small-signal figure is read, and the
+drive bench holds the codes of the DC search. The configuration ended in SIGNOFF OPEN: every row is
+met but compression at 8 dBm at slow_hot, which stands in signoff/pending.
 
 | Figure | Aim | tt | Worst, corner | Status |
 |---|---|---|---|---|
-| S21 at 40 GHz | at least 15 dB | 18.0 dB | 15.0 dB, slow_hot | met, schematic |
-| S11 at 40 GHz | at most -10 dB | -13.0 dB | -12.1 dB, fast_cold | met, schematic |
-| least mu, 1 to 100 GHz | above 1 | 1.05 | 1.04, slow_hot | met, schematic |
-| odd-mode loop gain at phase zero, splitter and combiner branch nodes | below 1, no encirclement | 0.58 | 0.60, fast_cold | met, schematic |
-| loop gain between the pre-driver and the splitter | below 1, no encirclement | 0.44 | 0.46, slow_cold | met, schematic |
-| gain compression at 8 dBm output | at most 1 dB, tt, slow_hot, fast_hot | 0.49 dB | 1.19 dB, slow_hot | pending, schematic |
-| gain compression at 10.5 dBm output | at most 1 dB, tt | 0.99 dB | | met, schematic |
-| PAE at 10.5 dBm output | at least 13%, tt | 13.1% | | met, schematic |
-| output collector peak at the largest drive | reported | 1.88 V | 2.03 V, fast_hot | reported |
-| least output unit base current at the largest drive | positive | 10.1 uA | 7.8 uA, fast_hot | met, schematic |
-| each branch's quiescent current after calibration | within 8% | | 3.53%, slow_hot sample 3 | met on 9 samples, schematic |
-| each branch's quiescent current before calibration, settled | reported | | 34.1%, fast_cold sample 3 | reported on 9 samples |
-| each branch's quiescent current after a 20 ns reset from standby | within 8% | | 0.53%, fast_hot (signoff sim of f440d4a) | met at slow_cold and fast_hot, schematic |
-| each branch's quiescent current after a 20 ns reset with tx_en high | within 8% | | 0.52%, fast_hot (signoff sim of f440d4a) | met at slow_cold and fast_hot, schematic |
-| drift of that current over its 100 ns window | at most 0.5% | | 0.017%, slow_hot sample 3 | met on 9 samples, schematic |
-| quiescent DC power | at most 75 mW, tt | 65.7 mW | | met, schematic |
-| whole variant, 40 GHz gain after power-up and calibration of both branches | at least 15 dB, tt | 17.7 dB | | met, schematic |
-| standby current with tx_en low | at most 20 uA | 0.90 uA | 7.0 uA, fast_hot | met, schematic |
-| combiner2 alone: loss at 40 GHz | at most 0.4 dB | 0.29 dB | 0.31 dB, slow_hot | met, schematic |
-| combiner2 alone: odd-mode rejection | at least 15 dB | 32.4 dB | 29.1 dB, slow_cold | met, schematic |
-| combiner2 alone: return loss of the common port | at most -15 dB | -30.4 dB | -23.0 dB, slow_hot | met, schematic |
-| combiner2 alone: worse return loss of the branch ports | at most -15 dB | -31.1 dB | -22.0 dB, fast_hot | met, schematic |
+| S21 at 40 GHz | at least 15 dB | 18.0 dB | 15.2 dB, slow_hot | met, extracted |
+| S11 at 40 GHz | at most -10 dB | -13.2 dB | -12.2 dB, fast_cold | met, extracted |
+| least mu, 1 to 100 GHz | above 1 | 1.057 | 1.045, slow_hot | met, extracted |
+| odd-mode loop gain at phase zero, splitter and combiner branch nodes | below 1, no encirclement | 0.75 | 0.77, slow_cold | met, extracted |
+| loop gain between the pre-driver and the splitter | below 1, no encirclement | 0.47 | 0.49, slow_cold | met, extracted |
+| gain compression at 8 dBm output | at most 1 dB, tt, slow_hot, fast_hot | 0.45 dB | 1.03 dB, slow_hot | pending, extracted |
+| gain compression at 10.5 dBm output | at most 1 dB, tt | 0.85 dB | | met, extracted |
+| PAE at 10.5 dBm output | at least 13%, tt | 13.2% | | met, extracted |
+| output collector peak at the largest drive | reported | 2.03 V | 2.17 V, fast_hot | reported |
+| least output unit base current at the largest drive | positive | 8.6 uA | 5.5 uA, fast_hot | met, extracted |
+| each branch's quiescent current after calibration | within 8% | | 2.86%, slow_hot sample 3 | met on 9 samples, extracted |
+| each branch's quiescent current before calibration, settled | reported | | 20.9%, fast_cold sample 3 | reported on 9 samples |
+| drift of that current over its 100 ns window | at most 0.5% | | 0.018%, slow_hot sample 1 | met on 9 samples, extracted |
+| each branch's quiescent current after a 20 ns reset from standby | within 8% | | 2.52%, fast_hot | met at slow_cold and fast_hot, extracted |
+| each branch's quiescent current after a 20 ns reset with tx_en high | within 8% | | 2.51%, fast_hot | met at slow_cold and fast_hot, extracted |
+| quiescent DC power | at most 75 mW, tt | 65.4 mW | | met, extracted |
+| whole variant, 40 GHz gain after power-up and calibration of both branches | at least 15 dB, tt | 17.7 dB | | met, extracted |
+| standby current with tx_en low | at most 20 uA | 0.90 uA | 7.0 uA, fast_hot | met, extracted |
+| combiner2 alone: loss at 40 GHz | at most 0.4 dB | 0.29 dB | 0.30 dB, slow_hot | met, extracted |
+| combiner2 alone: odd-mode rejection | at least 15 dB | 28.3 dB | 26.3 dB, slow_cold | met, extracted |
+| combiner2 alone: return loss of the common port | at most -15 dB | -32.4 dB | -25.5 dB, slow_hot | met, extracted |
+| combiner2 alone: worse return loss of the branch ports | at most -15 dB | -27.5 dB | -20.8 dB, fast_hot | met, extracted |
 | failed checks of cal_pair's testbench | 0 | 0 | | met, RTL |
 | unknown outputs of cal_pair after reset | 0 | 0 | | met, RTL |
 
-At slow_hot the pre-driver compresses about 0.5 dB of its own at 8 dBm output, and three recorded
-attempts on its network (doc/failures.md) brought the variant's compression there to 1.14 dB at
-best, against the 1 dB aim, and that one left S11 at -8.1 dB at fast_cold. The variant's turn-on time read in tone bursts and cal_pair's
-routed flow are not built yet and stand in signoff/pending. The combiner rows simulate combiner2 with its arms, each port in 50 ohm, with the
-kit's MIM and rppd corners; the combiner has no supply, so vdd plays no part in them.
+At slow_hot each branch compresses by 0.72 to 0.74 dB and the pre-driver by 0.48 dB of its own at
+8 dBm output. Four recorded attempts (doc/failures.md) brought the variant's compression there from
+1.19 dB to 1.03 dB, against the 1 dB aim. The odd-mode loop gain rose from at most 0.60 (the
+schematic combiner, inductors with their 40 GHz loss at DC) to at most 0.77 with the drawn cell and
+the metal inductor model, with no encirclement. The planted fault isolation_cap_half fails
+combiner_return_branch of the variant at every corner (-10.9 to -15.0 dB). The variant's turn-on
+time read in tone bursts and cal_pair's routed flow are not built yet and stand in signoff/pending.
+The combiner rows simulate combiner2 with its arms, each port in 50 ohm, with the kit's MIM and rppd
+corners; the combiner has no supply, so vdd plays no part in them.
 
 ### Drawn combiner and feed
 
@@ -364,45 +367,12 @@ drawn length holds for every bench of the variant at once.
   of the extracted cell and runs the combiner bench. The rows combiner_loop_isolation and
   combiner_loop_return_branch of signoff/combiner2.toml hold it to the 15 dB aims.
 
-The variant's benches that were rerun on the drawn cells, with `signoff sim
-signoff/gemqbandamp_hp.toml BENCH -j 1` on the files of commit 2acf012: sparam at tt, and the
-combiner bench at the five corners. Both branches were calibrated by cal_pair in d_cosim before the
-S-parameters were read (code 14 in each). The schematic figures are those of the table above. The
-drive, calibration, whole and standby rows were not rerun.
-
-| Figure | Aim | Schematic, tt | Extracted, tt | Schematic, worst | Extracted, worst |
-|---|---|---|---|---|---|
-| S21 at 40 GHz | at least 15 dB | 18.0 dB | 17.9 dB | 15.0 dB, slow_hot | not run |
-| S11 at 40 GHz | at most -10 dB | -13.0 dB | -13.2 dB | -12.1 dB, fast_cold | not run |
-| least mu, 1 to 100 GHz | above 1 | 1.05 | 1.05 | 1.04, slow_hot | not run |
-| odd-mode loop gain at phase zero | below 1, no encirclement | 0.58 | 0.58 | 0.60, fast_cold | not run |
-| loop gain between the pre-driver and the splitter | below 1, no encirclement | 0.44 | 0.44 | 0.46, slow_cold | not run |
-| combiner2 alone: loss at 40 GHz | at most 0.4 dB | 0.29 dB | 0.29 dB | 0.31 dB, slow_hot | 0.30 dB, slow_hot |
-| combiner2 alone: odd-mode rejection | at least 15 dB | 32.4 dB | 28.3 dB | 29.1 dB, slow_cold | 26.3 dB, slow_cold |
-| combiner2 alone: return loss of the common port | at most -15 dB | -30.4 dB | -32.4 dB | -23.0 dB, slow_hot | -25.5 dB, slow_hot |
-| combiner2 alone: worse return loss of the branch ports | at most -15 dB | -31.1 dB | -27.5 dB | -22.0 dB, fast_hot | -20.8 dB, fast_hot |
-
-The drawn blocks' own rows, from `signoff run signoff/combiner2.toml` and `signoff run
-signoff/pre_feed.toml` on commit 722f16e, each with DRC and LVS clean and ending in SIGNOFF PASS:
-
-| Configuration | Row | Limit | Range over tt, slow_hot and fast_cold |
-|---|---|---|---|
-| combiner2 | combiner_loss | at most 0.4 dB | 0.29 to 0.30 dB, extracted |
-| combiner2 | combiner_isolation | at least 15 dB | 27.1 to 30.4 dB, extracted |
-| combiner2 | combiner_return_common | at most -15 dB | -32.4 to -25.5 dB, extracted |
-| combiner2 | combiner_return_branch | at most -15 dB | -33.4 to -21.0 dB, extracted |
-| combiner2 | combiner_loop_isolation, 63.7 pH in the loop | at least 15 dB | 19.5 to 19.8 dB, extracted |
-| combiner2 | combiner_loop_return_branch, the same | at most -15 dB | -34.3 to -20.9 dB, extracted |
-| pre_feed | feed_ratio, feed current over a four-unit vbp diode's | 7.72 to 8.06 | 7.84 (slow_hot) to 7.94 (fast_cold), 7.89 at tt, extracted |
-
-The feed band holds the three corners and leaves out a feed one unit short or over (7.69 at
-fast_cold, 8.09 at slow_hot). The rows run at nominal only. combiner2's run took 19.8 CPU-seconds
-with its three planted faults, and pre_feed's 13.6, each on one core. In the same combiner2 run
-LVS caught both combiner faults, and the half-area MIM also failed combiner_return_branch at every
-corner (-12.8 dB at tt, -14.9 dB at slow_hot, -11.0 dB at fast_cold). The variant's own fault
-entry was not run by signoff. On a scratch copy with the patch applied and `make layout`, the
-variant's combiner bench read -10.9 to -14.95 dB for the branch return loss over the five corners,
-failing combiner_return_branch at each.
+The two blocks' own configurations ran in the same clean-clone run (see Results), and the same
+figures came from `signoff run` of each on commit 722f16e. The feed band holds the three corners and
+leaves out a feed one unit short or over (7.69 at fast_cold, 8.09 at slow_hot). The rows run at
+nominal only. In combiner2's configuration LVS catches both combiner faults, and the half-area MIM
+also fails combiner_return_branch at every corner (-12.8 dB at tt, -14.9 dB at slow_hot, -11.0 dB at
+fast_cold).
 
 ## Layout
 
