@@ -46,7 +46,7 @@ rf_in -||-+--[ nerf_driver ]----+-mid--+--[ nerf_output ]----+-||- rf_out
 ## Results
 
 Figures from `signoff run signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit
-c235222, at the five corners of the specification. signoff's own table marks every row as run on
+1370a5d, at the five corners of the specification. signoff's own table marks every row as run on
 the configured netlists: the two NeRF stages, bias_ref, cal_dac and iq_comparator from their
 capacitance-only extraction, the inductor model as a model file, the top from its netlist, and the
 kit's sg13g2_buf_1, which the benches put between the controller and the analog pins, from the
@@ -201,46 +201,51 @@ Run the high-power variant's whole-circuit bench at the typical corner:
 
     make main-hp
 
-.ci/run on a clean clone of commit 6ec57aa, with an empty HOME, took 57 min 44 s on this machine's
-eight cores, over the project's aim of 30 minutes; every figure equalled that of the clean-clone run
-of 83eeba5 that the Results name, which took 50 min 6 s with the same benches. Sampled every 30 s and
-counted up to eight, the load average adds up to about 25,800 core-seconds in the 6ec57aa run and
-22,200 in the 83eeba5 run, 54 and 46 minutes of all eight cores, so no sharing of the cores brings it
-near 30 minutes (doc/failures.md): the specification's rows at five corners and 10 mismatch
-samples, with every calibration run following the reset rule, are most of it. signoff's spec check
-took 3261 s for gemqbandamp and 1566 s for the variant, side by side, and the planted faults 153 s
-and 4 s after them. Each bench of the 6ec57aa run, with all configurations side by side; a bench's
-runs share the cores, and its longest run is given with its corner:
+.ci/run on a clean clone of commit 1370a5d, with an empty HOME, took 23 min 51 s on this machine's
+eight cores with nothing else running, and 156 CPU-minutes (9279 s user and 114 s system, from
+`/usr/bin/time` on .ci/run). signoff's spec check took 1281 s for gemqbandamp, with the planted
+faults 115 s after it, while the other configurations ran beside it. The drive benches got cheaper
+before the new rows came in: a compression run at tt took 42 s alone instead of 130 s with the
+former bench. The new rows' own cost, from runs of each alone: the 10 compression runs on mismatch samples about
+760 CPU-seconds, the recalibration benches about 230 (two-stage) and 380 (variant), combiner2's and
+pre_feed's configurations 20 and 14, and the DC search that sparam holds against the controller's
+a few seconds a corner. Each bench of the run, with all configurations side by side; a bench's runs
+share the cores, so their seconds are wall time under that load:
 
-| Configuration | Bench | Runs | First start to last end | Longest run |
-|---|---|---|---|---|
-| gemqbandamp | calibration | 51 | 1373 s | 185 s (tt sample 1) |
-| gemqbandamp | compression | 5 | 1333 s | 1252 s (fast_hot) |
-| gemqbandamp | model | 5 | 1282 s | 1077 s (fast_hot) |
-| gemqbandamp | toggles | 5 | 600 s | 367 s (slow_cold) |
-| gemqbandamp | burst | 5 | 586 s | 493 s (slow_hot) |
-| gemqbandamp | startup | 10 | 569 s | 356 s (tt, ramp_us = 100) |
-| gemqbandamp | comparator | 55 | 369 s | 19 s (fast_cold sample 3) |
-| gemqbandamp | flow | 1 | 350 s | 350 s (tt) |
-| gemqbandamp | sparam | 5 | 312 s | 312 s (slow_hot) |
-| gemqbandamp | standby | 5 | 254 s | 174 s (slow_hot) |
-| gemqbandamp | whole | 5 | 243 s | 232 s (slow_cold) |
-| gemqbandamp | calibration_ramp | 1 | 196 s | 196 s (tt) |
-| gemqbandamp | logic | 1 | 14 s | 14 s (tt) |
-| gemqbandamp | port_dc | 5 | 8 s | 3 s (fast_hot) |
-| gemqbandamp | stage_gm | 5 | 6 s | 3 s (fast_hot) |
-| gemqbandamp | headroom | 5 | 4 s | 2 s (fast_hot) |
-| gemqbandamp_hp | compression | 3 | 1402 s | 1402 s (tt) |
-| gemqbandamp_hp | calibration | 10 | 648 s | 304 s (fast_cold sample 3) |
-| gemqbandamp_hp | whole | 2 | 524 s | 520 s (tt) |
-| gemqbandamp_hp | sparam | 5 | 476 s | 476 s (slow_cold) |
-| gemqbandamp_hp | logic | 1 | 27 s | 27 s (tt) |
-| gemqbandamp_hp | combiner | 5 | 4 s | 1 s (slow_hot) |
-| bias_ref | bias_ref | 30 | 13 s | 9 s (slow_hot sample 8) |
-| cal_dac | dac | 30 | 194 s | 94 s (tt sample 7) |
-| iq_comparator | comparator | 30 | 216 s | 96 s (tt sample 7) |
-| nerf_driver | driver_bias | 3 | 2 s | 2 s (slow_hot) |
-| nerf_output | output_bias | 3 | 1 s | 1 s (tt) |
+| Configuration | Bench | Runs | First start to last end | Longest run | Sum of its runs |
+|---|---|---|---|---|---|
+| gemqbandamp | calibration | 51 | 519 s | 85 s (slow_hot sample 7) | 3434 s |
+| gemqbandamp_hp | calibration | 10 | 281 s | 146 s (fast_cold sample 1) | 1364 s |
+| gemqbandamp | compression | 15 | 845 s | 227 s (fast_hot) | 1189 s |
+| gemqbandamp_hp | sparam | 5 | 268 s | 268 s (fast_hot) | 1184 s |
+| gemqbandamp_hp | compression | 3 | 323 s | 323 s (fast_hot) | 907 s |
+| gemqbandamp | burst | 5 | 335 s | 327 s (slow_hot) | 874 s |
+| gemqbandamp | model | 5 | 321 s | 232 s (fast_hot) | 722 s |
+| gemqbandamp_hp | recalibration | 2 | 380 s | 358 s (fast_hot) | 703 s |
+| gemqbandamp | sparam | 5 | 132 s | 132 s (slow_hot) | 616 s |
+| gemqbandamp | toggles | 5 | 205 s | 131 s (slow_hot) | 527 s |
+| iq_comparator | comparator | 30 | 68 s | 31 s (tt sample 8) | 518 s |
+| cal_dac | dac | 30 | 67 s | 37 s (tt sample 8) | 509 s |
+| gemqbandamp | whole | 5 | 111 s | 105 s (fast_cold) | 496 s |
+| gemqbandamp_hp | whole | 2 | 242 s | 219 s (fast_hot) | 432 s |
+| gemqbandamp | startup | 10 | 135 s | 56 s (fast_hot_ramp_us_100) | 305 s |
+| gemqbandamp | standby | 5 | 98 s | 54 s (fast_hot) | 245 s |
+| gemqbandamp | recalibration | 2 | 140 s | 114 s (fast_hot) | 224 s |
+| gemqbandamp | comparator | 55 | 63 s | 5 s (fast_cold sample 5) | 214 s |
+| gemqbandamp | flow | 1 | 58 s | 58 s (tt) | 58 s |
+| gemqbandamp | calibration_ramp | 1 | 57 s | 57 s (tt) | 57 s |
+| bias_ref | bias_ref | 30 | 7 s | 3 s (fast_cold sample 3) | 46 s |
+| gemqbandamp_hp | logic | 1 | 12 s | 12 s (tt) | 12 s |
+| gemqbandamp | logic | 1 | 6 s | 6 s (tt) | 6 s |
+| combiner2 | combiner_loop | 3 | 2 s | 2 s (fast_cold) | 5 s |
+| gemqbandamp | port_dc | 5 | 3 s | 1 s (slow_hot) | 5 s |
+| gemqbandamp | stage_gm | 5 | 3 s | 1 s (fast_hot) | 4 s |
+| nerf_driver | driver_bias | 3 | 1 s | 1 s (slow_hot) | 3 s |
+| nerf_output | output_bias | 3 | 1 s | 1 s (slow_hot) | 3 s |
+| combiner2 | combiner | 3 | 1 s | 1 s (slow_hot) | 2 s |
+| pre_feed | pre_feed | 3 | 1 s | 1 s (slow_hot) | 2 s |
+| gemqbandamp | headroom | 5 | 1 s | 1 s (fast_hot) | 2 s |
+| gemqbandamp_hp | combiner | 5 | 2 s | 0 s (fast_hot) | 2 s |
 
 ## High-power variant
 
@@ -288,7 +293,7 @@ fast_cold, and its whole-circuit bench at tt and fast_hot. Its runs use ngspice'
 which halves them.
 
 Figures from `signoff run signoff/gemqbandamp_hp.toml` in the same clean-clone run of commit
-c235222. Every block but the inductor model is simulated from its capacitance-only extraction,
+1370a5d. Every block but the inductor model is simulated from its capacitance-only extraction,
 pre_feed and combiner2 included, so signoff marks every row as run on the configured netlists.
 Both branches are calibrated by cal_pair in d_cosim before each small-signal figure is read, and the
 drive bench holds the codes of the DC search. The configuration ended in SIGNOFF OPEN: every row is

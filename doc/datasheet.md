@@ -81,7 +81,7 @@ capacitance-only extraction (the two NeRF stages, bias_ref, cal_dac and iq_compa
 inductor model and the top from their netlists, and the benches' kit buffer cells from the
 capacitance-only extraction of the kit's own layout, with the controller running in d_cosim; signoff's own
 table marks these rows as run on the configured netlists. Unless noted, they come from `signoff run
-signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit c235222, which ended in SIGNOFF
+signoff/gemqbandamp.toml`, run by .ci/run on a clean clone of commit 1370a5d, which ended in SIGNOFF
 OPEN with only the project's PAE aim at fast_hot open.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | From |
@@ -171,7 +171,7 @@ sample comes about 830 ns after the release.
 The recalibration bench calibrates at power-up by the reset rule, takes tx_en low and gives a 20 ns
 rst_n pulse 1 us later. tx_en rises again after the second search, and a second 20 ns pulse with
 tx_en high starts a third search. The current is read 400 ns after tx_en rises and 130 ns after the
-third cal_done. The first two rows come from the clean-clone sign-off run of c235222, extracted,
+third cal_done. The first two rows come from the clean-clone sign-off run of 1370a5d, extracted,
 one run a corner. The last comes from `signoff sim signoff/gemqbandamp.toml recalibration` on a
 copy of commit f440d4a, whose inductor model still held its 40 GHz loss at DC.
 
