@@ -329,9 +329,9 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
      - S-parameter and combiner rows at five corners; drive rows at tt, slow_hot and fast_hot;
        calibration on three samples at tt, slow_hot and fast_cold; whole at tt and fast_hot; KLU for
        the variant's runs; coarser step-limit corners in the burst, toggles and slow-ramp benches.
-       CI still takes 50 to 58 minutes (clean-clone runs of 83eeba5 and 6ec57aa): the load adds up
-       to 46 to 54 minutes of all eight cores, most of it the specification's own rows
-       (doc/failures.md). Over the aim.
+       CI took 50 to 58 minutes on a busy machine (clean-clone runs of 83eeba5 and 6ec57aa). With
+       the drive benches' DC search and fewer, shorter drives, the clean-clone run of 1370a5d took
+       23 min 51 s and 156 CPU-minutes on a quiet one, with the mismatch and recalibration rows in.
      - the clean-clone .ci/run and the time of each bench, in the README.
    * - R41
      - A driver feed that follows the calibrated code carries the output mirror's mismatch, about

@@ -330,7 +330,10 @@ configuration to one or two, and moved the project's longest rows first. That ru
 cores are shared as before, the rows keep their order, and the flow's time-out is 15 minutes. So set
 up, the clean-clone run of 6ec57aa took 57 min 44 s with the same figures, on a machine that was
 slower that hour (25,800 core-seconds), and the flow took 351 s in it. Cutting the time further
-needs fewer runs than the specification's rows ask for, or cheaper ones.
+needs fewer runs than the specification's rows ask for, or cheaper ones. Cheaper ones came later:
+the drive benches hold the code of a DC search and run only the drives that their figures read, for
+1 ns, and the clean-clone run of 1370a5d took 23 min 51 s on a quiet machine with the mismatch and
+recalibration rows added.
 
 ## A short reset decided before the comparator woke
 A recalibration bench on the extracted cells calibrated at power-up, took tx_en low, gave a 20 ns
