@@ -309,10 +309,11 @@ its DC current stopped rising once v was held at the cubic's peak. With it the t
 
 ## Layout
 
-Five blocks of the two-stage amplifier and the variant's pre_feed and combiner2 are drawn with the
-kit's PCells and pass the kit's DRC and LVS in their own sign-off configurations, each with one row on the block alone at tt, slow_hot and fast_cold: the two stages
+Seven blocks are drawn with the kit's PCells and pass the kit's DRC and LVS in their own sign-off
+configurations, each with one row on the block alone at tt, slow_hot and fast_cold: the two stages
 (layout/pa_core.py), bias_ref, cal_dac and iq_comparator (layout/bias_ref.py, layout/cal_dac.py,
-layout/iq_comparator.py). The inductors, stabilisers, choke dampers and DC blocks lie outside the
+layout/iq_comparator.py), and the variant's pre_feed and combiner2 (layout/pre_feed.py,
+layout/combiner2.py). The inductors, stabilisers, choke dampers and DC blocks lie outside the
 drawn core. The matched devices of the calibration blocks are placed in common centroid with
 dummies: the iref copies and their cascodes in bias_ref, the DAC's 31 units from one unit cell,
 Rs and Rr as one interdigitated rppd array, and the comparator's input pair, top sources and mirror.
