@@ -543,12 +543,12 @@ corner:
 | gemq_pa | fast_hot | 01010, 01010, 01010 | 0.53% | 0.52% | 115 s | extracted |
 | gemq_pa_hp | slow_cold | 10010, 10010, 10010 in each branch | 0.24% | 0.25% | 186 s | schematic |
 | gemq_pa_hp | fast_hot | 01010, 01010, 01010 in each branch | 0.53% | 0.52% | 198 s | schematic |
+| gemq_pa, wait at zero | fast_hot | 01010, 10000, 01010 | 15.4% | 0.52% | 113 s | extracted |
+| gemq_pa_hp, wait at zero | fast_hot | 01010, 10000, 01010 in each branch | 15.4% | 0.52% | 181 s | schematic |
 
 These runs had the inductors' 40 GHz loss at DC. With the metal's DC resistance the clean-clone
 run of 1370a5d gives 1.77% (slow_cold) and 2.52% (fast_hot) for both tops, with the power-up code
 found again after each pulse.
-| gemq_pa, wait at zero | fast_hot | 01010, 10000, 01010 | 15.4% | 0.52% | 113 s | extracted |
-| gemq_pa_hp, wait at zero | fast_hot | 01010, 10000, 01010 in each branch | 15.4% | 0.52% | 181 s | schematic |
 
 The last two rows ran on a copy of the same commit with the wait set to zero in both controllers.
 Each run took about 2 min (gemq_pa) and 3 min (gemq_pa_hp) of wall time with one other run beside
