@@ -97,8 +97,8 @@ OPEN with only the project's PAE aim at fast_hot open.
 | PAE | the same, 5 mismatch samples at fast_hot | 10.03 | | 10.73 | % | at least 10 | extracted |
 | OP1dB | 40 GHz | 6.30 | 8.63 | 10.55 | dBm | at least 8, stretch | model |
 | PAE at OP1dB | 40 GHz | 12.0 | 18.2 | 23.5 | % | at least 15, stretch | model |
-| Saturated output power | 40 GHz, +16 dBm available | 9.33 | 11.14 | 12.41 | dBm | | model, `make sweeps` |
-| OP1dB across the band | 37 to 47 GHz | 4.03 | 6.20 to 9.01 | 10.22 | dBm | | model, `make sweeps` |
+| Saturated output power | 40 GHz, +16 dBm available | 9.93 | 11.62 | 13.48 | dBm | | model, `make sweeps` |
+| OP1dB across the band | 37 to 47 GHz | 4.64 | 6.62 to 9.44 | 11.04 | dBm | | model, `make sweeps` |
 | Output collector peak | +2 dBm available | 1.75 | 1.97 | 2.20 | V | reported | extracted |
 | Quiescent DC power | all supplies, after calibration | | 27.1 | | mW | at most 48 | extracted, tt only |
 | Quiescent current error after calibration | 10 mismatch samples a corner | 0.01 | | 4.11 | % | within 8 | extracted |
