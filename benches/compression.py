@@ -122,7 +122,7 @@ def main():
     sweep = sweep_of(held)
     for level in DRIVES[:2] + DRIVES[-1:]:
         sweep.run(level)
-    gain_ss = float(np.mean([sweep.runs[level]["pout"] - sweep.runs[level]["pin"] for level in DRIVES[:2]]))
+    gain_ss = sweep.gain(DRIVES[:2])
     sweep.bracket(lambda run: run["pout"], 6.0, sweep.start_for(6.0, gain_ss))
     iq_small = sweep.runs[DRIVES[0]]["iq"]
     sweep.bracket(lambda run: run["iq"] / iq_small - 1, CAL_DRIVE_RISE)

@@ -29,7 +29,7 @@ def main():
     sweep = compression.sweep_of(held, DRIVES, VARIANT)
     for level in DRIVES[:2] + DRIVES[-1:]:
         sweep.run(level)
-    gain_ss = float(np.mean([sweep.runs[level]["pout"] - sweep.runs[level]["pin"] for level in DRIVES[:2]]))
+    gain_ss = sweep.gain(DRIVES[:2])
     for target in TARGETS_DBM.values():
         if sweep.runs[DRIVES[-1]]["pout"] >= target:
             sweep.bracket(lambda run: run["pout"], target, sweep.start_for(target, gain_ss))

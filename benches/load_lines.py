@@ -32,6 +32,9 @@ def array_devices(cell):
 
 
 def cycle(held, pin_dbm):
+    import compression
+    import trim
+
     """One drive with every array device's collector current written out; the last period of each stage."""
     name = f"load_line_{pin_dbm:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_")
     probes = {}
@@ -72,14 +75,15 @@ def cycle(held, pin_dbm):
 
 
 def main():
+    import compression
+    import trim
+
     code = trim.trim_search()
     held = trim.held(code)
 
     # The drive for 6 dBm output, from the compression bench's own sweep on this code
     sweep = compression.sweep_of(held)
-    for level in compression.DRIVES[:2]:
-        sweep.run(level)
-    gain_ss = float(np.mean([sweep.runs[level]["pout"] - sweep.runs[level]["pin"] for level in compression.DRIVES[:2]]))
+    gain_ss = sweep.gain(compression.DRIVES[:2])
     sweep.bracket(lambda run: run["pout"], OUTPUT_DBM, sweep.start_for(OUTPUT_DBM, gain_ss))
     runs = sweep.ordered()
     _, pin_target = rf.compression_at_pout([r["pin"] for r in runs], [r["pout"] for r in runs], OUTPUT_DBM)
@@ -134,6 +138,4 @@ if __name__ == "__main__":
             sys.exit("--plot needs the picture and at least one record")
         plot(arguments.plot[1:], arguments.plot[0])
     else:
-        import compression
-        import trim
         main()

@@ -38,6 +38,10 @@ class Sweep:
             else:
                 raise SystemExit(f"the sweep from {self.grid[0]:g} to {self.grid[-1]:g} dBm never crosses {target:g}")
 
+    def gain(self, levels):
+        """Mean gain in dB of the drives at levels, each run where missing."""
+        return float(np.mean([self.run(level)["pout"] - self.run(level)["pin"] for level in levels]))
+
     def start_for(self, pout_dbm, gain_db):
         """Grid index of the highest drive at or below the one that would give pout_dbm at gain_db."""
         return max(int(np.searchsorted(self.grid, pout_dbm - gain_db, side="right")) - 1, 0)

@@ -65,3 +65,13 @@ def test_off_grid_level_and_bad_grid_fail():
         sweep.run(-7)
     with pytest.raises(ValueError):
         Sweep(lambda level: {}, [0, -2])
+
+
+def test_gain_is_the_mean_of_the_drives_asked_for():
+    run, asked = amplifier(12, 8)
+    sweep = Sweep(run, GRID)
+    assert sweep.gain([-30, -20]) == pytest.approx(12)
+    assert asked == [-30, -20]
+    # -4 dBm gives 8 - 0.75 dBm out, 11.25 dB of gain; both orders give the same mean
+    assert sweep.gain([-30, -4]) == pytest.approx(11.625)
+    assert sweep.gain([-4, -30]) == pytest.approx(11.625)
