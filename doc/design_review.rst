@@ -396,3 +396,9 @@ for the variant, ``signoff/gemqbandamp_hp.toml``; "pending" means the covering p
        spans 15.9 to 16.1 mA at slow_hot; what is left follows the driver's own mirror.
      - rows compression_6dbm_samples and pae_6dbm_samples; row trim_code_difference (five corners)
        holds the DC search within one code of the controller's.
+   * - R47
+     - A code held while supply or temperature moves within the operating range takes the output
+       stage's current beyond 8% of target.
+     - datasheet only
+     - Datasheet: reset after such a change.
+     - Not run: benches search and read at one corner.

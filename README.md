@@ -75,7 +75,7 @@ margin). Only the rows marked "model" come from the Verilog-A model.
 | least output unit base current at the largest drive | positive | 15.0 uA | 4.4 uA, fast_cold | met, extracted |
 | DC search's code against the controller's | within 1 code | 0 | 1, slow_cold and fast_hot | met, extracted |
 | bias settling after a 10 ns or 100 us supply ramp | at most 1 us | 0.38 us | 0.51 us, slow_cold, 10 ns | met, extracted |
-| quiescent current after calibration | within 8% | | 4.11%, tt sample 8 | met on 50 samples, extracted |
+| quiescent current after calibration, read at the corner of the search | within 8% | | 4.11%, tt sample 8 | met on 50 samples, extracted |
 | quiescent current before calibration, settled | reported | | 34.5%, fast_hot sample 3 | reported on 50 samples |
 | drift of that current over its 100 ns window | at most 0.5% | | 0.025%, fast_hot sample 6 | met on 50 samples, extracted |
 | quiescent current after a 100 us ramp, rst_n 1 us after it | within 8% | 0.40% | | met, tt only, extracted |
@@ -311,7 +311,7 @@ met but compression at 8 dBm at slow_hot, which stands in signoff/pending.
 | PAE at 10.5 dBm output | at least 13%, tt | 13.2% | | met, extracted |
 | output collector peak at the largest drive | reported | 2.03 V | 2.17 V, fast_hot | reported |
 | least output unit base current at the largest drive | positive | 8.6 uA | 5.5 uA, fast_hot | met, extracted |
-| each branch's quiescent current after calibration | within 8% | | 2.86%, slow_hot sample 3 | met on 9 samples, extracted |
+| each branch's quiescent current after calibration, read at the corner of the search | within 8% | | 2.86%, slow_hot sample 3 | met on 9 samples, extracted |
 | each branch's quiescent current before calibration, settled | reported | | 20.9%, fast_cold sample 3 | reported on 9 samples |
 | drift of that current over its 100 ns window | at most 0.5% | | 0.018%, slow_hot sample 1 | met on 9 samples, extracted |
 | each branch's quiescent current after a 20 ns reset from standby | within 8% | | 2.52%, fast_hot | met at slow_cold and fast_hot, extracted |

@@ -68,8 +68,11 @@ The IP is delivered as SPICE netlists (design/), the layout scripts of its five 
   they wake as rst_n falls.
 - The search takes 84 clocks (1.68 us at 50 MHz) from the release of rst_n: two for the reset
   synchroniser, a wait of 32 while the bias and the comparator wake, then ten for each bit. The code
-  then holds until the next reset. The tx_en reaches the bias without a register, so bias_on does
-  not wait for a clock edge. Every bench kept the clock running after cal_done.
+  then holds until the next reset. The search trims the current at the supply and temperature where
+  it runs, and the held code does not follow them: a later change of temperature or supply within
+  the operating range can take the output stage's current beyond 8% of its target, so a reset must
+  follow such a change where that window is needed. The tx_en reaches the bias without a register,
+  so bias_on does not wait for a clock edge. Every bench kept the clock running after cal_done.
 - iref must keep flowing while tx_en is low. A restart after iref was removed was not simulated.
 
 ## Electrical characteristics
@@ -101,7 +104,7 @@ OPEN with only the project's PAE aim at fast_hot open.
 | OP1dB across the band | 37 to 47 GHz | 4.64 | 6.62 to 9.44 | 11.04 | dBm | | model, `make sweeps` |
 | Output collector peak | +2 dBm available | 1.75 | 1.97 | 2.20 | V | reported | extracted |
 | Quiescent DC power | all supplies, after calibration | | 27.1 | | mW | at most 48 | extracted, tt only |
-| Quiescent current error after calibration | 10 mismatch samples a corner | 0.01 | | 4.11 | % | within 8 | extracted |
+| Quiescent current error after calibration | 10 mismatch samples a corner, read at the corner of the search | 0.01 | | 4.11 | % | within 8 | extracted |
 | Quiescent current error before calibration | the same samples, settled, the 100 ns before rst_n rises | 0.57 | | 34.5 | % | reported | extracted |
 | Drift of that current over its window | the same samples | 0.001 | | 0.025 | % | at most 0.5, the project's | extracted |
 | Bias settling | after a 10 ns or 100 us supply ramp | 0 | 0.38 | 0.51 | us | at most 1 | extracted |
@@ -151,9 +154,9 @@ trim range of 67.5% to 145%.
 Before calibration the output-stage current, read settled in the 100 ns before rst_n rises,
 spreads up to 34.5% from its target (fast_hot, sample 3), since the mirror and the array carry
 independent area draws; it moves by at most 0.025% between the two halves of that window. After
-calibration every one of the 50 samples lies within 4.11% (tt, sample 8), against the
-specification's 8%. After a 100 us supply ramp with rst_n released 1 us after the ramp's end, the
-error is 0.40% at tt.
+calibration every one of the 50 samples lies within 4.11% (tt, sample 8) at the corner where it
+was calibrated, against the specification's 8%. After a 100 us supply ramp with rst_n released
+1 us after the ramp's end, the error is 0.40% at tt.
 
 ![Quiescent current before and after calibration](datasheet/calibration.png)
 
@@ -418,7 +421,7 @@ the two-stage amplifier's, so the rows run where the conditions say.
 | PAE | 10.5 dBm output, all supplies, tt | | 13.2 | | % | at least 13 |
 | Output collector peak | largest drive; tt, slow_hot, fast_hot | 1.70 | 2.03 | 2.17 | V | reported |
 | Least output unit base current | largest drive; tt, slow_hot, fast_hot | 5.5 | 8.6 | 8.7 | uA | positive |
-| Quiescent current error after calibration | each branch, 3 samples at tt, slow_hot and fast_cold | 0.71 | | 2.86 | % | within 8 |
+| Quiescent current error after calibration | each branch, 3 samples at tt, slow_hot and fast_cold, read at the corner of the search | 0.71 | | 2.86 | % | within 8 |
 | Quiescent current error after a 20 ns reset | from standby and with tx_en high, slow_cold and fast_hot | 1.77 | | 2.52 | % | within 8 |
 | Quiescent DC power | all supplies, after calibration, tt | | 65.4 | | mW | at most 75 |
 | Gain after power-up and calibration of both branches | 40 GHz, tt | | 17.7 | | dB | at least 15 |
